@@ -1,0 +1,32 @@
+* {{ header }}
+* gm_ota: source-degenerated nfet_01v8 pair, pfet_01v8 loads, two-pair common-mode feedback
+.subckt gm_ota VDD VSS INP INN OUTP OUTN VCM IB
+
+* bias diode, tails and CMFB tails share one unit
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
+{%- for side, node in (("A", "SA"), ("B", "SB")) %}
+XMT{{ side }} {{ node }} IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w * tail.nf) }} l={{ fmt(tail.l) }} nf={{ tail.nf }}
+{%- endfor %}
+XMTCA CA IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
+XMTCB CB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
+
+* input pair, common centroid
+{%- for finger in range(pair.fingers) %}
+XM1{{ "ABCDEFGH"[finger] }} OUTN INP SA VSS sky130_fd_pr__nfet_01v8 w={{ fmt(pair.w) }} l={{ fmt(pair.l) }}
+XM2{{ "ABCDEFGH"[finger] }} OUTP INN SB VSS sky130_fd_pr__nfet_01v8 w={{ fmt(pair.w) }} l={{ fmt(pair.l) }}
+{%- endfor %}
+
+* degeneration
+XRS SA SB VSS sky130_fd_pr__res_high_po_0p35 l={{ fmt(degeneration.l) }}
+
+* loads
+XMPA OUTN CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w * load.nf) }} l={{ fmt(load.l) }} nf={{ load.nf }}
+XMPB OUTP CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w * load.nf) }} l={{ fmt(load.l) }} nf={{ load.nf }}
+XMPD CMD CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w) }} l={{ fmt(load.l) }}
+
+* common-mode feedback pairs
+XMC1 VDD OUTP CA VSS sky130_fd_pr__nfet_01v8 w={{ fmt(cmfb.w) }} l={{ fmt(cmfb.l) }}
+XMC2 CMD VCM CA VSS sky130_fd_pr__nfet_01v8 w={{ fmt(cmfb.w) }} l={{ fmt(cmfb.l) }}
+XMC3 VDD OUTN CB VSS sky130_fd_pr__nfet_01v8 w={{ fmt(cmfb.w) }} l={{ fmt(cmfb.l) }}
+XMC4 CMD VCM CB VSS sky130_fd_pr__nfet_01v8 w={{ fmt(cmfb.w) }} l={{ fmt(cmfb.l) }}
+.ends gm_ota
