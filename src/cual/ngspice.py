@@ -15,6 +15,9 @@ PROJECT = Path(__file__).resolve().parents[2]
 RUNS = PROJECT / "build" / "runs"
 SEED = 12345
 
+# one thread for every ngspice that this process starts
+os.environ["OMP_NUM_THREADS"] = "1"
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed something we cannot read."""
@@ -84,13 +87,19 @@ NUMBER_RE = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 @dataclass
 class Result:
     folder: Path
-    figures: dict[str, float] = field(default_factory=dict)
+    values: dict[str, list[float]] = field(default_factory=dict)
     log: str = ""
 
-    def __getitem__(self, name: str) -> float:
-        if name not in self.figures:
+    def all(self, name: str) -> list[float]:
+        if name not in self.values:
             raise SimulationError(f"{self.folder}: the run printed no figure '{name}'")
-        return self.figures[name]
+        return self.values[name]
+
+    def __getitem__(self, name: str) -> float:
+        values = self.all(name)
+        if len(values) != 1:
+            raise SimulationError(f"{self.folder}: figure '{name}' was printed {len(values)} times")
+        return values[0]
 
 
 def corner_header(corner: Corner) -> str:
@@ -156,8 +165,8 @@ def compose(deck: str, header: str = "", includes: list[Path] | None = None) -> 
     return "\n".join([lines[0], *extra, *lines[1:]]) + "\n"
 
 
-def parse_figures(log: str, source: str = "log") -> dict[str, float]:
-    figures: dict[str, float] = {}
+def parse_figures(log: str, source: str = "log") -> dict[str, list[float]]:
+    figures: dict[str, list[float]] = {}
     for number, line in enumerate(log.splitlines(), 1):
         match = FIGURE_RE.match(line)
         if not match:
@@ -168,7 +177,7 @@ def parse_figures(log: str, source: str = "log") -> dict[str, float]:
         number_value = float(value)
         if not math.isfinite(number_value):
             raise SimulationError(f"{source}:{number}: '{name}' is not finite: {line.strip()}")
-        figures[name] = number_value
+        figures.setdefault(name, []).append(number_value)
     return figures
 
 
@@ -208,15 +217,7 @@ def run(
     if not NGspiceSimulator.is_available():
         raise SimulationError("ngspice is not on PATH")
     NGspiceSimulator.set_compatibility_mode("hsa")
-    env_threads = os.environ.get("OMP_NUM_THREADS")
-    os.environ["OMP_NUM_THREADS"] = "1"
-    try:
-        code = NGspiceSimulator.run(netlist, cwd=folder, exe_log=True)
-    finally:
-        if env_threads is None:
-            os.environ.pop("OMP_NUM_THREADS", None)
-        else:
-            os.environ["OMP_NUM_THREADS"] = env_threads
+    code = NGspiceSimulator.run(netlist, cwd=folder, exe_log=True)
 
     log_path = folder / "deck.log"
     console = folder / "deck.exe.log"

@@ -2,13 +2,13 @@
 * gm_ota: source-degenerated nfet_01v8 pair, pfet_01v8 loads, two-pair common-mode feedback
 .subckt gm_ota VDD VSS INP INN OUTP OUTN VCM IB
 
-* bias diode, tails and CMFB tails share one unit
+* bias diode and the tails mirrored from it
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
-{%- for side, node in (("A", "SA"), ("B", "SB")) %}
-XMT{{ side }} {{ node }} IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w * tail.nf) }} l={{ fmt(tail.l) }} nf={{ tail.nf }}
-{%- endfor %}
+XMTA SA IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w * tail.nf) }} l={{ fmt(tail.l) }} nf={{ tail.nf }}
+XMTB SB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w * tail.nf) }} l={{ fmt(tail.l) }} nf={{ tail.nf }}
 XMTCA CA IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
 XMTCB CB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
+XMTF VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
 
 * input pair, common centroid
 {%- for finger in range(pair.fingers) %}
@@ -19,10 +19,15 @@ XM2{{ "ABCDEFGH"[finger] }} OUTP INN SB VSS sky130_fd_pr__nfet_01v8 w={{ fmt(pai
 * degeneration
 XRS SA SB VSS sky130_fd_pr__res_high_po_0p35 l={{ fmt(degeneration.l) }}
 
-* loads
-XMPA OUTN CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w * load.nf) }} l={{ fmt(load.l) }} nf={{ load.nf }}
-XMPB OUTP CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w * load.nf) }} l={{ fmt(load.l) }} nf={{ load.nf }}
-XMPD CMD CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w) }} l={{ fmt(load.l) }}
+* fixed loads
+XMPF VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w) }} l={{ fmt(load.l) }}
+XMPA OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w * load.nf) }} l={{ fmt(load.l) }} nf={{ load.nf }}
+XMPB OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w * load.nf) }} l={{ fmt(load.l) }} nf={{ load.nf }}
+
+* loads steered by the common-mode feedback
+XMPD CMD CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w) }} l={{ fmt(control.l) }}
+XMPCA OUTN CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w) }} l={{ fmt(control.l) }}
+XMPCB OUTP CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w) }} l={{ fmt(control.l) }}
 
 * common-mode feedback pairs
 XMC1 VDD OUTP CA VSS sky130_fd_pr__nfet_01v8 w={{ fmt(cmfb.w) }} l={{ fmt(cmfb.l) }}

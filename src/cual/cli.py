@@ -1,0 +1,105 @@
+"""The `cual` command."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import cell, gm_ota, gmid, ngspice
+
+CORNERS = ["tt", "ss", "ff"]
+
+
+def command_gmid(arguments) -> int:
+    for path in gmid.generate_all():
+        print(f"wrote {path}")
+    return 0
+
+
+def command_cell(arguments) -> int:
+    design = cell.size(arguments.target)
+    path = gm_ota.BLOCK / "design.toml"
+    path.write_text(cell.design_text(design, arguments.target))
+    print(f"wrote {path}")
+    return 0
+
+
+def command_views(arguments) -> int:
+    for path in cell.write_views(gm_ota.load(), Path(arguments.out)):
+        print(f"wrote {path}")
+    return 0
+
+
+def command_build(arguments) -> int:
+    design = gm_ota.load()
+    spice, _ = cell.write_views(design, cell.BUILD / "gm_ota")
+    gds = gm_ota.build_gds(design, cell.BUILD / "gds")
+    print(f"wrote {spice} and {gds}")
+    return 0
+
+
+def characterise(workers: int) -> None:
+    design = gm_ota.load()
+    spice, _ = cell.write_views(design, cell.BUILD / "gm_ota")
+    simulated = cell.run_benches(spice, CORNERS, workers)
+    print(cell.format_table(simulated, cell.predictions(design, CORNERS)))
+
+
+def command_benches(arguments) -> int:
+    characterise(arguments.jobs)
+    return 0
+
+
+def command_run(arguments) -> int:
+    command_cell(arguments)
+    design = gm_ota.load()
+    for path in cell.write_views(design, gm_ota.BLOCK):
+        print(f"wrote {path}")
+    gds = gm_ota.build_gds(design, cell.BUILD / "gds")
+    print(f"wrote {gds}")
+    print()
+    print("gm_ota at tt, ss and ff ('eq' from the design equations, 'sim' from the schematic benches):")
+    characterise(arguments.jobs)
+    print()
+    print("The biquad is not built yet: this run sizes, draws and characterises its gm cell alone.")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="cual", description="Active inductor substitutes for SKY130.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    jobs = max(1, os.cpu_count() or 1)
+
+    commands.add_parser("gmid", help="make the gm/Id, resistor and capacitor tables").set_defaults(run=command_gmid)
+
+    sizing = commands.add_parser("cell", help="size the gm cell for a target from the equations")
+    sizing.add_argument("target", type=Path)
+    sizing.set_defaults(run=command_cell)
+
+    views = commands.add_parser("views", help="write the cell's netlist and Magic script")
+    views.add_argument("--out", default=str(gm_ota.BLOCK))
+    views.set_defaults(run=command_views)
+
+    commands.add_parser("build", help="write the cell's views and GDS under build/").set_defaults(run=command_build)
+
+    benches = commands.add_parser("benches", help="characterise the cell at tt, ss and ff")
+    benches.add_argument("--jobs", type=int, default=jobs)
+    benches.set_defaults(run=command_benches)
+
+    run = commands.add_parser("run", help="size, draw and characterise the cell for a target")
+    run.add_argument("target", type=Path)
+    run.add_argument("--jobs", type=int, default=jobs)
+    run.set_defaults(run=command_run)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (ngspice.SimulationError, gm_ota.DesignError, gmid.TableError, cell.TargetError) as error:
+        print(f"cual: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

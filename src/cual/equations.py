@@ -1,0 +1,241 @@
+"""Design equations of the source-degenerated transconductor and its sizing."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import gm_ota
+from .gmid import CONTROL, DIODE, LOAD, PAIR, TAIL, Resistor, Table, TableError
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+
+def kt(temp_c: float) -> float:
+    return BOLTZMANN * (temp_c + KELVIN)
+
+
+# transconductance
+
+def degeneration(gm: float, rs: float) -> float:
+    """D = 1 + gm*Rs/2, with gm of one device and Rs between the two sources."""
+    return 1.0 + gm * rs / 2.0
+
+
+def gm_differential(gm: float, rs: float) -> float:
+    """Differential transconductance (dIp - dIn)/vid of the degenerated pair."""
+    return gm / degeneration(gm, rs)
+
+
+def unity_gain_hz(gm_diff: float, c_float: float) -> float:
+    """One side's current Gm*vid/2 charges a floating capacitor, so the integrator has unity gain at Gm/(2 C)."""
+    return gm_diff / (2.0 * c_float) / (2.0 * math.pi)
+
+
+def gm_for_unity_gain(f_hz: float, c_float: float) -> float:
+    return 2.0 * c_float * 2.0 * math.pi * f_hz
+
+
+# output conductance
+
+def output_conductance(gds_pair: float, gm_pair: float, rs: float, gds_load: float) -> float:
+    """Differential output conductance (dIp - dIn)/dvod, which equals one side's conductance.
+
+    Half of Rs degenerates each device, so its drain conductance falls by D.
+    """
+    return gds_pair / degeneration(gm_pair, rs) + gds_load
+
+
+# trim leverage
+
+def leverage(a: float, gm: float, rs: float) -> float:
+    """d ln Gm / d ln I of the degenerated pair, from a = d ln gm / d ln I of one device."""
+    return a / degeneration(gm, rs)
+
+
+def log_slope(x: np.ndarray, y: np.ndarray, at: float) -> float:
+    """d ln y / d ln x at x = at, by a centred difference on the interpolated curve."""
+    lx, ly = np.log(x), np.log(y)
+    step = 0.05
+    here = math.log(at)
+    if not lx[0] <= here - step and here + step <= lx[-1]:
+        raise TableError(f"{at:.3g} lies too near the end of the table for a slope")
+    return float((np.interp(here + step, lx, ly) - np.interp(here - step, lx, ly)) / (2 * step))
+
+
+# noise
+
+def input_noise_density(s_pair: float, s_tail: float, s_load: float, gm_pair: float, rs: float,
+                        temp_c: float) -> float:
+    """Input-referred differential noise density (V/rtHz) of the cell.
+
+    s_* are drain current noise densities (A^2/Hz) of one device of each kind.
+    Common-mode feedback noise reaches both loads alike and cancels.
+    """
+    d = degeneration(gm_pair, rs)
+    big_gm = gm_pair / d
+    output = 2 * s_pair / d**2 + 2 * s_tail * ((d - 1) / d) ** 2 + 2 * s_load
+    return math.sqrt(output / big_gm**2 + 4 * kt(temp_c) * rs)
+
+
+# large signal
+
+def transfer(vgs_of_current, tail: float, rs: float, points: int = 401) -> tuple[np.ndarray, np.ndarray]:
+    """Differential input against differential output current, from one device's VGS(I).
+
+    Each side carries tail + i and tail - i, and i flows through Rs.
+    """
+    fraction = np.linspace(-0.98, 0.98, points)
+    current = fraction * tail
+    vid = vgs_of_current(tail + current) - vgs_of_current(tail - current) + current * rs
+    return vid, 2 * current
+
+
+def gm_at(vid: np.ndarray, iod: np.ndarray, at: float) -> float:
+    if not vid[0] <= at <= vid[-1]:
+        raise ValueError(f"{at * 1e3:.0f} mV is beyond full steering ({vid[-1] * 1e3:.0f} mV)")
+    slope = np.gradient(iod, vid)
+    return float(np.interp(at, vid, slope))
+
+
+def linear_range(vid: np.ndarray, iod: np.ndarray, drop: float = 0.1) -> float:
+    """Differential input at which the incremental Gm has fallen by `drop` from its value at zero."""
+    slope = np.gradient(iod, vid)
+    centre = float(np.interp(0.0, vid, slope))
+    positive = vid >= 0
+    below = np.nonzero(slope[positive] < (1 - drop) * centre)[0]
+    if len(below) == 0:
+        return float(vid[-1])
+    return float(vid[positive][below[0]])
+
+
+# sizing
+
+@dataclass(frozen=True)
+class CellTarget:
+    f0_hz: float = 10e6
+    c_float: float = 1.2e-12
+    degeneration: float = 1.5
+    tail_current: float = 15e-6
+    tail_fingers: int = 3
+    load_fingers: int = 2
+    pair_fingers: int = 2
+    pair_l: float = 0.5
+    tail_l: float = 2.0
+    load_l: float = 2.0
+    control_l: float = 0.5
+    tail_gm_over_id: float = 10.0
+    load_gm_over_id: float = 8.0
+    control_gm_over_id: float = 8.0
+    # Small and long, so that the common-mode loop has phase margin with
+    # nothing but the cell's own capacitance on its outputs.
+    cmfb_w: float = 0.5
+    cmfb_l: float = 1.0
+    corner: str = "tt"
+
+
+def snap(value: float, grid: float = 0.01) -> float:
+    return round(round(value / grid) * grid, 4)
+
+
+def mirrored_current(table: Table, corner: str, i_bias: float, unit_w: float, fingers: int) -> float:
+    """Current of a tail of `fingers` units mirrored from the diode unit carrying i_bias.
+
+    The diode sits at VDS = VGS and the tail at the pair's source voltage, so
+    the two do not carry quite the same current per micron.
+    """
+    vgs = table.at_density(corner, DIODE, i_bias / unit_w)["vgs"]
+    return fingers * unit_w * table.at_vgs(corner, TAIL, vgs)["id_per_um"]
+
+
+def size(target: CellTarget, table: Table, resistor: Resistor) -> gm_ota.Design:
+    """The design point from the equations and the tables at the typical corner."""
+    corner = target.corner
+    unit_current = target.tail_current / target.tail_fingers
+    tail = table.at_gm_over_id(corner, TAIL, target.tail_gm_over_id)
+    tail_w = snap(unit_current / tail["id_per_um"])
+    tail_current = mirrored_current(table, corner, unit_current, tail_w, target.tail_fingers)
+
+    big_gm = gm_for_unity_gain(target.f0_hz, target.c_float)
+    gm = target.degeneration * big_gm
+    pair = table.at_gm_over_id(corner, PAIR, gm / tail_current)
+    pair_w = tail_current / pair["id_per_um"]
+    rs = 2 * (target.degeneration - 1) / gm
+
+    load = table.at_gm_over_id(corner, LOAD, target.load_gm_over_id)
+    control = table.at_gm_over_id(corner, CONTROL, target.control_gm_over_id)
+
+    return gm_ota.Design(
+        pair=gm_ota.Pair(snap(pair_w / target.pair_fingers), target.pair_l, target.pair_fingers),
+        degeneration=gm_ota.Resistor(snap(resistor.length(corner, rs))),
+        tail=gm_ota.Device(tail_w, target.tail_l, target.tail_fingers),
+        load=gm_ota.Device(snap(unit_current / load["id_per_um"]), target.load_l, target.load_fingers),
+        control=gm_ota.Device(snap(unit_current / control["id_per_um"]), target.control_l),
+        cmfb=gm_ota.Device(target.cmfb_w, target.cmfb_l),
+    )
+
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    gm_us: float
+    degeneration: float
+    leverage: float
+    gout_us: float
+    ugf_mhz: float
+    gm50_ratio: float
+    gm150_ratio: float
+    linear_mv: float
+    noise_nv: float
+    idd_ua: float
+
+
+def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, resistor: Resistor,
+            i_bias: float, c_float: float) -> Prediction:
+    """The cell's figures at one corner for a given bias current."""
+    tail_current = mirrored_current(table, corner, i_bias, design.tail.w, design.tail.nf)
+    unit_current = mirrored_current(table, corner, i_bias, design.tail.w, 1)
+    fixed_current = unit_current * design.load.nf
+    control_current = tail_current - fixed_current
+    if control_current <= 0:
+        raise TableError(f"{corner}: the fixed loads carry more than the tails, so the feedback has no range")
+    pair_w = design.pair.w * design.pair.fingers
+    pair = table.at_density(corner, PAIR, tail_current / pair_w)
+    tail = table.at_density(corner, TAIL, tail_current / (design.tail.w * design.tail.nf))
+    load = table.at_density(corner, LOAD, unit_current / design.load.w)
+    control = table.at_density(corner, CONTROL, control_current / design.control.w)
+    rs = resistor.resistance(corner, design.degeneration.l)
+
+    gm = pair["gm_over_id"] * tail_current
+    big_gm = gm_differential(gm, rs)
+    curve = table.curve(corner, PAIR)
+    a = log_slope(curve["id_per_um"], curve["gm_over_id"] * curve["id_per_um"], tail_current / pair_w)
+    gout = output_conductance(pair["gds_over_id"] * tail_current, gm, rs,
+                              load["gds_over_id"] * fixed_current + control["gds_over_id"] * control_current)
+
+    def vgs_of_current(current):
+        return np.interp(np.log(current / pair_w), np.log(curve["id_per_um"]), curve["vgs"])
+
+    vid, iod = transfer(vgs_of_current, tail_current, rs)
+    small = gm_at(vid, iod, 0.0)
+    noise = input_noise_density(
+        pair["sid_per_um"] * pair_w,
+        tail["sid_per_um"] * design.tail.w * design.tail.nf,
+        load["sid_per_um"] * design.load.w * design.load.nf + control["sid_per_um"] * design.control.w,
+        gm, rs, temp_c)
+    return Prediction(
+        corner=corner,
+        gm_us=big_gm * 1e6,
+        degeneration=degeneration(gm, rs),
+        leverage=leverage(a, gm, rs),
+        gout_us=gout * 1e6,
+        ugf_mhz=unity_gain_hz(big_gm, c_float) / 1e6,
+        gm50_ratio=min(gm_at(vid, iod, 0.05), gm_at(vid, iod, -0.05)) / small,
+        gm150_ratio=min(gm_at(vid, iod, 0.15), gm_at(vid, iod, -0.15)) / small,
+        linear_mv=linear_range(vid, iod) * 1e3,
+        noise_nv=noise * 1e9,
+        idd_ua=(i_bias + 2 * tail_current + 3 * unit_current) * 1e6,
+    )
