@@ -26,6 +26,14 @@ def command_cell(arguments) -> int:
     return 0
 
 
+def command_rows(arguments) -> int:
+    path = Path(arguments.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cell.rows_text(cell.predictions(gm_ota.load(), CORNERS)))
+    print(f"wrote {path}")
+    return 0
+
+
 def command_views(arguments) -> int:
     for path in cell.write_views(gm_ota.load(), Path(arguments.out)):
         print(f"wrote {path}")
@@ -34,9 +42,14 @@ def command_views(arguments) -> int:
 
 def command_build(arguments) -> int:
     design = gm_ota.load()
-    spice, _ = cell.write_views(design, cell.BUILD / "gm_ota")
+    folder = cell.BUILD / "gm_ota"
+    for path in cell.write_views(design, folder):
+        print(f"wrote {path}")
+    rows = folder / "gm_ota.rows.toml"
+    rows.write_text(cell.rows_text(cell.predictions(design, CORNERS)))
+    print(f"wrote {rows}")
     gds = gm_ota.build_gds(design, cell.BUILD / "gds")
-    print(f"wrote {spice} and {gds}")
+    print(f"wrote {gds}")
     return 0
 
 
@@ -77,6 +90,10 @@ def main(argv: list[str] | None = None) -> int:
     sizing = commands.add_parser("cell", help="size the gm cell for a target from the equations")
     sizing.add_argument("target", type=Path)
     sizing.set_defaults(run=command_cell)
+
+    rows = commands.add_parser("rows", help="write the cell's sign-off rows from the equations")
+    rows.add_argument("--out", default=str(cell.ROWS))
+    rows.set_defaults(run=command_rows)
 
     views = commands.add_parser("views", help="write the cell's netlist and Magic script")
     views.add_argument("--out", default=str(gm_ota.BLOCK))

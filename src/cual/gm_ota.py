@@ -130,6 +130,7 @@ MAGIC_TIMEOUT = 600
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
+MIN_FINGERED_L = 0.26
 
 
 def _schematic_devices(design: Design) -> tuple[list[str], list[tuple[str, str, list[str], dict]]]:
@@ -173,6 +174,11 @@ def _layout_rows(design: Design) -> dict:
         if body != well_net:
             raise LayoutError(f"{name}: body on {body}, the layout puts it on {well_net}")
         nf = int(parameters.get("nf", 1))
+        if nf > 1 and float(parameters["l"]) < MIN_FINGERED_L:
+            # The generator then alternates gate contacts top and bottom, where the source
+            # and drain stubs run.
+            raise LayoutError(f"{name}: l = {parameters['l']} with nf = {nf}, fingered devices "
+                              f"need l >= {MIN_FINGERED_L} um")
         entry = (name, "nfet" if model == NFET else "pfet", fmt(float(parameters["w"]) / nf),
                  parameters["l"], nf, source, drain, gate)
         if model == PFET:

@@ -157,6 +157,7 @@ proc place {instance cell x y {orientation 0}} {
 set x_start 0
 set y_cursor 0
 set placed {}
+set tap_strips {}
 set well_box {}
 set right_edge $x_start
 
@@ -172,6 +173,12 @@ foreach {row well devices} $rows {
             add_unique sd_nets [lindex $device 6]
             add_unique gate_nets [lindex $device 7]
         }
+    }
+
+    # Substrate taps between rows keep every nfet within the latch-up distance of one.
+    if {$placed ne {}} {
+        lappend tap_strips [expr {$y_cursor + $band_gap}]
+        set y_cursor [expr {$y_cursor + 2 * $band_gap + $tap_width}]
     }
 
     # source and drain tracks below the devices
@@ -327,7 +334,10 @@ foreach row $placed {
     }
 
     # the load row's supply track also lands on the well ring
-    if {[dict get $row well] eq "nwell" && [dict exists $sd_tracks $supply]} {
+    if {[dict get $row well] eq "nwell"} {
+        if {![dict exists $sd_tracks $supply]} {
+            error "gm_ota: no $supply track in the well to tie its ring to"
+        }
         set track [dict get $sd_tracks $supply]
         set ring_left [expr {[lindex $well_box 0] - $tap_width / 2}]
         lappend vias [list $ring_left $track]
@@ -388,6 +398,16 @@ if {$well_box ne {}} {
     rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
 }
 tap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 psd psc
+
+# Tap strips join the ring on local interconnect only, so the trunks can cross them.
+foreach y $tap_strips {
+    set x1 [expr {$ring_x1 - $tap_width}]
+    set x2 [expr {$ring_x2 + $tap_width}]
+    set middle [expr {$y + $tap_width / 2}]
+    rect psc $x1 [expr {$middle - 85}] $x2 [expr {$middle + 85}]
+    rect psd $x1 $y $x2 [expr {$y + $tap_width}]
+    rect li $x1 [expr {$middle - 165}] $x2 [expr {$middle + 165}]
+}
 
 # Vias
 set via_half [expr {$via_size / 2}]

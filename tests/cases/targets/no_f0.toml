@@ -1,0 +1,2 @@
+kind = "bandpass"
+q = 5.0

@@ -1,0 +1,2 @@
+kind = "bandpass"
+f0_hz = "ten megahertz"

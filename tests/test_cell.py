@@ -1,0 +1,78 @@
+import pytest
+
+from cual import cell, equations, gm_ota, ngspice
+
+
+@pytest.mark.parametrize("values", [[17.7, 31.0], [31.0, 17.7]])
+def test_worst_of_unequal_values_in_both_orders(values):
+    assert cell.reduce(values, "max") == 31.0
+    assert cell.reduce(values, "min") == 17.7
+
+
+def test_reduce_refuses_what_it_cannot_decide():
+    with pytest.raises(ngspice.SimulationError, match="printed 2 times"):
+        cell.reduce([1.0, 2.0], "only", "gm_us")
+    with pytest.raises(ngspice.SimulationError, match="no value"):
+        cell.reduce([], "max", "gm_us")
+    with pytest.raises(ValueError, match="unknown reduction"):
+        cell.reduce([1.0], "median", "gm_us")
+
+
+def prediction(corner, gm_us):
+    return equations.Prediction(corner, gm_us, 1.5, 0.45, 1.5, 10.0, 0.97, 0.7, 100.0, 30.0, 47.0)
+
+
+@pytest.mark.parametrize("order", [("ss", "ff"), ("ff", "ss")])
+def test_bounds_take_least_and_greatest_over_corners_in_any_order(order):
+    values = {"ss": 120.0, "ff": 180.0}
+    predicted = {corner: prediction(corner, values[corner]) for corner in order}
+    row = cell.Row("ota_gm", "ota_gm.gm_us", "uS", "gm_us")
+    low, high = cell.bounds(row, predicted)
+    assert low == pytest.approx(120.0 * (1 - cell.TOLERANCE))
+    assert high == pytest.approx(180.0 * (1 + cell.TOLERANCE))
+
+
+def test_one_sided_rows():
+    predicted = {"tt": prediction("tt", 150.0)}
+    assert cell.bounds(cell.Row("x", "b.f", "", "leverage", "min"), predicted) == (
+        pytest.approx(0.45 * 0.85), None)
+    assert cell.bounds(cell.Row("x", "b.f", "", "noise_nv", "max"), predicted) == (
+        None, pytest.approx(30.0 * 1.15))
+    assert cell.bounds(cell.Row("x", "b.f", "", minimum=-50, maximum=50), predicted) == (-50, 50)
+
+
+def test_committed_rows_are_current():
+    text = cell.rows_text(cell.predictions(gm_ota.load(), ["tt", "ss", "ff"]))
+    assert text == cell.ROWS.read_text()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_f0.toml", "field 'f0_hz' is missing"),
+    ("text_f0.toml", "field 'f0_hz' must be a positive number"),
+    ("negative_f0.toml", "field 'f0_hz' must be a positive number"),
+])
+def test_malformed_targets_name_the_field_and_file(cases, name, message):
+    with pytest.raises(cell.TargetError, match=message) as error:
+        cell.target_frequency(cases / "targets" / name)
+    assert name in str(error.value)
+
+
+def test_missing_target_fails(tmp_path):
+    with pytest.raises(cell.TargetError, match="missing"):
+        cell.target_frequency(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_pair_w.toml", r"\[pair\]: field 'w' is missing"),
+    ("text_tail_w.toml", r"\[tail\]: field 'w' is not a number"),
+    ("odd_fingers.toml", "fingers must be even"),
+    ("no_control.toml", r"section \[control\] is missing"),
+])
+def test_malformed_design_points_fail(cases, name, message):
+    with pytest.raises(gm_ota.DesignError, match=message):
+        gm_ota.load(cases / "designs" / name)
+
+
+def test_committed_design_is_what_the_equations_give():
+    design = cell.size(cell.PROJECT / "targets" / "bpf_10mhz.toml")
+    assert design == gm_ota.load()

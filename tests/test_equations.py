@@ -1,0 +1,64 @@
+import math
+
+import pytest
+
+from cual import cell, equations, gm_ota, ngspice
+from cual.gmid import Resistor, Table
+
+
+def test_hand_values():
+    # 300 uS with 3.33 kohm between the sources: D = 1.5, Gm = 200 uS
+    assert equations.degeneration(300e-6, 3333.3) == pytest.approx(1.5, rel=1e-4)
+    assert equations.gm_differential(300e-6, 3333.3) == pytest.approx(200e-6, rel=1e-4)
+    # one floating capacitor: 150 uS into 1.2 pF is 9.95 MHz, not 19.9 MHz
+    assert equations.unity_gain_hz(150e-6, 1.2e-12) == pytest.approx(9.947e6, rel=1e-3)
+    assert equations.gm_for_unity_gain(10e6, 1.2e-12) == pytest.approx(150.8e-6, rel=1e-3)
+    assert equations.leverage(0.7, 300e-6, 3333.3) == pytest.approx(0.7 / 1.5, rel=1e-4)
+
+
+def test_noise_of_an_undegenerated_pair():
+    # without Rs the pair alone gives 2 S / gm^2
+    s_pair = 4 * equations.kt(27) * 0.8 * 200e-6
+    density = equations.input_noise_density(s_pair, 0.0, 0.0, 200e-6, 0.0, 27)
+    assert density == pytest.approx(math.sqrt(2 * s_pair / 200e-6**2))
+
+
+def test_linear_range_of_a_square_law_pair():
+    # square law: the sweep stops at 98 % steering, (sqrt(1.98) - sqrt(0.02)) Vov
+    k, tail = 1e-4, 10e-6
+    overdrive = math.sqrt(tail / k)
+
+    def vgs(current):
+        return 0.5 + (current / k) ** 0.5
+
+    vid, iod = equations.transfer(vgs, tail, 0.0, points=2001)
+    assert vid[-1] == pytest.approx((math.sqrt(1.98) - math.sqrt(0.02)) * overdrive, rel=1e-6)
+    small = equations.gm_at(vid, iod, 0.0)
+    assert small == pytest.approx(2 * tail / overdrive, rel=0.01)
+    with pytest.raises(ValueError, match="beyond full steering"):
+        equations.gm_at(vid, iod, 1.0)
+
+
+@pytest.fixture(scope="module")
+def simulated():
+    netlist = cell.BUILD / "test_equations" / "gm_ota.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(gm_ota.schematic(gm_ota.load()))
+    return cell.run_benches(netlist, ["tt"], workers=2)["tt"]
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    return cell.predictions(gm_ota.load(), ["tt"])["tt"]
+
+
+@pytest.mark.parametrize("figure, field", [("gm_us", "gm_us"), ("ugf_mhz", "ugf_mhz"), ("noise_nv", "noise_nv")])
+def test_equations_against_the_cell(simulated, predicted, figure, field):
+    assert getattr(predicted, field) == pytest.approx(simulated[figure], rel=0.10)
+
+
+def test_sized_point_meets_its_own_target():
+    design = equations.size(equations.CellTarget(), Table(), Resistor())
+    prediction = equations.predict(design, "tt", 27, Table(), Resistor(), cell.BIAS_CURRENT, 1.2e-12)
+    assert prediction.degeneration == pytest.approx(1.5, rel=0.03)
+    assert prediction.ugf_mhz == pytest.approx(10.0, rel=0.03)

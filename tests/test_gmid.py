@@ -1,0 +1,73 @@
+import pytest
+
+from cual import gmid, ngspice
+
+
+def independent_deck() -> str:
+    # A DC sweep and a numerical derivative, with a finger of another width, as a second opinion.
+    return "\n".join([
+        "* second opinion on one gm/Id point",
+        "XDUT d g s 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5",
+        "Vs s 0 0.2",
+        "Vd d 0 0.9",
+        "Vg g 0 0.9",
+        ".control",
+        "dc vg 0.88 0.92 0.01",
+        "let id = -i(vd)",
+        "let gm = deriv(id)",
+        "let id_mid = id[2]",
+        "let gm_mid = gm[2]",
+        "print id_mid gm_mid",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def test_table_against_a_second_run():
+    table = gmid.Table()
+    row = table.at_vgs("tt", gmid.PAIR, 0.70)
+    result = ngspice.run(independent_deck(), "test_gmid_second", ngspice.CORNERS["tt"])
+    assert row["id_per_um"] == pytest.approx(result["id_mid"] / 2.5, rel=0.05)
+    assert row["gm_over_id"] == pytest.approx(result["gm_mid"] / result["id_mid"], rel=0.05)
+
+
+def test_table_lookups_agree():
+    table = gmid.Table()
+    point = table.at_vgs("tt", gmid.PAIR, 0.7)
+    again = table.at_density("tt", gmid.PAIR, point["id_per_um"])
+    assert again["vgs"] == pytest.approx(0.7, abs=2e-3)
+    by_ratio = table.at_gm_over_id("tt", gmid.PAIR, point["gm_over_id"])
+    assert by_ratio["vgs"] == pytest.approx(0.7, abs=5e-3)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(gmid.TableError, match="missing"):
+        gmid.Table(tmp_path / "absent.csv")
+
+
+def test_garbled_table_fails(tmp_path):
+    text = gmid.TABLE.read_text().splitlines()
+    text[2] = text[2].replace("tt,nfet,0.5", "tt,nfet,half", 1)
+    path = tmp_path / "garbled.csv"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(gmid.TableError, match=":3: cannot read"):
+        gmid.Table(path)
+
+
+def test_table_without_generator_line_fails(tmp_path):
+    path = tmp_path / "bare.csv"
+    path.write_text("\n".join(gmid.TABLE.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(gmid.TableError, match="generator"):
+        gmid.Table(path)
+
+
+def test_point_outside_the_table_fails():
+    with pytest.raises(gmid.TableError, match="outside the table"):
+        gmid.Table().at_density("tt", gmid.PAIR, 1.0)
+
+
+def test_resistor_fit_matches_its_rows():
+    resistor = gmid.Resistor()
+    assert resistor.resistance("tt", 4.0) == pytest.approx(4943, rel=0.01)
+    with pytest.raises(gmid.TableError, match="below the heads"):
+        resistor.length("tt", 100.0)
