@@ -164,7 +164,7 @@ def _layout_rows(design: Design) -> dict:
             left, right, body = nodes
             if body != ground:
                 raise LayoutError(f"{name}: resistor body on {body}, the layout puts it on {ground}")
-            resistors.append(_tcl_list(name, "resistor", parameters["l"], left, right))
+            resistors.append((name, "resistor", parameters["l"], left, right))
             continue
         if model not in (NFET, PFET):
             raise LayoutError(f"{name}: no layout rule for {model}")
@@ -202,12 +202,12 @@ def _layout_rows(design: Design) -> dict:
     dummy = inp[0][1:4] + (1, ground, ground, ground)
     pair = [("XDUMMYL",) + dummy] + pair + [("XDUMMYR",) + dummy]
 
-    rows = [("tail", "psub", tail), ("pair", "psub", pair), ("cmfb", "psub", middle),
+    # The degeneration sits at the end of the short middle row, clear of the pair's dummies.
+    rows = [("tail", "psub", tail), ("pair", "psub", pair), ("cmfb", "psub", middle + resistors),
             ("load", "nwell", loads)]
     return {
-        "rows": [{"name": row, "well": well,
-                  "devices": [_tcl_list(*entry) for entry in entries] + (resistors if row == "cmfb" else [])}
-                 for row, well, entries in rows if entries or (row == "cmfb" and resistors)],
+        "rows": [{"name": row, "well": well, "devices": [_tcl_list(*entry) for entry in entries]}
+                 for row, well, entries in rows if entries],
         "ports": _tcl_list(*ports),
         "ground": ground,
         "supply": supply,
@@ -249,7 +249,7 @@ def build_gds(design: Design, out_dir: Path) -> Path:
     log.write_text(result.stdout)
 
     if result.returncode != 0 or not gds.is_file():
-        tail = "\n".join(result.stdout.splitlines()[-20:])
+        last_lines = "\n".join(result.stdout.splitlines()[-20:])
         reason = f"exit status {result.returncode}" if result.returncode else "no GDS written"
-        raise LayoutError(f"Magic failed on {script} ({reason}), log in {log}:\n{tail}")
+        raise LayoutError(f"Magic failed on {script} ({reason}), log in {log}:\n{last_lines}")
     return gds
