@@ -42,13 +42,13 @@ set supply VDD
 
 # Wiring rules in nm. Metal1 runs vertically (stubs, trunks), metal2 horizontally (tracks).
 set track_width 300
-set track_pitch 560
-set track_offset 450
+set track_pitch 480
+set track_offset 400
 set stub_width 260
 set via_size 260
 set wire_end 190
 set trunk_width 300
-set trunk_pitch 600
+set trunk_pitch 500
 set device_gap 600
 set resistor_gap 1500
 set band_gap 300
@@ -254,6 +254,7 @@ foreach {row well devices} $rows {
             lassign [place $instance $cell $x $base] x1 y1 x2 y2
             set dx [expr {$x - $cx1}]
             set dy [expr {$base - $cy1}]
+            # columns alternate source and drain, source first
             set j 0
             foreach column [dict get $cell columns] {
                 set net [expr {$j % 2 ? $drain : $source}]
@@ -399,7 +400,7 @@ dict for {net trunk} $trunks {
         [expr {$x + $half}] [expr {[lindex $ys end] + $wire_end}]
 }
 
-# Tap rings; contacts go down before the layers around them
+# Tap rings, contacts painted before the layers around them
 proc tap_ring {x1 y1 x2 y2 diffusion contact} {
     global tap_width
     set middle [expr {$tap_width / 2}]
