@@ -7,7 +7,7 @@ from cual import gm_ota
 db = pytest.importorskip("klayout.db", reason="the klayout Python module reads the GDS")
 pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not on PATH")
 
-METAL_LAYERS = range(67, 73)
+METAL_LAYERS = range(68, 73)
 DRAWING = 20
 TEXT_PURPOSES = (5, 16)
 
