@@ -76,3 +76,26 @@ def test_malformed_design_points_fail(cases, name, message):
 def test_committed_design_is_what_the_equations_give():
     design = cell.size(cell.PROJECT / "targets" / "bpf_10mhz.toml")
     assert design == gm_ota.load()
+
+
+@pytest.mark.parametrize("values", [[8.0, 0.8], [0.8, 8.0]])
+def test_datasheet_picks_the_value_nearest_the_limit(values):
+    assert cell.corner_worst(values, None, 30) == 8.0
+    assert cell.corner_worst(values, 0.5, None) == 0.8
+    # two-sided: the value with less room to its nearer bound
+    assert cell.corner_worst(values, 0.0, 10.0) == 0.8
+    assert cell.corner_worst(values, 0.7, 100.0) == 0.8
+    assert cell.corner_worst(values, -100.0, 8.5) == 8.0
+
+
+def test_datasheet_refuses_garbled_or_missing_values(tmp_path):
+    with pytest.raises(FileNotFoundError, match="signoff run"):
+        cell.read_signoff_values(tmp_path / "absent.csv")
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\nota_gm,tt,lots,uS,layout\n")
+    with pytest.raises(ValueError, match=":2: cannot read the value 'lots'"):
+        cell.read_signoff_values(garbled)
+    short = tmp_path / "short.csv"
+    short.write_text("row,where,value,unit,netlist\nota_gm,tt,141.9,uS,layout\n")
+    with pytest.raises(ValueError, match="no value of row ota_gm at ss"):
+        cell.figures_text(cell.read_signoff_values(short), "a test")

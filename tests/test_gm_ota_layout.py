@@ -1,11 +1,7 @@
-import shutil
-
+import klayout.db as db
 import pytest
 
 from cual import gm_ota
-
-db = pytest.importorskip("klayout.db", reason="the klayout Python module reads the GDS")
-pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not on PATH")
 
 METAL_LAYERS = range(68, 73)
 DRAWING = 20

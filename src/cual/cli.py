@@ -34,6 +34,14 @@ def command_rows(arguments) -> int:
     return 0
 
 
+def command_datasheet(arguments) -> int:
+    values = cell.read_signoff_values(cell.SIGNOFF_VALUES)
+    path = Path(arguments.out)
+    path.write_text(cell.figures_text(values, arguments.made_by))
+    print(f"wrote {path}")
+    return 0
+
+
 def command_views(arguments) -> int:
     for path in cell.write_views(gm_ota.load(), Path(arguments.out)):
         print(f"wrote {path}")
@@ -95,6 +103,11 @@ def main(argv: list[str] | None = None) -> int:
     rows.add_argument("--out", default=str(cell.ROWS))
     rows.set_defaults(run=command_rows)
 
+    datasheet = commands.add_parser("datasheet", help="write the cell's figures from the last sign-off run")
+    datasheet.add_argument("--made-by", dest="made_by", required=True, help="the command and commit that made the figures")
+    datasheet.add_argument("--out", default=str(cell.FIGURES_DOC))
+    datasheet.set_defaults(run=command_datasheet)
+
     views = commands.add_parser("views", help="write the cell's netlist and Magic script")
     views.add_argument("--out", default=str(gm_ota.BLOCK))
     views.set_defaults(run=command_views)
@@ -113,7 +126,8 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (ngspice.SimulationError, gm_ota.DesignError, gmid.TableError, cell.TargetError) as error:
+    except (ngspice.SimulationError, gm_ota.DesignError, gm_ota.LayoutError, gmid.TableError, cell.TargetError,
+            FileNotFoundError, ValueError) as error:
         print(f"cual: {error}", file=sys.stderr)
         return 1
 
