@@ -16,6 +16,15 @@ def test_hand_values():
     assert equations.leverage(0.7, 300e-6, 3333.3) == pytest.approx(0.7 / 1.5, rel=1e-4)
 
 
+def test_body_effect_raises_the_degeneration():
+    # 227 uS and 46 uS per side with 4426 ohm between the sources: D = 1.60, Gm = 141.6 uS
+    assert equations.degeneration(227e-6, 4426, 46e-6) == pytest.approx(1.604, rel=1e-3)
+    assert equations.gm_differential(227e-6, 4426, 46e-6) == pytest.approx(141.5e-6, rel=1e-3)
+    # the resistor's noise is referred to the input through 1 + gmb/gm
+    resistor_only = equations.input_noise_density(0.0, 0.0, 0.0, 227e-6, 4426, 27, 46e-6)
+    assert resistor_only == pytest.approx(math.sqrt(4 * equations.kt(27) * 4426) * (1 + 46 / 227), rel=1e-6)
+
+
 def test_noise_of_an_undegenerated_pair():
     # without Rs the pair alone gives 2 S / gm^2
     s_pair = 4 * equations.kt(27) * 0.8 * 200e-6

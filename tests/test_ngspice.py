@@ -60,3 +60,13 @@ def test_each_run_has_its_own_folder(cases):
     assert first.folder != second.folder
     spiceinit = (first.folder / ".spiceinit").read_text()
     assert "set num_threads=1" in spiceinit and f"set rndseed={ngspice.SEED}" in spiceinit
+
+
+def test_seed_fixes_the_mismatch_draw(cases):
+    mismatch = ngspice.Corner("mm", "tt_mm")
+    deck = cases / "mismatch_resistor.sp"
+    first = ngspice.run(deck, "test_seed_a", mismatch, seed=7)["r_ohm"]
+    again = ngspice.run(deck, "test_seed_b", mismatch, seed=7)["r_ohm"]
+    other = ngspice.run(deck, "test_seed_c", mismatch, seed=8)["r_ohm"]
+    assert first == again
+    assert first != other

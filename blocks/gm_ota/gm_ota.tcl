@@ -25,7 +25,7 @@ set rows {
         {XMC2 nfet 0.5 1 1 CA CMD VCM}
         {XMC3 nfet 0.5 1 1 CB VDD OUTN}
         {XMC4 nfet 0.5 1 1 CB CMD VCM}
-        {XRS resistor 3.48 SA SB}
+        {XRS resistor 2.73 SA SB}
     }
     load nwell {
         {XMPF pfet 5.19 2 1 VDD VBP VBP}

@@ -20,14 +20,18 @@ def kt(temp_c: float) -> float:
 
 # transconductance
 
-def degeneration(gm: float, rs: float) -> float:
-    """D = 1 + gm*Rs/2, with gm of one device and Rs between the two sources."""
-    return 1.0 + gm * rs / 2.0
+def degeneration(gm: float, rs: float, gmb: float = 0.0) -> float:
+    """D = 1 + (gm + gmb) Rs / 2, with gm and gmb of one side and Rs between the two sources.
+
+    The pair's bulk is on VSS, so each source that Rs moves also moves its
+    threshold. Without that body effect (gmb = 0) this is 1 + gm Rs / 2.
+    """
+    return 1.0 + (gm + gmb) * rs / 2.0
 
 
-def gm_differential(gm: float, rs: float) -> float:
+def gm_differential(gm: float, rs: float, gmb: float = 0.0) -> float:
     """Differential transconductance (dIp - dIn)/vid of the degenerated pair."""
-    return gm / degeneration(gm, rs)
+    return gm / degeneration(gm, rs, gmb)
 
 
 def unity_gain_hz(gm_diff: float, c_float: float) -> float:
@@ -41,19 +45,19 @@ def gm_for_unity_gain(f_hz: float, c_float: float) -> float:
 
 # output conductance
 
-def output_conductance(gds_pair: float, gm_pair: float, rs: float, gds_load: float) -> float:
+def output_conductance(gds_pair: float, gm_pair: float, rs: float, gds_load: float, gmb_pair: float = 0.0) -> float:
     """Differential output conductance (dIp - dIn)/dvod, which equals one side's conductance.
 
     Half of Rs degenerates each device, so its drain conductance falls by D.
     """
-    return gds_pair / degeneration(gm_pair, rs) + gds_load
+    return gds_pair / degeneration(gm_pair, rs, gmb_pair) + gds_load
 
 
 # trim leverage
 
-def leverage(a: float, gm: float, rs: float) -> float:
+def leverage(a: float, gm: float, rs: float, gmb: float = 0.0) -> float:
     """d ln Gm / d ln I of the degenerated pair, from a = d ln gm / d ln I of one device."""
-    return a / degeneration(gm, rs)
+    return a / degeneration(gm, rs, gmb)
 
 
 def log_slope(x: np.ndarray, y: np.ndarray, at: float) -> float:
@@ -69,16 +73,18 @@ def log_slope(x: np.ndarray, y: np.ndarray, at: float) -> float:
 # noise
 
 def input_noise_density(s_pair: float, s_tail: float, s_load: float, gm_pair: float, rs: float,
-                        temp_c: float) -> float:
+                        temp_c: float, gmb_pair: float = 0.0) -> float:
     """Input-referred differential noise density (V/rtHz) of the cell.
 
-    s_* are drain current noise densities (A^2/Hz) of one device of each kind.
-    Common-mode feedback noise reaches both loads alike and cancels.
+    s_* are drain current noise densities (A^2/Hz) of one side's pair, tail and
+    loads. Common-mode feedback noise reaches both loads alike and cancels.
+    Rs's own noise moves the sources, so body effect scales it by 1 + gmb/gm.
     """
-    d = degeneration(gm_pair, rs)
+    d = degeneration(gm_pair, rs, gmb_pair)
     big_gm = gm_pair / d
     output = 2 * s_pair / d**2 + 2 * s_tail * ((d - 1) / d) ** 2 + 2 * s_load
-    return math.sqrt(output / big_gm**2 + 4 * kt(temp_c) * rs)
+    resistor = 4 * kt(temp_c) * rs * (1 + gmb_pair / gm_pair) ** 2
+    return math.sqrt(output / big_gm**2 + resistor)
 
 
 # large signal
@@ -163,7 +169,8 @@ def size(target: CellTarget, table: Table, resistor: Resistor) -> gm_ota.Design:
     gm = target.degeneration * big_gm
     pair = table.at_gm_over_id(corner, PAIR, gm / tail_current)
     pair_w = tail_current / pair["id_per_um"]
-    rs = 2 * (target.degeneration - 1) / gm
+    gmb = pair["gmb_over_id"] * tail_current
+    rs = 2 * (target.degeneration - 1) / (gm + gmb)
 
     load = table.at_gm_over_id(corner, LOAD, target.load_gm_over_id)
     control = table.at_gm_over_id(corner, CONTROL, target.control_gm_over_id)
@@ -210,27 +217,29 @@ def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, res
     rs = resistor.resistance(corner, design.degeneration.l)
 
     gm = pair["gm_over_id"] * tail_current
-    big_gm = gm_differential(gm, rs)
+    gmb = pair["gmb_over_id"] * tail_current
+    big_gm = gm_differential(gm, rs, gmb)
     curve = table.curve(corner, PAIR)
     a = log_slope(curve["id_per_um"], curve["gm_over_id"] * curve["id_per_um"], tail_current / pair_w)
     gout = output_conductance(pair["gds_over_id"] * tail_current, gm, rs,
-                              load["gds_over_id"] * fixed_current + control["gds_over_id"] * control_current)
+                              load["gds_over_id"] * fixed_current + control["gds_over_id"] * control_current, gmb)
 
     def vgs_of_current(current):
         return np.interp(np.log(current / pair_w), np.log(curve["id_per_um"]), curve["vgs"])
 
-    vid, iod = transfer(vgs_of_current, tail_current, rs)
+    # body effect adds gmb/gm of the resistor's drop to the threshold difference
+    vid, iod = transfer(vgs_of_current, tail_current, rs * (1 + gmb / gm))
     small = gm_at(vid, iod, 0.0)
     noise = input_noise_density(
         pair["sid_per_um"] * pair_w,
         tail["sid_per_um"] * design.tail.w * design.tail.nf,
         load["sid_per_um"] * design.load.w * design.load.nf + control["sid_per_um"] * design.control.w,
-        gm, rs, temp_c)
+        gm, rs, temp_c, gmb)
     return Prediction(
         corner=corner,
         gm_us=big_gm * 1e6,
-        degeneration=degeneration(gm, rs),
-        leverage=leverage(a, gm, rs),
+        degeneration=degeneration(gm, rs, gmb),
+        leverage=leverage(a, gm, rs, gmb),
         gout_us=gout * 1e6,
         ugf_mhz=unity_gain_hz(big_gm, c_float) / 1e6,
         gm50_ratio=min(gm_at(vid, iod, 0.05), gm_at(vid, iod, -0.05)) / small,

@@ -44,7 +44,7 @@ LOAD = Bias("pfet", 2.0, 0.85, 0.0, 5.0)
 CONTROL = Bias("pfet", 0.5, 0.85, 0.0, 1.3)
 SWEEPS = [PAIR, TAIL, DIODE, LOAD, CONTROL]
 
-COLUMNS = ["corner", "device", "l", "vds", "vsb", "w", "vgs", "id_per_um", "gm_over_id",
+COLUMNS = ["corner", "device", "l", "vds", "vsb", "w", "vgs", "id_per_um", "gm_over_id", "gmb_over_id",
            "gds_over_id", "sid_per_um", "sid_thermal_per_um", "cgg_per_um"]
 
 
@@ -53,7 +53,7 @@ def model(device: str) -> str:
 
 
 def deck(bias: Bias, vgs_values: list[float], w: float | None = None) -> str:
-    """A deck that prints id, gm, gds, cgg and the drain noise at 10 MHz for each gate voltage."""
+    """A deck that prints id, gm, gmb, gds, cgg and the drain noise at 10 MHz for each gate voltage."""
     sign = 1 if bias.device == "nfet" else -1
     w = w or bias.w
     name = f"@m.xdut.m{model(bias.device)}"
@@ -77,8 +77,9 @@ def deck(bias: Bias, vgs_values: list[float], w: float | None = None) -> str:
             f"let id_{index} = abs({name}[id])",
             f"let gm_{index} = abs({name}[gm])",
             f"let gds_{index} = abs({name}[gds])",
+            f"let gmb_{index} = abs({name}[gmbs])",
             f"let cgg_{index} = abs({name}[cgg])",
-            f"print id_{index} gm_{index} gds_{index} cgg_{index}",
+            f"print id_{index} gm_{index} gds_{index} gmb_{index} cgg_{index}",
             f"noise v(n) vg lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
             f'echo "in_{index} = $&onoise_spectrum"',
             f"noise v(n) vg lin 1 {THERMAL_HZ:g} {THERMAL_HZ:g}",
@@ -107,6 +108,7 @@ def measure(bias: Bias, corner: ngspice.Corner, vgs_values: list[float], w: floa
             "vgs": vgs,
             "id_per_um": current / w,
             "gm_over_id": result[f"gm_{index}"] / current,
+            "gmb_over_id": result[f"gmb_{index}"] / current,
             "gds_over_id": result[f"gds_{index}"] / current,
             "sid_per_um": result[f"in_{index}"] ** 2 / w,
             "sid_thermal_per_um": result[f"inth_{index}"] ** 2 / w,

@@ -150,8 +150,12 @@ def write_spiceinit(folder: Path, seed: int) -> None:
     (folder / ".spiceinit").write_text(text)
 
 
-def compose(deck: str, header: str = "", includes: list[Path] | None = None) -> str:
-    """Put the models and cells after the deck's title line."""
+def compose(deck: str, header: str = "", includes: list[Path] | None = None, seed: int = SEED) -> str:
+    """Put the models and cells after the deck's title line.
+
+    ngspice draws the kit's mismatch while it parses, before .spiceinit's
+    rndseed takes hold, so the seed must also be an option in the deck.
+    """
     lines = deck.splitlines()
     if not lines or not lines[0].strip():
         raise SimulationError("a deck must begin with a title line")
@@ -161,7 +165,7 @@ def compose(deck: str, header: str = "", includes: list[Path] | None = None) -> 
         if not path.is_file():
             raise SimulationError(f"included file {path} is missing")
         extra.append(f'.include "{path.resolve()}"')
-    extra.append(".option num_threads=1")
+    extra.append(f".option num_threads=1 seed={seed}")
     return "\n".join([lines[0], *extra, *lines[1:]]) + "\n"
 
 
@@ -212,7 +216,7 @@ def run(
     folder = run_folder(name)
     write_spiceinit(folder, seed)
     netlist = folder / "deck.sp"
-    netlist.write_text(compose(text, header, includes))
+    netlist.write_text(compose(text, header, includes, seed))
 
     if not NGspiceSimulator.is_available():
         raise SimulationError("ngspice is not on PATH")
