@@ -126,7 +126,15 @@ def drift_case() -> None:
                   f" ({change_pct(ugf, room[f'ugf_{scheme}_mhz']):+.2f} %)")
 
 
+def common_mode_case() -> None:
+    print("case 1: common mode of the first cut after a 20 mV step of VCM, tt")
+    first_cut = HERE / "gm_ota_first_cut.spice"
+    result = ngspice.run(HERE / "cm_first_cut.sp", "second_review_cm_first_cut", ngspice.CORNERS["tt"], [first_cut])
+    print(f"  swing {result['swing_mv']:.0f} mVpp from 300 to 400 ns, ringing at {result['ring_mhz']:.0f} MHz")
+
+
 if __name__ == "__main__":
+    common_mode_case()
     noise_case()
     psrr_case()
     drift_case()
