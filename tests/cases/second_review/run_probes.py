@@ -131,6 +131,12 @@ def common_mode_case() -> None:
     first_cut = HERE / "gm_ota_first_cut.spice"
     result = ngspice.run(HERE / "cm_first_cut.sp", "second_review_cm_first_cut", ngspice.CORNERS["tt"], [first_cut])
     print(f"  swing {result['swing_mv']:.0f} mVpp from 300 to 400 ns, ringing at {result['ring_mhz']:.0f} MHz")
+    print("case 1: the cell's common mode after the step with its inputs following VCM")
+    for corner in ("tt", "ss", "ff"):
+        result = simulate(HERE / "cm_inputs_follow.sp", f"cm_inputs_follow_{corner}", ngspice.CORNERS[corner])
+        for bias, before, after, settle in zip((2.5, 5, 10), result.all("ocm_before"), result.all("ocm_after"),
+                                               result.all("cm_settle_ns")):
+            print(f"  {corner} at {bias:g} uA: moved {1000 * (after - before):+.1f} mV, settled in {settle:.0f} ns")
 
 
 if __name__ == "__main__":

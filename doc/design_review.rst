@@ -1,0 +1,161 @@
+Design review table
+===================
+
+The plan of the biquad was reviewed before any design work, and its nine findings are listed here with what
+covers each one in this project. A second review of the plan raised five more cases, which follow. Where a
+finding concerns a part that is not built yet, the row of ``signoff/pending`` that holds that part is named,
+and the rule goes with that part when it is built. Only the gm cell, ``gm_ota``, is built so far.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 8 22 26
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - f0 off by a factor of 2
+     - gm/(1 + gm Rs/2) is the differential current per differential volt, but a floating capacitor carries
+       one side's current, so 150 uS with 2.4 pF gives 4.97 MHz.
+     - major
+     - unity gain at Gm/(2C), C about 1.2 pF
+     - ``tests/test_equations.py``: the hand value of 150 uS into 1.2 pF (9.95 MHz), and the equations'
+       unity-gain frequency against the cell driving a floating MIM plate within 10 % (9.85 against
+       9.88 MHz at tt). The behavioural biquad within 2 % is ``cual:size:equations``.
+   * - 2
+     - Q moves with the trim through output conductance
+     - At the ss tuned code, 2.2 times the current gives 2.2 times g, and Q falls to 3.6 to 4.0.
+     - major
+     - model g at each code, hold g below a fifth of the damping, Gm_q from repeated units
+     - row ``ota_gout`` (1.66 uS at tt after extraction) and the equations' g within 10 % of it; the
+       biquad's ``q_tuned`` at ss and ff is ``biquad:spec:q_tuned``.
+   * - 3
+     - trim leverage about 0.45
+     - L = a/D, so L = 0.45 at D = 1.5; the ss tuned code needs about 2.2 times the tt current.
+     - blocker
+     - D near 1.5, DAC cells weighted from the leverage per code, current held at ss
+     - row ``ota_leverage``: 0.48 at tt, falling from 0.55 to 0.42 across half to double bias. The weighted
+       DAC and the trim rows are ``cual:size:equations`` and ``biquad:spec:trim_step``.
+   * - 4
+     - THD fails, worst at ff
+     - At H0 = 5 the pairs see 250 mV and clip; at ff the signal-to-bias ratio is 1.8 times tt's.
+     - blocker
+     - H0 about 2, node B scaled down, linear range sized at ff
+     - rows ``ota_linear_p150`` and ``ota_linear_m150``: incremental Gm at 150 mV is 0.56 of Gm at 0 at ff
+       against 0.68 at tt, so ff binds as found. The THD bench is ``biquad:spec:thd``.
+   * - 5
+     - noise fails at ss
+     - kT is 1.33 times tt's at 125 C and D rises with the code; flicker adds about 6 nV/rtHz per device.
+     - blocker
+     - noise held at ss and ff with tails, loads and flicker in the model
+     - row ``ota_noise`` at every corner and ``tests/test_equations.py``: the equations, with tails, loads,
+       flicker and body effect, against the cell's ``.noise`` within 10 % (28.2 against 28.0 nV/rtHz at
+       tt). The biquad's noise is ``biquad:spec:noise``.
+   * - 6
+     - no step lays out or extracts a returned point
+     - A patched optimiser that reports its estimate changes nothing.
+     - blocker
+     - ``cual size`` builds, extracts and re-simulates the point
+     - not built: ``cual:invariant:area``, ``cual:invariant:resimulation``, ``cual:fault:area_estimate``.
+   * - 7
+     - the W-cut and MIM faults can pass after the trim retunes
+     - Halving one shared unit moves every pair together; halving half of C_A is trimmed back.
+     - blocker
+     - fault sizes from the equations; fault rows on the locked pending list
+     - not built: ``cual:fault:mim_halved``, ``cual:fault:input_w_cut``.
+   * - 8
+     - the committed report is never rebuilt in CI
+     - A template change grows the block and lands with the old area in the report.
+     - minor
+     - ``make test`` regenerates the report and fails on a difference
+     - for the cell, three ``[[rebuilt]]`` entries hold the committed netlist, Magic script and sign-off
+       rows equal to the ones ``make build`` writes in CI. The biquad's report is ``cual:report``.
+   * - 9
+     - the CI budget cannot absorb the trim searches
+     - 57 runs of 16 codes leave about 2.3 s a step on 2 cores.
+     - major
+     - ``alter`` on the trim sources, bisection elsewhere, stage times measured
+     - ``doc/ci_budget.rst`` holds each stage's measured time. The tt_mm trim run it should start with does
+       not exist until the biquad does.
+
+Cases of the second review
+--------------------------
+
+Each case was checked with the shortest simulation at the level that exists, the gm cell. The decks and
+the script that runs them are in ``tests/cases/second_review/``, and every number below comes from
+``python tests/cases/second_review/run_probes.py`` at commit 6233b5c, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 40 36
+
+   * - #
+     - case
+     - what the simulation showed
+     - outcome
+   * - 1
+     - the common-mode loop can be unstable, and the floating capacitors do not load it
+     - Held, in the cell itself. The first cut (kept as ``gm_ota_first_cut.spice``), with the feedback
+       diode driving all of each load through a 1:3 mirror, rings at 132 MHz with 631 mV peak to peak of
+       common mode after a 20 mV step of VCM at tt. Its second pole sat near 20 MHz, on the node that
+       carries the loads' gates.
+     - Fixed in ``gm_ota``: the feedback steers a third of each load through short devices, with a small,
+       long sensing pair. The ``ota_cm`` bench steps VCM at half, nominal and double bias at every corner,
+       and rows ``ota_cm_overshoot`` (at most 30 %, worst 8.0 %) and ``ota_cm_settle`` (at most 100 ns,
+       worst 30 ns) hold it, from ``signoff run signoff/biquad.toml`` at commit 045d8ed. For the biquad, whose nodes share loads and one feedback loop
+       each, the same step at the lowest, tuned and highest codes goes with ``cual:cell:biquad``.
+   * - 2
+     - bias start-up is never simulated from power-off
+     - Partly checked. The cell, with every node discharged and its bias current ramped with VDD, reaches
+       its operating point after fast (10 ns) and slow (10 us) ramps at every corner. The beta-multiplier
+       that would have the zero-current state does not exist yet.
+     - The cell's common-mode loop does not stick at a rail: rows ``ota_powerup_fast`` and
+       ``ota_powerup_slow``. The bias start-up bench, over corners and crossings, goes with
+       ``cual:cell:biquad``.
+   * - 3
+     - the noise budget leaves out the loads, and with them ss misses 60 nV/rtHz
+     - Held, and by more than the case says. At ss the cell gives 34.2 nV/rtHz, of which the loads are
+       23 % of the power, the pairs 60 % (flicker 14.8 of their 26.4 nV/rtHz), the tails 7 % and Rs 11 %.
+       With the plan's weights (Gm 150 uS, Gm_in 60 uS, Gm_q 30 uS) every transconductor would need
+       14.9 nV/rtHz or less, and this cell scaled to 167 uS would give about 121 nV/rtHz at ss for the
+       biquad, 106 without its loads.
+     - Still open for the biquad: the noise row is ``biquad:spec:noise`` and the first cut that must show a
+       point meeting noise, THD and current together is ``cual:size:equations``. The cell's equations
+       already count tails, loads, flicker and body effect.
+   * - 4
+     - PSRR passes by symmetry
+     - Held in kind. With a 1 V source in series with VDD, the nominal cell's differential output gives
+       299 dB at 1 MHz, which is numerical symmetry alone. Ten tt_mm samples give 60 to 75 dB (70 to 115 dB
+       with the input offset nulled), above the 40 dB stretch limit at this level, with an ideal bias and
+       an ideal VCM.
+     - Not built yet: the psrr bench of the biquad must run on the 40 tt_mm samples, quote the worst, and
+       take signal and supply gain both at 1 MHz. Its row is the stretch row ``psrr``, not on the pending
+       list, so it goes with ``cual:cell:biquad``.
+   * - 5
+     - the planned bias cannot meet the 3 % drift row
+     - Partly held. ``res_high_po_0p35`` rises 5.15 % from 27 to 125 C. With a fixed 5 uA bias the cell's
+       unity-gain frequency falls 12.1 %, and with a bias current that scales as 1/R it falls 14.3 %. With
+       an ideal constant-gm bias (the bias diode's gm times R held) it falls only 1.9 %, and 1.0 % at
+       -40 C.
+     - Not built yet: the beta-multiplier must hold gm times R, not I times R, and its own drift is
+       measured when it exists (``cual:cell:biquad``; the drift row is a stretch row).
+
+Two further points came out of these runs. ngspice draws the kit's mismatch while it parses the deck, before
+``.spiceinit`` sets its seed, so fixed seeds did not fix the draws. The runner now writes the seed as a
+deck option too, and ``tests/test_ngspice.py`` holds two runs with one seed equal and runs with two seeds
+apart. The plan's Gm = gm/(1 + gm Rs/2) leaves out body effect, which reads Gm 6 % high at this design
+point, so the equations now use D = 1 + (gm + gmb) Rs/2.
+
+A third point is open for the biquad. With its inputs following VCM, as they do when they come from other
+nodes, the cell at double bias loses its common mode after a 20 mV step of VCM: the output common mode moves
+the wrong way, by 7.3 mV at tt and 27.5 mV at ss instead of following the step, although it settles within
+33 ns (``cm_inputs_follow.sp`` in the same run). The tails' drains sit near 0.17 V there
+and the pair's source follows its input, so the tail current follows the input common mode faster than the
+feedback can correct. The ss tuned code needs about 2.2 times the tt current, so the biquad's headroom at
+that code must be shown in ``cual:size:equations`` before its layout.
