@@ -89,7 +89,7 @@ Cases of the second review
 
 Each case was checked with the shortest simulation at the level that exists, the gm cell. The decks and
 the script that runs them are in ``tests/cases/second_review/``, and every number below comes from
-``python tests/cases/second_review/run_probes.py`` at commit 6233b5c, unless another run is named.
+``python tests/cases/second_review/run_probes.py`` at commit f1259e2, unless another run is named.
 
 .. list-table::
    :header-rows: 1
