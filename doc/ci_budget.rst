@@ -1,0 +1,48 @@
+CI budget
+=========
+
+CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent. The table holds
+the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME, at commit 4a3c9b1.
+The first column is this machine with its 8 cores. The second is the same run held to two of them with
+``taskset -c 0,1``, which stands in for a 2-core machine but shares its memory and disk with the other six.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - budget on 2 cores
+     - 8 cores
+     - 2 cores (taskset)
+   * - install (venv and pip)
+     - 5 min
+     - 33 s
+     - 30 s
+   * - build (views, rows, Magic layout)
+     - 3 min
+     - 1 s
+     - 2 s
+   * - pytest
+     - 10 min
+     - 9 s
+     - 9 s
+   * - sign-off: DRC, LVS, PEX
+     - 10 min
+     - 8 s
+     - 9 s
+   * - sign-off: spec at 3 corners
+     - 15 min
+     - 8 s
+     - 25 s
+   * - sign-off: faults
+     - 7 min
+     - none listed
+     - none listed
+   * - whole run
+     - 50 min
+     - 52 s
+     - 68 s
+
+Only the gm cell is built, so these are the times of its four benches at three corners, its layout and its
+tests. The plan asks for the first number here to be one tt_mm trim run on the extracted biquad. That run
+cannot be made until the biquad exists, so the budget of the trim searches (design review, finding 9) is
+still unmeasured.
