@@ -1,7 +1,8 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent. The table holds
+CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent ("Cual
+architecture", section CI). The table holds
 the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME, at commit 4a3c9b1.
 The first column is this machine with its 8 cores. The second is the same run held to two of them with
 ``taskset -c 0,1``, which stands in for a 2-core machine but shares its memory and disk with the other six.
@@ -43,6 +44,6 @@ The first column is this machine with its 8 cores. The second is the same run he
      - 68 s
 
 Only the gm cell is built, so these are the times of its four benches at three corners, its layout and its
-tests. The plan asks for the first number here to be one tt_mm trim run on the extracted biquad. That run
-cannot be made until the biquad exists, so the budget of the trim searches (design review, finding 9) is
-still unmeasured.
+tests. "Cual architecture", section CI, asks for the first number here to be one tt_mm trim run on the
+extracted biquad. That run cannot be made until the biquad exists, so the budget of the trim searches
+("Design review of the architecture", finding 9) is still unmeasured.

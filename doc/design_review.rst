@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-The plan of the biquad was reviewed before any design work, and its nine findings are listed here with what
-covers each one in this project. A second review of the plan raised five more cases, which follow. Where a
+The plan of the biquad ("Cual architecture") was reviewed before any design work, in "Design review of the
+architecture". Its nine findings are listed here with what covers each one in this project. A second review
+of the plan raised five more cases, which follow. Where a
 finding concerns a part that is not built yet, the row of ``signoff/pending`` that holds that part is named,
 and the rule goes with that part when it is built. Only the gm cell, ``gm_ota``, is built so far.
 
@@ -108,7 +109,8 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
      - Fixed in ``gm_ota``: the feedback steers a third of each load through short devices, with a small,
        long sensing pair. The ``ota_cm`` bench steps VCM at half, nominal and double bias at every corner,
        and rows ``ota_cm_overshoot`` (at most 30 %, worst 8.0 %) and ``ota_cm_settle`` (at most 100 ns,
-       worst 30 ns) hold it, from ``signoff run signoff/biquad.toml`` at commit 045d8ed. For the biquad, whose nodes share loads and one feedback loop
+       worst 30 ns) hold it, from ``signoff run signoff/biquad.toml`` at commit 045d8ed. The planted
+       fault ``cm_first_cut`` puts the first cut back, and ``ota_cm_settle`` catches it. For the biquad, whose nodes share loads and one feedback loop
        each, the same step at the lowest, tuned and highest codes goes with ``cual:cell:biquad``.
    * - 2
      - bias start-up is never simulated from power-off
@@ -122,7 +124,7 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
      - the noise budget leaves out the loads, and with them ss misses 60 nV/rtHz
      - Held, and by more than the case says. At ss the cell gives 34.2 nV/rtHz, of which the loads are
        23 % of the power, the pairs 60 % (flicker 14.8 of their 26.4 nV/rtHz), the tails 7 % and Rs 11 %.
-       With the plan's weights (Gm 150 uS, Gm_in 60 uS, Gm_q 30 uS) every transconductor would need
+       With the weights of "Cual architecture", section Noise (Gm 150 uS, Gm_in 60 uS, Gm_q 30 uS), every transconductor would need
        14.9 nV/rtHz or less, and this cell scaled to 167 uS would give about 121 nV/rtHz at ss for the
        biquad, 106 without its loads.
      - Still open for the biquad: the noise row is ``biquad:spec:noise`` and the first cut that must show a
@@ -149,7 +151,7 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
 Two further points came out of these runs. ngspice draws the kit's mismatch while it parses the deck, before
 ``.spiceinit`` sets its seed, so fixed seeds did not fix the draws. The runner now writes the seed as a
 deck option too, and ``tests/test_ngspice.py`` holds two runs with one seed equal and runs with two seeds
-apart. The plan's Gm = gm/(1 + gm Rs/2) leaves out body effect, which reads Gm 6 % high at this design
+apart. The Gm = gm/(1 + gm Rs/2) of "Cual architecture", section The proving block, leaves out body effect, which reads Gm 6 % high at this design
 point, so the equations now use D = 1 + (gm + gmb) Rs/2.
 
 A third point is open for the biquad. With its inputs following VCM, as they do when they come from other

@@ -71,3 +71,27 @@ def test_resistor_fit_matches_its_rows():
     assert resistor.resistance("tt", 4.0) == pytest.approx(4943, rel=0.01)
     with pytest.raises(gmid.TableError, match="below the heads"):
         resistor.length("tt", 100.0)
+
+
+def test_resistor_fit_against_a_second_run():
+    # an AC current at 1 kHz through a length the table does not hold
+    deck = "\n".join([
+        "* second opinion on res_high_po_0p35",
+        "XR1 a 0 0 sky130_fd_pr__res_high_po_0p35 l=3",
+        "Va a 0 dc 0 ac 1",
+        ".control",
+        "ac lin 1 1e3 1e3",
+        "let r_ohm = 1/abs(real(i(va)))",
+        "print r_ohm",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    result = ngspice.run(deck, "test_resistor_second", ngspice.CORNERS["tt"])
+    assert gmid.Resistor().resistance("tt", 3.0) == pytest.approx(result["r_ohm"], rel=0.005)
+
+
+def test_capacitor_against_the_hand_value():
+    # 2 fF/um2 over the plate grown by 0.15 um on each side length
+    assert gmid.capacitance("tt", 24.5) == pytest.approx(2e-15 * (24.5 + 0.15) ** 2, rel=1e-3)
+    with pytest.raises(gmid.TableError, match="no 30 um plate"):
+        gmid.capacitance("tt", 30.0)
