@@ -58,6 +58,8 @@ def command_build(arguments) -> int:
     print(f"wrote {rows}")
     gds = gm_ota.build_gds(design, cell.BUILD / "gds")
     print(f"wrote {gds}")
+    for path in gmid.generate_all(cell.BUILD / "data"):
+        print(f"wrote {path}")
     return 0
 
 

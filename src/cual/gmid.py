@@ -3,6 +3,8 @@
 from __future__ import annotations
 
 import csv
+import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -118,39 +120,47 @@ def measure(bias: Bias, corner: ngspice.Corner, vgs_values: list[float], w: floa
 
 
 def generate(path: Path = TABLE) -> Path:
-    rows = []
-    for corner in ngspice.CORNERS.values():
-        for bias in SWEEPS:
-            rows += measure(bias, corner, sweep_values())
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(HEADER + "\n")
-        writer = csv.DictWriter(handle, COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
-                             for key, value in row.items()})
-    return path
+    jobs = [(bias, corner) for corner in ngspice.CORNERS.values() for bias in SWEEPS]
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        sweeps = list(pool.map(lambda job: measure(job[0], job[1], sweep_values()), jobs))
+    rows = [[row[column] for column in COLUMNS] for sweep in sweeps for row in sweep]
+    return write_table(path, COLUMNS, rows)
 
 
 class TableError(ValueError):
-    """A gm/Id table that is missing, garbled, or asked for a point it does not hold."""
+    """A table that is missing, garbled, or asked for a point it does not hold."""
+
+
+def write_table(path: Path, columns: list[str], rows: list[list]) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(HEADER + "\n")
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
+    return path
+
+
+def read_table(path: Path, columns: list[str]) -> list[tuple[int, dict]]:
+    """The rows of a generated table with their line numbers, after checking its header."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"table {path} is missing (run `cual gmid`)")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# Generated"):
+        raise TableError(f"{path}: first line must name the generator")
+    reader = csv.DictReader(lines[1:])
+    if reader.fieldnames != columns:
+        raise TableError(f"{path}: columns {reader.fieldnames} are not {columns}")
+    return list(enumerate(reader, 3))
 
 
 class Table:
     def __init__(self, path: Path = TABLE):
-        path = Path(path)
-        if not path.is_file():
-            raise TableError(f"gm/Id table {path} is missing (run `cual gmid`)")
-        lines = path.read_text().splitlines()
-        if not lines or not lines[0].startswith("# Generated"):
-            raise TableError(f"{path}: first line must name the generator")
-        reader = csv.DictReader(lines[1:])
-        if reader.fieldnames != COLUMNS:
-            raise TableError(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
         self.curves: dict[tuple, dict[str, np.ndarray]] = {}
         raw: dict[tuple, list[dict]] = {}
-        for number, row in enumerate(reader, 3):
+        for number, row in read_table(path, COLUMNS):
             try:
                 key = (row["corner"], row["device"], float(row["l"]), float(row["vds"]))
                 values = {column: float(row[column]) for column in COLUMNS[4:]}
@@ -216,31 +226,16 @@ def generate_resistor(path: Path = RESISTOR_TABLE) -> Path:
     rows = []
     for corner in ngspice.CORNERS.values():
         result = ngspice.run(resistor_deck(RESISTOR_LENGTHS), f"resistor_{corner.name}", corner)
-        rows += [(corner.name, length, result[f"r_{index}"]) for index, length in enumerate(RESISTOR_LENGTHS)]
-    with path.open("w", newline="") as handle:
-        handle.write(HEADER + "\n")
-        writer = csv.writer(handle)
-        writer.writerow(RESISTOR_COLUMNS)
-        for corner, length, resistance in rows:
-            writer.writerow([corner, f"{length:g}", f"{resistance:.6g}"])
-    return path
+        rows += [[corner.name, f"{length:g}", result[f"r_{index}"]] for index, length in enumerate(RESISTOR_LENGTHS)]
+    return write_table(path, RESISTOR_COLUMNS, rows)
 
 
 class Resistor:
     """Body resistance per micron and the two heads, fitted per corner from the resistor table."""
 
     def __init__(self, path: Path = RESISTOR_TABLE):
-        path = Path(path)
-        if not path.is_file():
-            raise TableError(f"resistor table {path} is missing (run `cual gmid`)")
-        lines = path.read_text().splitlines()
-        if not lines or not lines[0].startswith("# Generated"):
-            raise TableError(f"{path}: first line must name the generator")
-        reader = csv.DictReader(lines[1:])
-        if reader.fieldnames != RESISTOR_COLUMNS:
-            raise TableError(f"{path}: columns {reader.fieldnames} are not {RESISTOR_COLUMNS}")
         points: dict[str, list[tuple[float, float]]] = {}
-        for number, row in enumerate(reader, 3):
+        for number, row in read_table(path, RESISTOR_COLUMNS):
             try:
                 points.setdefault(row["corner"], []).append((float(row["l"]), float(row["r_ohm"])))
             except (TypeError, ValueError) as error:
@@ -287,27 +282,16 @@ def capacitor_deck(sides: list[float]) -> str:
 
 
 def generate_capacitor(path: Path = CAPACITOR_TABLE) -> Path:
-    with path.open("w", newline="") as handle:
-        handle.write(HEADER + "\n")
-        writer = csv.writer(handle)
-        writer.writerow(CAPACITOR_COLUMNS)
-        for corner in ngspice.CORNERS.values():
-            result = ngspice.run(capacitor_deck(CAPACITOR_SIDES), f"capacitor_{corner.name}", corner)
-            for index, side in enumerate(CAPACITOR_SIDES):
-                writer.writerow([corner.name, f"{side:g}", f"{result[f'c_{index}']:.6g}"])
-    return path
+    rows = []
+    for corner in ngspice.CORNERS.values():
+        result = ngspice.run(capacitor_deck(CAPACITOR_SIDES), f"capacitor_{corner.name}", corner)
+        rows += [[corner.name, f"{side:g}", result[f"c_{index}"]] for index, side in enumerate(CAPACITOR_SIDES)]
+    return write_table(path, CAPACITOR_COLUMNS, rows)
 
 
 def capacitance(corner: str, side: float, path: Path = CAPACITOR_TABLE) -> float:
     """A square cap_mim_m3_1 of one of the tabled sides at one corner."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"capacitor table {path} is missing (run `cual gmid`)")
-    lines = path.read_text().splitlines()
-    reader = csv.DictReader(lines[1:])
-    if reader.fieldnames != CAPACITOR_COLUMNS:
-        raise TableError(f"{path}: columns {reader.fieldnames} are not {CAPACITOR_COLUMNS}")
-    for number, row in enumerate(reader, 3):
+    for number, row in read_table(path, CAPACITOR_COLUMNS):
         try:
             if row["corner"] == corner and float(row["side"]) == side:
                 return float(row["c_f"])
@@ -316,5 +300,8 @@ def capacitance(corner: str, side: float, path: Path = CAPACITOR_TABLE) -> float
     raise TableError(f"{path}: no {side:g} um plate at corner {corner}")
 
 
-def generate_all() -> list[Path]:
-    return [generate(), generate_resistor(), generate_capacitor()]
+def generate_all(folder: Path | None = None) -> list[Path]:
+    if folder is None:
+        return [generate(), generate_resistor(), generate_capacitor()]
+    return [generate(folder / TABLE.name), generate_resistor(folder / RESISTOR_TABLE.name),
+            generate_capacitor(folder / CAPACITOR_TABLE.name)]
