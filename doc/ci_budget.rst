@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent ("Cual
 architecture", section CI). The table holds
-the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME, at commit 4a3c9b1.
+the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME, at commit eee07c1.
 The first column is this machine with its 8 cores. The second is the same run held to two of them with
 ``taskset -c 0,1``, which stands in for a 2-core machine but shares its memory and disk with the other six.
 
@@ -16,32 +16,32 @@ The first column is this machine with its 8 cores. The second is the same run he
      - 2 cores (taskset)
    * - install (venv and pip)
      - 5 min
-     - 33 s
-     - 30 s
-   * - build (views, rows, Magic layout)
+     - 32 s
+     - 32 s
+   * - build (views, rows, tables, Magic layout)
      - 3 min
-     - 1 s
-     - 2 s
+     - 3 s
+     - 7 s
    * - pytest
      - 10 min
      - 9 s
      - 9 s
    * - sign-off: DRC, LVS, PEX
      - 10 min
+     - 7 s
      - 8 s
-     - 9 s
    * - sign-off: spec at 3 corners
      - 15 min
-     - 8 s
-     - 25 s
-   * - sign-off: faults
+     - 9 s
+     - 21 s
+   * - sign-off: faults (one, ``cm_first_cut``)
      - 7 min
-     - none listed
-     - none listed
+     - 9 s
+     - 15 s
    * - whole run
      - 50 min
-     - 52 s
-     - 68 s
+     - 63 s
+     - 85 s
 
 Only the gm cell is built, so these are the times of its four benches at three corners, its layout and its
 tests. "Cual architecture", section CI, asks for the first number here to be one tt_mm trim run on the
