@@ -2,8 +2,8 @@ CI budget
 =========
 
 CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent ("Cual
-architecture", section CI). The table holds
-the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME, at commit eee07c1.
+architecture", section CI). The table holds the wall time of each stage of ``bash .ci/run`` on a fresh clone
+with an empty HOME, at commit eee07c1.
 The first column is this machine with its 8 cores. The second is the same run held to two of them with
 ``taskset -c 0,1``, which stands in for a 2-core machine but shares its memory and disk with the other six.
 
