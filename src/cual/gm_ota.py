@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import os
+import subprocess
 import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -126,7 +128,6 @@ class LayoutError(RuntimeError):
     """The schematic has no layout rule, or Magic did not write the GDS file."""
 
 
-MAGIC_TIMEOUT = 600
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
@@ -221,9 +222,6 @@ def layout(design: Design) -> str:
 
 
 def build_gds(design: Design, out_dir: Path) -> Path:
-    import os
-    import subprocess
-
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     script = out_dir / "gm_ota.tcl"
@@ -240,12 +238,9 @@ def build_gds(design: Design, out_dir: Path) -> Path:
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name]
     try:
         result = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=MAGIC_TIMEOUT)
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError as error:
         raise LayoutError("magic is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise LayoutError(f"Magic ran longer than {MAGIC_TIMEOUT} s on {script}") from error
     log.write_text(result.stdout)
 
     if result.returncode != 0 or not gds.is_file():
