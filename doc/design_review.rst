@@ -10,6 +10,9 @@ and the rule goes with that part when it is built. Only the gm cell, ``gm_ota``,
 Findings of the first review
 ----------------------------
 
+The cell's figures in this table come from ``signoff run signoff/biquad.toml`` (after extraction) and from
+``cual benches`` (schematic), both at commit 045d8ed.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 18 22 8 22 26
@@ -104,8 +107,8 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
      - the common-mode loop can be unstable, and the floating capacitors do not load it
      - Held, in the cell itself. The first cut (kept as ``gm_ota_first_cut.spice``), with the feedback
        diode driving all of each load through a 1:3 mirror, rings at 132 MHz with 631 mV peak to peak of
-       common mode after a 20 mV step of VCM at tt. Its second pole sat near 20 MHz, on the node that
-       carries the loads' gates.
+       common mode after a 20 mV step of VCM at tt. Its second pole is on the node that carries the loads'
+       gates, and we estimate it near 20 MHz.
      - Fixed in ``gm_ota``: the feedback steers a third of each load through short devices, with a small,
        long sensing pair. The ``ota_cm`` bench steps VCM at half, nominal and double bias at every corner,
        and rows ``ota_cm_overshoot`` (at most 30 %, worst 8.0 %) and ``ota_cm_settle`` (at most 100 ns,
