@@ -222,11 +222,17 @@ def resistor_deck(lengths: list[float]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def generate_resistor(path: Path = RESISTOR_TABLE) -> Path:
+def passive_rows(deck_text: str, name: str, sizes: list[float], figure: str) -> list[list]:
+    """One row per corner and size, from a deck that prints FIGURE_INDEX for each size."""
     rows = []
     for corner in ngspice.CORNERS.values():
-        result = ngspice.run(resistor_deck(RESISTOR_LENGTHS), f"resistor_{corner.name}", corner)
-        rows += [[corner.name, f"{length:g}", result[f"r_{index}"]] for index, length in enumerate(RESISTOR_LENGTHS)]
+        result = ngspice.run(deck_text, f"{name}_{corner.name}", corner)
+        rows += [[corner.name, f"{size:g}", result[f"{figure}_{index}"]] for index, size in enumerate(sizes)]
+    return rows
+
+
+def generate_resistor(path: Path = RESISTOR_TABLE) -> Path:
+    rows = passive_rows(resistor_deck(RESISTOR_LENGTHS), "resistor", RESISTOR_LENGTHS, "r")
     return write_table(path, RESISTOR_COLUMNS, rows)
 
 
@@ -282,10 +288,7 @@ def capacitor_deck(sides: list[float]) -> str:
 
 
 def generate_capacitor(path: Path = CAPACITOR_TABLE) -> Path:
-    rows = []
-    for corner in ngspice.CORNERS.values():
-        result = ngspice.run(capacitor_deck(CAPACITOR_SIDES), f"capacitor_{corner.name}", corner)
-        rows += [[corner.name, f"{side:g}", result[f"c_{index}"]] for index, side in enumerate(CAPACITOR_SIDES)]
+    rows = passive_rows(capacitor_deck(CAPACITOR_SIDES), "capacitor", CAPACITOR_SIDES, "c")
     return write_table(path, CAPACITOR_COLUMNS, rows)
 
 
