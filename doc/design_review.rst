@@ -10,7 +10,8 @@ and the rule goes with that part when it is built. Only the gm cell, ``gm_ota``,
 Findings of the first review
 ----------------------------
 
-The cell's figures in this table come from ``signoff run signoff/biquad.toml`` (after extraction) and from
+The failing cases are those that "Design review of the architecture" gives. The cell's figures in this
+table come from ``signoff run signoff/biquad.toml`` (after extraction) and from
 ``cual benches`` (schematic), both at commit 045d8ed.
 
 .. list-table::
