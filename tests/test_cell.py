@@ -19,7 +19,7 @@ def test_reduce_refuses_what_it_cannot_decide():
 
 
 def prediction(corner, gm_us):
-    return equations.Prediction(corner, gm_us, 1.5, 0.45, 1.5, 10.0, 0.97, 0.7, 100.0, 30.0, 47.0)
+    return equations.Prediction(corner, gm_us, 1.5, 0.45, 1.5, 10.0, 0.97, 0.7, 100.0, 30.0, 47.0, 120.0)
 
 
 @pytest.mark.parametrize("order", [("ss", "ff"), ("ff", "ss")])

@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 import pytest
 
 from cual import cell, equations, gm_ota, ngspice
-from cual.gmid import Resistor, Table
+from cual.gmid import Resistor, Table, TableError
 
 
 def test_hand_values():
@@ -71,3 +72,40 @@ def test_sized_point_meets_its_own_target():
     prediction = equations.predict(design, "tt", 27, Table(), Resistor(), cell.BIAS_CURRENT, 1.2e-12)
     assert prediction.degeneration == pytest.approx(1.5, rel=0.03)
     assert prediction.ugf_mhz == pytest.approx(10.0, rel=0.03)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_margin_in_both_orders(order):
+    margins = [equations.Margin("XMTCA/XMTCB", 0.190, 0.200), equations.Margin("XMTA/XMTB", 0.230, 0.220)]
+    worst = equations.worst_margin([margins[index] for index in order])
+    assert worst.device == "XMTCA/XMTCB"
+    assert worst.margin == pytest.approx(-0.010)
+
+
+def test_worst_margin_of_nothing_fails():
+    with pytest.raises(ValueError, match="no device"):
+        equations.worst_margin([])
+
+
+def test_sizing_keeps_the_design_margin_everywhere():
+    target = equations.CellTarget()
+    design = equations.size(target, Table(), Resistor())
+    worst = equations.worst_over_corners(design, Table(), target.tail_current / target.tail_fingers)
+    assert worst.margin >= target.design_margin
+    # the search stops at the first width that holds, so 5 % narrower tails must not
+    narrower = replace(design, tail=replace(design.tail, w=design.tail.w / equations.WIDENING))
+    assert equations.worst_over_corners(narrower, Table(), 5e-6).margin < target.design_margin
+
+
+def test_sizing_refuses_a_margin_it_cannot_reach():
+    with pytest.raises(TableError, match="saturation margin"):
+        equations.size(equations.CellTarget(design_margin=0.5), Table(), Resistor())
+
+
+def test_a_length_without_tables_fails():
+    design = gm_ota.load()
+    longer = replace(design, tail=replace(design.tail, l=design.tail.l * 2))
+    with pytest.raises(TableError, match=r"\[tail\] l = "):
+        equations.saturation_margins(longer, "tt", 1.8, Table(), 5e-6)
+    with pytest.raises(TableError, match=r"\[tail\] l = "):
+        equations.predict(longer, "tt", 27, Table(), Resistor(), 5e-6, 1.2e-12)

@@ -5,26 +5,26 @@
 # {instance resistor l left right}. Dummies have every terminal on the ground net.
 set rows {
     tail psub {
-        {XMB nfet 2.6 2 1 VSS IB IB}
-        {XMTA nfet 2.6 2 3 VSS SA IB}
-        {XMTB nfet 2.6 2 3 VSS SB IB}
-        {XMTCA nfet 2.6 2 1 VSS CA IB}
-        {XMTCB nfet 2.6 2 1 VSS CB IB}
-        {XMTF nfet 2.6 2 1 VSS VBP IB}
+        {XMB nfet 11.76 1 1 VSS IB IB}
+        {XMTA nfet 11.76 1 3 VSS SA IB}
+        {XMTB nfet 11.76 1 3 VSS SB IB}
+        {XMTCA nfet 11.76 1 1 VSS CA IB}
+        {XMTCB nfet 11.76 1 1 VSS CB IB}
+        {XMTF nfet 11.76 1 1 VSS VBP IB}
     }
     pair psub {
-        {XDUMMYL nfet 3.11 0.5 1 VSS VSS VSS}
-        {XM1A nfet 3.11 0.5 1 SA OUTN INP}
-        {XM2A nfet 3.11 0.5 1 SB OUTP INN}
-        {XM2B nfet 3.11 0.5 1 SB OUTP INN}
-        {XM1B nfet 3.11 0.5 1 SA OUTN INP}
-        {XDUMMYR nfet 3.11 0.5 1 VSS VSS VSS}
+        {XDUMMYL nfet 2.92 0.5 1 VSS VSS VSS}
+        {XM1A nfet 2.92 0.5 1 SA OUTN INP}
+        {XM2A nfet 2.92 0.5 1 SB OUTP INN}
+        {XM2B nfet 2.92 0.5 1 SB OUTP INN}
+        {XM1B nfet 2.92 0.5 1 SA OUTN INP}
+        {XDUMMYR nfet 2.92 0.5 1 VSS VSS VSS}
     }
     cmfb psub {
-        {XMC1 nfet 0.5 1 1 CA VDD OUTP}
-        {XMC2 nfet 0.5 1 1 CA CMD VCM}
-        {XMC3 nfet 0.5 1 1 CB VDD OUTN}
-        {XMC4 nfet 0.5 1 1 CB CMD VCM}
+        {XMC1 nfet 3 3 1 CA VDD OUTP}
+        {XMC2 nfet 3 3 1 CA CMD VCM}
+        {XMC3 nfet 3 3 1 CB VDD OUTN}
+        {XMC4 nfet 3 3 1 CB CMD VCM}
         {XRS resistor 2.73 SA SB}
     }
     load nwell {

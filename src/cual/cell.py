@@ -7,13 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from . import equations, gm_ota, ngspice
+from . import equations, gm_ota, ngspice, saturation
 from .gmid import CAPACITOR_SIDES, Resistor, Table, capacitance
 
 PROJECT = Path(__file__).resolve().parents[2]
 BENCHES = PROJECT / "benches" / "gm_ota"
 BUILD = PROJECT / "build"
-BENCH_NAMES = ["gm", "integrator", "cm", "powerup"]
+BENCH_NAMES = ["gm", "integrator", "cm", "powerup", "saturation"]
 BIAS_CURRENT = 5e-6
 INTEGRATOR_SIDE = CAPACITOR_SIDES[1]
 
@@ -95,6 +95,7 @@ FIGURES = [
     Figure("cm_settle_ns", "cm", "ns", worst="max"),
     Figure("powerup_fast_us", "powerup", "us"),
     Figure("powerup_slow_us", "powerup", "us"),
+    Figure("sat_margin_mv", "saturation", "mV", worst="min", predicted="sat_margin_mv"),
 ]
 
 
@@ -119,7 +120,11 @@ def run_benches(netlist: Path, corners: list[str], workers: int) -> dict[str, di
     def one(job):
         corner, bench = job
         deck = BENCHES / f"{bench}.sp"
-        return job, ngspice.run(deck, f"gm_ota_{bench}_{corner}", ngspice.CORNERS[corner], [netlist])
+        result = ngspice.run(deck, f"gm_ota_{bench}_{corner}", ngspice.CORNERS[corner], [netlist])
+        if bench == "saturation":
+            worst = saturation.worst(result.folder / "deck.log", netlist, "gm_ota", "xdut")
+            result.values["sat_margin_mv"] = [margin.margin_mv for margin in worst.values()]
+        return job, result
 
     results = {corner: {} for corner in corners}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -194,6 +199,8 @@ CELL_ROWS = [
         about="common mode within 5 mV of its operating point after a 10 ns supply ramp from 0 V"),
     Row("ota_powerup_slow", "ota_powerup.powerup_slow_us", "us", maximum=12,
         about="the same after a 10 us ramp"),
+    Row("ota_sat_margin", "ota_sat.sat_margin_mv", "mV", minimum=equations.CellTarget().design_margin * 1e3,
+        about="least VDS - VDSAT over every transistor at half, nominal and double bias"),
 ]
 
 

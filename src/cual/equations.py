@@ -3,15 +3,24 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from . import gm_ota
-from .gmid import CONTROL, DIODE, LOAD, PAIR, TAIL, Resistor, Table, TableError
+from .ngspice import CORNERS
+from .gmid import CMFB, CONTROL, DIODE, LOAD, PAIR, TAIL, Resistor, Table, TableError
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
+
+# inputs and outputs of the cell rest here, and the trim moves the bias over this range
+VCM = 0.95
+BIAS_SCALES = (0.5, 1.0, 2.0)
+
+# tail and CMFB widths grow in these steps until every device keeps its margin
+WIDENING = 1.05
+WIDENING_STEPS = 60
 
 
 def kt(temp_c: float) -> float:
@@ -130,16 +139,17 @@ class CellTarget:
     load_fingers: int = 2
     pair_fingers: int = 2
     pair_l: float = 0.5
-    tail_l: float = 2.0
+    tail_l: float = 1.0
     load_l: float = 2.0
     control_l: float = 0.5
     tail_gm_over_id: float = 10.0
     load_gm_over_id: float = 8.0
     control_gm_over_id: float = 8.0
-    # Small and long, so that the common-mode loop has phase margin with
-    # nothing but the cell's own capacitance on its outputs.
-    cmfb_w: float = 0.5
-    cmfb_l: float = 1.0
+    # Long, and no wider than the headroom of its tail needs, so that the
+    # common-mode loop keeps its phase margin.
+    cmfb_step: float = 0.5
+    cmfb_l: float = 3.0
+    design_margin: float = 0.05
     corner: str = "tt"
 
 
@@ -158,11 +168,27 @@ def mirrored_current(table: Table, corner: str, i_bias: float, unit_w: float, fi
 
 
 def size(target: CellTarget, table: Table, resistor: Resistor) -> gm_ota.Design:
-    """The design point from the equations and the tables at the typical corner."""
+    """The design point from the equations and the tables at the typical corner.
+
+    The tail unit starts at its gm/Id target and is widened until every device
+    keeps the design margin at every corner and bias scale.
+    """
+    unit_current = target.tail_current / target.tail_fingers
+    tail = table.at_gm_over_id(target.corner, TAIL, target.tail_gm_over_id)
+    tail_w = snap(unit_current / tail["id_per_um"])
+    for _ in range(WIDENING_STEPS):
+        design = _sized_point(target, table, resistor, tail_w)
+        worst = worst_over_corners(design, table, unit_current)
+        if worst.margin >= target.design_margin:
+            return design
+        tail_w = snap(tail_w * WIDENING)
+    raise TableError(f"{worst.device} keeps only {worst.margin * 1e3:.0f} mV of saturation margin with tail units "
+                     f"{tail_w:g} um wide, against {target.design_margin * 1e3:.0f} mV")
+
+
+def _sized_point(target: CellTarget, table: Table, resistor: Resistor, tail_w: float) -> gm_ota.Design:
     corner = target.corner
     unit_current = target.tail_current / target.tail_fingers
-    tail = table.at_gm_over_id(corner, TAIL, target.tail_gm_over_id)
-    tail_w = snap(unit_current / tail["id_per_um"])
     tail_current = mirrored_current(table, corner, unit_current, tail_w, target.tail_fingers)
 
     big_gm = gm_for_unity_gain(target.f0_hz, target.c_float)
@@ -175,14 +201,42 @@ def size(target: CellTarget, table: Table, resistor: Resistor) -> gm_ota.Design:
     load = table.at_gm_over_id(corner, LOAD, target.load_gm_over_id)
     control = table.at_gm_over_id(corner, CONTROL, target.control_gm_over_id)
 
-    return gm_ota.Design(
+    design = gm_ota.Design(
         pair=gm_ota.Pair(snap(pair_w / target.pair_fingers), target.pair_l, target.pair_fingers),
         degeneration=gm_ota.Resistor(snap(resistor.length(corner, rs))),
         tail=gm_ota.Device(tail_w, target.tail_l, target.tail_fingers),
         load=gm_ota.Device(snap(unit_current / load["id_per_um"]), target.load_l, target.load_fingers),
         control=gm_ota.Device(snap(unit_current / control["id_per_um"]), target.control_l),
-        cmfb=gm_ota.Device(target.cmfb_w, target.cmfb_l),
+        cmfb=gm_ota.Device(target.cmfb_step, target.cmfb_l),
     )
+    return replace(design, cmfb=gm_ota.Device(cmfb_width(design, table, unit_current, target.cmfb_step),
+                                              target.cmfb_l))
+
+
+def cmfb_width(design: gm_ota.Design, table: Table, i_bias: float, step: float) -> float:
+    """The narrowest CMFB pair whose VGS stays at or below the input pair's at every corner and bias scale.
+
+    Each CMFB tail is one unit at the main tails' current density, so it then
+    has at least the main tails' drain voltage. Wider only costs phase margin
+    in the common-mode loop, which sees little but the cell's own capacitance.
+    """
+    def excess(width: float) -> float:
+        steps = []
+        for corner in CORNERS:
+            for scale in BIAS_SCALES:
+                unit_current = mirrored_current(table, corner, i_bias * scale, design.tail.w, 1)
+                tail_current = unit_current * design.tail.nf
+                pair = table.at_density(corner, PAIR, tail_current / (design.pair.w * design.pair.fingers))
+                cmfb = table.at_density(corner, CMFB, unit_current / 2 / width)
+                steps.append(cmfb["vgs"] - pair["vgs"])
+        return max(steps)
+
+    width = step
+    for _ in range(WIDENING_STEPS):
+        if excess(width) <= 0:
+            return snap(width)
+        width += step
+    raise TableError(f"the CMFB pair needs more than {width:g} um to sit no deeper than the input pair")
 
 
 @dataclass(frozen=True)
@@ -198,11 +252,21 @@ class Prediction:
     linear_mv: float
     noise_nv: float
     idd_ua: float
+    sat_margin_mv: float
+
+
+def check_lengths(design: gm_ota.Design) -> None:
+    """The tables hold one length per device, so a design of another length would be read wrongly."""
+    for part, bias in [("pair", PAIR), ("tail", TAIL), ("load", LOAD), ("control", CONTROL), ("cmfb", CMFB)]:
+        length = getattr(design, part).l
+        if not math.isclose(length, bias.l):
+            raise TableError(f"[{part}] l = {length:g} um, but its gm/Id curves are at l = {bias.l:g} um")
 
 
 def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, resistor: Resistor,
             i_bias: float, c_float: float) -> Prediction:
     """The cell's figures at one corner for a given bias current."""
+    check_lengths(design)
     tail_current = mirrored_current(table, corner, i_bias, design.tail.w, design.tail.nf)
     unit_current = mirrored_current(table, corner, i_bias, design.tail.w, 1)
     fixed_current = unit_current * design.load.nf
@@ -247,4 +311,82 @@ def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, res
         linear_mv=linear_range(vid, iod) * 1e3,
         noise_nv=noise * 1e9,
         idd_ua=(i_bias + 2 * tail_current + 3 * unit_current) * 1e6,
+        sat_margin_mv=min(worst_margin(saturation_margins(design, corner, CORNERS[corner].vdd, table,
+                                                          i_bias * scale)).margin
+                          for scale in BIAS_SCALES) * 1e3,
     )
+
+
+# saturation margin
+
+
+
+@dataclass(frozen=True)
+class Margin:
+    """|VDS| - VDSAT of one device or group of equal devices, in volts."""
+
+    device: str
+    vds: float
+    vdsat: float
+
+    @property
+    def margin(self) -> float:
+        return self.vds - self.vdsat
+
+
+def saturation_margins(design: gm_ota.Design, corner: str, vdd: float, table: Table, i_bias: float,
+                       vcm: float = VCM) -> list[Margin]:
+    """Every device's margin with inputs and outputs at the common mode.
+
+    Node voltages come from the tables' VGS at each device's density. The CMFB
+    pairs each carry half a unit, and the steered diode XMPD one unit.
+    """
+    check_lengths(design)
+    unit_current = mirrored_current(table, corner, i_bias, design.tail.w, 1)
+    tail_current = mirrored_current(table, corner, i_bias, design.tail.w, design.tail.nf)
+    control_current = tail_current - unit_current * design.load.nf
+    if control_current <= 0:
+        raise TableError(f"{corner}: the fixed loads carry more than the tails, so the feedback has no range")
+
+    pair = table.at_density(corner, PAIR, tail_current / (design.pair.w * design.pair.fingers))
+    tail = table.at_density(corner, TAIL, tail_current / (design.tail.w * design.tail.nf))
+    unit = table.at_density(corner, TAIL, unit_current / design.tail.w)
+    diode = table.at_density(corner, DIODE, i_bias / design.tail.w)
+    cmfb = table.at_density(corner, CMFB, unit_current / 2 / design.cmfb.w)
+    load = table.at_density(corner, LOAD, unit_current / design.load.w)
+    control = table.at_density(corner, CONTROL, control_current / design.control.w)
+    steered_diode = table.at_density(corner, CONTROL, unit_current / design.control.w)
+
+    source = vcm - pair["vgs"]
+    cmfb_source = vcm - cmfb["vgs"]
+    vbp = vdd - load["vgs"]
+    cmd = vdd - steered_diode["vgs"]
+    return [
+        Margin("XMB", diode["vgs"], diode["vdsat"]),
+        Margin("XMTA/XMTB", source, tail["vdsat"]),
+        Margin("XMTCA/XMTCB", cmfb_source, unit["vdsat"]),
+        Margin("XMTF", vbp, unit["vdsat"]),
+        Margin("XM1/XM2", vcm - source, pair["vdsat"]),
+        Margin("XMPF", load["vgs"], load["vdsat"]),
+        Margin("XMPA/XMPB", vdd - vcm, load["vdsat"]),
+        Margin("XMPD", steered_diode["vgs"], steered_diode["vdsat"]),
+        Margin("XMPCA/XMPCB", vdd - vcm, control["vdsat"]),
+        Margin("XMC1/XMC3", vdd - cmfb_source, cmfb["vdsat"]),
+        Margin("XMC2/XMC4", cmd - cmfb_source, cmfb["vdsat"]),
+    ]
+
+
+def worst_margin(margins: list[Margin]) -> Margin:
+    if not margins:
+        raise ValueError("no device to take a margin from")
+    return min(margins, key=lambda margin: margin.margin)
+
+
+def worst_over_corners(design: gm_ota.Design, table: Table, i_bias: float) -> Margin:
+    """The least margin over every corner at its own supply and every bias scale."""
+    worst = []
+    for corner in CORNERS.values():
+        for scale in BIAS_SCALES:
+            margin = worst_margin(saturation_margins(design, corner.name, corner.vdd, table, i_bias * scale))
+            worst.append(replace(margin, device=f"{margin.device} at {corner.name}, {scale:g} x bias"))
+    return worst_margin(worst)

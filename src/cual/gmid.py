@@ -40,14 +40,15 @@ class Bias:
 # The finger widths are near those the cell uses, because narrow sky130
 # devices carry noticeably less current per micron than wide ones.
 PAIR = Bias("nfet", 0.5, 0.70, 0.20, 2.5)
-TAIL = Bias("nfet", 2.0, 0.20, 0.0, 2.0)
-DIODE = Bias("nfet", 2.0, 0.0, 0.0, 2.0)
+TAIL = Bias("nfet", 1.0, 0.20, 0.0, 10.0)
+DIODE = Bias("nfet", 1.0, 0.0, 0.0, 10.0)
 LOAD = Bias("pfet", 2.0, 0.85, 0.0, 5.0)
 CONTROL = Bias("pfet", 0.5, 0.85, 0.0, 1.3)
-SWEEPS = [PAIR, TAIL, DIODE, LOAD, CONTROL]
+CMFB = Bias("nfet", 3.0, 0.50, 0.20, 4.0)
+SWEEPS = [PAIR, TAIL, DIODE, LOAD, CONTROL, CMFB]
 
 COLUMNS = ["corner", "device", "l", "vds", "vsb", "w", "vgs", "id_per_um", "gm_over_id", "gmb_over_id",
-           "gds_over_id", "sid_per_um", "sid_thermal_per_um", "cgg_per_um"]
+           "gds_over_id", "sid_per_um", "sid_thermal_per_um", "cgg_per_um", "vdsat"]
 
 
 def model(device: str) -> str:
@@ -55,7 +56,7 @@ def model(device: str) -> str:
 
 
 def deck(bias: Bias, vgs_values: list[float], w: float | None = None) -> str:
-    """A deck that prints id, gm, gmb, gds, cgg and the drain noise at 10 MHz for each gate voltage."""
+    """A deck that prints id, gm, gmb, gds, cgg, vdsat and the drain noise at 10 MHz for each gate voltage."""
     sign = 1 if bias.device == "nfet" else -1
     w = w or bias.w
     name = f"@m.xdut.m{model(bias.device)}"
@@ -81,7 +82,8 @@ def deck(bias: Bias, vgs_values: list[float], w: float | None = None) -> str:
             f"let gds_{index} = abs({name}[gds])",
             f"let gmb_{index} = abs({name}[gmbs])",
             f"let cgg_{index} = abs({name}[cgg])",
-            f"print id_{index} gm_{index} gds_{index} gmb_{index} cgg_{index}",
+            f"let vdsat_{index} = {name}[vdsat]",
+            f"print id_{index} gm_{index} gds_{index} gmb_{index} cgg_{index} vdsat_{index}",
             f"noise v(n) vg lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
             f'echo "in_{index} = $&onoise_spectrum"',
             f"noise v(n) vg lin 1 {THERMAL_HZ:g} {THERMAL_HZ:g}",
@@ -115,6 +117,7 @@ def measure(bias: Bias, corner: ngspice.Corner, vgs_values: list[float], w: floa
             "sid_per_um": result[f"in_{index}"] ** 2 / w,
             "sid_thermal_per_um": result[f"inth_{index}"] ** 2 / w,
             "cgg_per_um": result[f"cgg_{index}"] / w,
+            "vdsat": result[f"vdsat_{index}"],
         })
     return rows
 
