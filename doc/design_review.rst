@@ -110,7 +110,7 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
        diode driving all of each load through a 1:3 mirror, rings at 132 MHz with 631 mV peak to peak of
        common mode after a 20 mV step of VCM at tt. Its second pole is on the node that carries the loads'
        gates, and we estimate it near 20 MHz.
-     - Fixed in ``gm_ota``: the feedback steers a third of each load through short devices, with a small,
+     - Fixed in ``gm_ota``: the feedback steers a third of each load through short devices, with a
        long sensing pair. The ``ota_cm`` bench steps VCM at half, nominal and double bias at every corner,
        and rows ``ota_cm_overshoot`` (at most 30 %, worst 8.0 %) and ``ota_cm_settle`` (at most 100 ns,
        worst 30 ns) hold it, from ``signoff run signoff/biquad.toml`` at commit 045d8ed. The planted
