@@ -18,7 +18,7 @@ KELVIN = 273.15
 VCM = 0.95
 BIAS_SCALES = (0.5, 1.0, 2.0)
 
-# tail and CMFB widths grow in these steps until every device keeps its margin
+# the tail unit grows by this factor per step until every device keeps its margin
 WIDENING = 1.05
 WIDENING_STEPS = 60
 
@@ -221,15 +221,15 @@ def cmfb_width(design: gm_ota.Design, table: Table, i_bias: float, step: float) 
     in the common-mode loop, which sees little but the cell's own capacitance.
     """
     def excess(width: float) -> float:
-        steps = []
+        excesses = []
         for corner in CORNERS:
             for scale in BIAS_SCALES:
                 unit_current = mirrored_current(table, corner, i_bias * scale, design.tail.w, 1)
                 tail_current = unit_current * design.tail.nf
                 pair = table.at_density(corner, PAIR, tail_current / (design.pair.w * design.pair.fingers))
                 cmfb = table.at_density(corner, CMFB, unit_current / 2 / width)
-                steps.append(cmfb["vgs"] - pair["vgs"])
-        return max(steps)
+                excesses.append(cmfb["vgs"] - pair["vgs"])
+        return max(excesses)
 
     width = step
     for _ in range(WIDENING_STEPS):
@@ -318,8 +318,6 @@ def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, res
 
 
 # saturation margin
-
-
 
 @dataclass(frozen=True)
 class Margin:
