@@ -20,7 +20,7 @@ def by_instance(entries):
 
 
 def test_margins_either_side_of_the_saturation_edge(folder):
-    entries = by_instance(read(folder, "good.log")[1.0])
+    entries = by_instance(read(folder, "good.txt")[1.0])
     assert entries["x27"].device == "XMTCA"
     assert entries["x27"].margin_mv == pytest.approx(-10.0)
     assert entries["x7"].device == "XMTCB"
@@ -30,7 +30,7 @@ def test_margins_either_side_of_the_saturation_edge(folder):
 @pytest.mark.parametrize("scale, margin", [(1.0, -10.0), (2.0, -166.203)])
 def test_worst_of_the_two_tails_in_either_order(folder, scale, margin):
     # XMTCA (x27) is listed before XMTCB (x7) at scale 1 and after it at scale 2.
-    worst = saturation.worst(folder / "good.log", folder / "extracted.spice", "gm_ota", "xdut",
+    worst = saturation.worst(folder / "good.txt", folder / "extracted.spice", "gm_ota", "xdut",
                              folder / "schematic.spice")
     assert worst[scale].device == "XMTCA"
     assert worst[scale].instance == "x27"
@@ -38,7 +38,7 @@ def test_worst_of_the_two_tails_in_either_order(folder, scale, margin):
 
 
 def test_swapped_nfet_and_pfets_take_the_magnitude_of_vds(folder):
-    entries = by_instance(read(folder, "good.log")[1.0])
+    entries = by_instance(read(folder, "good.txt")[1.0])
     assert entries["x3"].device == "XMTA"
     assert entries["x3"].margin_mv == pytest.approx((0.228372 - 0.205411) * 1e3)
     assert entries["x11"].device == "XMPA"
@@ -47,28 +47,28 @@ def test_swapped_nfet_and_pfets_take_the_magnitude_of_vds(folder):
 
 
 def test_parallel_fingers_take_every_schematic_name(folder):
-    entries = by_instance(read(folder, "good.log")[1.0])
+    entries = by_instance(read(folder, "good.txt")[1.0])
     assert entries["x1"].device == entries["x25"].device == "XM2A/XM2B"
 
 
 def test_shorted_dummy_is_left_out(folder):
     # x13 has drain, gate and source on VSS, and would read -53 mV at scale 1.
-    results = read(folder, "good.log")
+    results = read(folder, "good.txt")
     for entries in results.values():
         assert "x13" not in by_instance(entries)
     assert min(entry.margin_mv for entry in results[1.0]) == pytest.approx(-10.0)
 
 
 @pytest.mark.parametrize("log, message", [
-    ("no_marker.log", "no line 'saturation at bias scale'"),
-    ("no_block.log", r"no_block.log:\d+: no show block after bias scale 1"),
-    ("no_vdsat.log", r"no_vdsat.log:\d+: show block without a vdsat row"),
-    ("garbled.log", r"garbled.log:\d+: cannot read the number '0.72l09'"),
-    ("not_finite.log", r"not_finite.log:\d+: 'nan' is not finite"),
-    ("columns.log", r"columns.log:\d+: row 'vdsat' has 2 columns for 3 devices"),
-    ("cut_name.log", r"cut_name.log:\d+: device name m.xdut.xmtcafingerlef is cut"),
-    ("missing_device.log", "transistor x7 of .* is missing from the log at bias scale 1"),
-    ("extra_device.log", "device x30 at bias scale 1 is not in subcircuit gm_ota"),
+    ("no_marker.txt", "no line 'saturation at bias scale'"),
+    ("no_block.txt", r"no_block.txt:\d+: no show block after bias scale 1"),
+    ("no_vdsat.txt", r"no_vdsat.txt:\d+: show block without a vdsat row"),
+    ("garbled.txt", r"garbled.txt:\d+: cannot read the number '0.72l09'"),
+    ("not_finite.txt", r"not_finite.txt:\d+: 'nan' is not finite"),
+    ("columns.txt", r"columns.txt:\d+: row 'vdsat' has 2 columns for 3 devices"),
+    ("cut_name.txt", r"cut_name.txt:\d+: device name m.xdut.xmtcafingerlef is cut"),
+    ("missing_device.txt", "transistor x7 of .* is missing from the log at bias scale 1"),
+    ("extra_device.txt", "device x30 at bias scale 1 is not in subcircuit gm_ota"),
 ])
 def test_unreadable_or_incomplete_logs_fail(folder, log, message):
     with pytest.raises(saturation.SaturationError, match=message):
@@ -76,13 +76,13 @@ def test_unreadable_or_incomplete_logs_fail(folder, log, message):
 
 
 def test_missing_log_fails(folder, tmp_path):
-    with pytest.raises(saturation.SaturationError, match="absent.log is missing"):
-        read(tmp_path, "absent.log")
+    with pytest.raises(saturation.SaturationError, match="absent.txt is missing"):
+        read(tmp_path, "absent.txt")
 
 
 def test_missing_bias_scale_fails(folder):
     with pytest.raises(saturation.SaturationError, match="bias scales 0.5, 1, 2 in the log, 0.5, 1, 2, 4 expected"):
-        read(folder, "good.log", (0.5, 1.0, 2.0, 4.0))
+        read(folder, "good.txt", (0.5, 1.0, 2.0, 4.0))
 
 
 def test_device_unknown_to_the_schematic_fails(folder, tmp_path):
@@ -90,11 +90,11 @@ def test_device_unknown_to_the_schematic_fails(folder, tmp_path):
     text = (folder / "schematic.spice").read_text()
     schematic.write_text("".join(line for line in text.splitlines(True) if not line.startswith("XMTCB")))
     with pytest.raises(saturation.SaturationError, match="no nfet with gate ib between cb and vss, as X7 has"):
-        saturation.margins(folder / "good.log", folder / "extracted.spice", "gm_ota", "xdut", schematic)
+        saturation.margins(folder / "good.txt", folder / "extracted.spice", "gm_ota", "xdut", schematic)
 
 
 def test_post_reads_the_signoff_run_folder(folder, tmp_path, monkeypatch, capsys):
-    shutil.copy(folder / "good.log", tmp_path / "run.log")
+    shutil.copy(folder / "good.txt", tmp_path / "run.log")
     shutil.copy(folder / "extracted.spice", tmp_path / "cells.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
