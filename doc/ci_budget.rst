@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent ("Cual
 architecture", section CI). The table holds the wall time of each stage of ``bash .ci/run`` on a fresh clone
-with an empty HOME, at commit eee07c1.
+with an empty HOME, at commit b96fb23.
 The first column is this machine with its 8 cores. The second is the same run held to two of them with
 ``taskset -c 0,1``, which stands in for a 2-core machine but shares its memory and disk with the other six.
 
@@ -16,34 +16,34 @@ The first column is this machine with its 8 cores. The second is the same run he
      - 2 cores (taskset)
    * - install (venv and pip)
      - 5 min
-     - 32 s
-     - 32 s
+     - 27 s
+     - 27 s
    * - build (views, rows, tables, Magic layout)
      - 3 min
      - 3 s
-     - 7 s
+     - 5 s
    * - pytest
      - 10 min
-     - 9 s
-     - 9 s
+     - 10 s
+     - 11 s
    * - sign-off: DRC, LVS, PEX
      - 10 min
-     - 7 s
      - 8 s
+     - 7 s
    * - sign-off: spec at 3 corners
      - 15 min
      - 9 s
-     - 21 s
-   * - sign-off: faults (one, ``cm_first_cut``)
+     - 18 s
+   * - sign-off: faults (two, ``cm_first_cut`` and ``cmfb_narrow``)
      - 7 min
      - 9 s
-     - 15 s
+     - 19 s
    * - whole run
      - 50 min
-     - 63 s
-     - 85 s
+     - 60 s
+     - 81 s
 
-Only the gm cell is built, so these are the times of its four benches at three corners, its layout and its
+Only the gm cell is built, so these are the times of its five benches at three corners, its layout and its
 tests. "Cual architecture", section CI, asks for the first number here to be one tt_mm trim run on the
 extracted biquad. That run cannot be made until the biquad exists, so the budget of the trim searches
 ("Design review of the architecture", finding 9) is still unmeasured.
