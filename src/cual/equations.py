@@ -263,16 +263,22 @@ def check_lengths(design: gm_ota.Design) -> None:
             raise TableError(f"[{part}] l = {length:g} um, but its gm/Id curves are at l = {bias.l:g} um")
 
 
+def branch_currents(design: gm_ota.Design, corner: str, table: Table, i_bias: float) -> tuple[float, float, float]:
+    """One mirror unit's current, each tail's, and what the steered load of each output carries."""
+    unit_current = mirrored_current(table, corner, i_bias, design.tail.w, 1)
+    tail_current = mirrored_current(table, corner, i_bias, design.tail.w, design.tail.nf)
+    control_current = tail_current - unit_current * design.load.nf
+    if control_current <= 0:
+        raise TableError(f"{corner}: the fixed loads carry more than the tails, so the feedback has no range")
+    return unit_current, tail_current, control_current
+
+
 def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, resistor: Resistor,
             i_bias: float, c_float: float) -> Prediction:
     """The cell's figures at one corner for a given bias current."""
     check_lengths(design)
-    tail_current = mirrored_current(table, corner, i_bias, design.tail.w, design.tail.nf)
-    unit_current = mirrored_current(table, corner, i_bias, design.tail.w, 1)
+    unit_current, tail_current, control_current = branch_currents(design, corner, table, i_bias)
     fixed_current = unit_current * design.load.nf
-    control_current = tail_current - fixed_current
-    if control_current <= 0:
-        raise TableError(f"{corner}: the fixed loads carry more than the tails, so the feedback has no range")
     pair_w = design.pair.w * design.pair.fingers
     pair = table.at_density(corner, PAIR, tail_current / pair_w)
     tail = table.at_density(corner, TAIL, tail_current / (design.tail.w * design.tail.nf))
@@ -340,11 +346,7 @@ def saturation_margins(design: gm_ota.Design, corner: str, vdd: float, table: Ta
     pairs each carry half a unit, and the steered diode XMPD one unit.
     """
     check_lengths(design)
-    unit_current = mirrored_current(table, corner, i_bias, design.tail.w, 1)
-    tail_current = mirrored_current(table, corner, i_bias, design.tail.w, design.tail.nf)
-    control_current = tail_current - unit_current * design.load.nf
-    if control_current <= 0:
-        raise TableError(f"{corner}: the fixed loads carry more than the tails, so the feedback has no range")
+    unit_current, tail_current, control_current = branch_currents(design, corner, table, i_bias)
 
     pair = table.at_density(corner, PAIR, tail_current / (design.pair.w * design.pair.fingers))
     tail = table.at_density(corner, TAIL, tail_current / (design.tail.w * design.tail.nf))
