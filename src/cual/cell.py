@@ -22,7 +22,8 @@ class TargetError(ValueError):
     """A target file that is missing or holds a field we cannot use."""
 
 
-def target_frequency(path: Path) -> float:
+def target_number(path: Path, name: str) -> float:
+    """A positive number from a target file."""
     path = Path(path)
     if not path.is_file():
         raise TargetError(f"target {path} is missing")
@@ -30,12 +31,16 @@ def target_frequency(path: Path) -> float:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise TargetError(f"{path}: {error}") from None
-    value = data.get("f0_hz")
+    value = data.get(name)
     if value is None:
-        raise TargetError(f"{path}: field 'f0_hz' is missing")
+        raise TargetError(f"{path}: field '{name}' is missing")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-        raise TargetError(f"{path}: field 'f0_hz' must be a positive number")
+        raise TargetError(f"{path}: field '{name}' must be a positive number")
     return float(value)
+
+
+def target_frequency(path: Path) -> float:
+    return target_number(path, "f0_hz")
 
 
 def size(target: Path) -> gm_ota.Design:

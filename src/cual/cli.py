@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import cell, gm_ota, gmid, ngspice
+from . import cell, coils, gm_ota, gmid, ngspice, spirals
 
 CORNERS = ["tt", "ss", "ff"]
 
@@ -90,6 +90,31 @@ def command_run(arguments) -> int:
     return 0
 
 
+def command_spirals(arguments) -> int:
+    f0 = cell.target_number(arguments.target, "f0_hz")
+    q = cell.target_number(arguments.target, "q")
+    figures, rows, boxes = spirals.study(f0, q, arguments.models)
+    print("The kit's spiral models, port a driven, b and sub grounded, ct open:")
+    print(spirals.figure_table(figures))
+    print()
+    print(f"Each model resonated at {f0 / 1e6:g} MHz with cap_mim_m3_1 ({arguments.target}):")
+    print(spirals.choice_table(rows, f0, q))
+    if arguments.rst:
+        path = Path(arguments.rst)
+        path.write_text(spirals.rst_text(figures, rows, boxes, f0, q, arguments.made_by))
+        print(f"wrote {path}")
+    if arguments.published:
+        comparisons = spirals.compare(figures, spirals.read_published(arguments.published))
+        missed = [item for item in comparisons if not item.met]
+        print()
+        print(f"Against the published figures ({arguments.published}):")
+        print(spirals.comparison_table(comparisons))
+        if missed:
+            print(f"{len(missed)} of {len(comparisons)} published figures not reproduced")
+            return 1
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="cual", description="Active inductor substitutes for SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -125,10 +150,19 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--jobs", type=int, default=jobs)
     run.set_defaults(run=command_run)
 
+    study = commands.add_parser("spirals", help="characterise the kit's spiral inductors and resonate them at a target")
+    study.add_argument("target", type=Path, nargs="?", default=Path("targets/bpf_10mhz.toml"))
+    study.add_argument("--models", type=Path, help="folder of the spiral model files (default: the kit's)")
+    study.add_argument("--published", type=Path, help="published figures to compare, exit 1 on a miss")
+    study.add_argument("--rst", help="also write the figures as reStructuredText tables to this file")
+    study.add_argument("--made-by", dest="made_by", default="an unnamed run", help="the command and commit for --rst")
+    study.set_defaults(run=command_spirals)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (ngspice.SimulationError, gm_ota.DesignError, gm_ota.LayoutError, gmid.TableError, cell.TargetError,
+            spirals.SpiralError, coils.CoilError,
             FileNotFoundError, ValueError) as error:
         print(f"cual: {error}", file=sys.stderr)
         return 1
