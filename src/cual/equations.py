@@ -81,19 +81,35 @@ def log_slope(x: np.ndarray, y: np.ndarray, at: float) -> float:
 
 # noise
 
-def input_noise_density(s_pair: float, s_tail: float, s_load: float, gm_pair: float, rs: float,
-                        temp_c: float, gmb_pair: float = 0.0) -> float:
-    """Input-referred differential noise density (V/rtHz) of the cell.
+def noise_groups(s_pair: float, s_tail: float, s_load: float, gm_pair: float, rs: float, temp_c: float,
+                 gmb_pair: float = 0.0, s_pair_thermal: float | None = None) -> dict[str, float]:
+    """Input-referred differential noise (V^2/Hz) of the cell by device group.
 
     s_* are drain current noise densities (A^2/Hz) of one side's pair, tail and
     loads. Common-mode feedback noise reaches both loads alike and cancels.
     Rs's own noise moves the sources, so body effect scales it by 1 + gmb/gm.
+    With s_pair_thermal the pair is split into its thermal and flicker parts.
     """
     d = degeneration(gm_pair, rs, gmb_pair)
     big_gm = gm_pair / d
-    output = 2 * s_pair / d**2 + 2 * s_tail * ((d - 1) / d) ** 2 + 2 * s_load
-    resistor = 4 * kt(temp_c) * rs * (1 + gmb_pair / gm_pair) ** 2
-    return math.sqrt(output / big_gm**2 + resistor)
+    pair = 2 * s_pair / d**2 / big_gm**2
+    groups = {
+        "pairs": pair,
+        "tails": 2 * s_tail * ((d - 1) / d) ** 2 / big_gm**2,
+        "loads": 2 * s_load / big_gm**2,
+        "resistor": 4 * kt(temp_c) * rs * (1 + gmb_pair / gm_pair) ** 2,
+    }
+    if s_pair_thermal is not None:
+        thermal = min(pair, 2 * s_pair_thermal / d**2 / big_gm**2)
+        del groups["pairs"]
+        groups = {"pairs, thermal": thermal, "pairs, flicker": pair - thermal, **groups}
+    return groups
+
+
+def input_noise_density(s_pair: float, s_tail: float, s_load: float, gm_pair: float, rs: float,
+                        temp_c: float, gmb_pair: float = 0.0) -> float:
+    """Input-referred differential noise density (V/rtHz) of the cell."""
+    return math.sqrt(sum(noise_groups(s_pair, s_tail, s_load, gm_pair, rs, temp_c, gmb_pair).values()))
 
 
 # large signal
@@ -167,18 +183,24 @@ def mirrored_current(table: Table, corner: str, i_bias: float, unit_w: float, fi
     return fingers * unit_w * table.at_vgs(corner, TAIL, vgs)["id_per_um"]
 
 
-def size(target: CellTarget, table: Table, resistor: Resistor) -> gm_ota.Design:
+CMFB_DEVICES = ("XMTCA/XMTCB", "XMC1/XMC3", "XMC2/XMC4")
+
+
+def size(target: CellTarget, table: Table, resistor: Resistor, cmfb: bool = True) -> gm_ota.Design:
     """The design point from the equations and the tables at the typical corner.
 
     The tail unit starts at its gm/Id target and is widened until every device
-    keeps the design margin at every corner and bias scale.
+    keeps the design margin at every corner and bias scale. Without cmfb the
+    common-mode pair keeps its first width and its devices are left out of the
+    margins, for a unit whose node shares one loop with other units.
     """
     unit_current = target.tail_current / target.tail_fingers
     tail = table.at_gm_over_id(target.corner, TAIL, target.tail_gm_over_id)
     tail_w = snap(unit_current / tail["id_per_um"])
+    skip = () if cmfb else CMFB_DEVICES
     for _ in range(WIDENING_STEPS):
-        design = _sized_point(target, table, resistor, tail_w)
-        worst = worst_over_corners(design, table, unit_current)
+        design = _sized_point(target, table, resistor, tail_w, cmfb)
+        worst = worst_over_corners(design, table, unit_current, skip)
         if worst.margin >= target.design_margin:
             return design
         tail_w = snap(tail_w * WIDENING)
@@ -186,7 +208,8 @@ def size(target: CellTarget, table: Table, resistor: Resistor) -> gm_ota.Design:
                      f"{tail_w:g} um wide, against {target.design_margin * 1e3:.0f} mV")
 
 
-def _sized_point(target: CellTarget, table: Table, resistor: Resistor, tail_w: float) -> gm_ota.Design:
+def _sized_point(target: CellTarget, table: Table, resistor: Resistor, tail_w: float,
+                 cmfb: bool = True) -> gm_ota.Design:
     corner = target.corner
     unit_current = target.tail_current / target.tail_fingers
     tail_current = mirrored_current(table, corner, unit_current, tail_w, target.tail_fingers)
@@ -209,6 +232,8 @@ def _sized_point(target: CellTarget, table: Table, resistor: Resistor, tail_w: f
         control=gm_ota.Device(snap(unit_current / control["id_per_um"]), target.control_l),
         cmfb=gm_ota.Device(target.cmfb_step, target.cmfb_l),
     )
+    if not cmfb:
+        return design
     return replace(design, cmfb=gm_ota.Device(cmfb_width(design, table, unit_current, target.cmfb_step),
                                               target.cmfb_l))
 
@@ -382,11 +407,304 @@ def worst_margin(margins: list[Margin]) -> Margin:
     return min(margins, key=lambda margin: margin.margin)
 
 
-def worst_over_corners(design: gm_ota.Design, table: Table, i_bias: float) -> Margin:
-    """The least margin over every corner at its own supply and every bias scale."""
+def worst_over_corners(design: gm_ota.Design, table: Table, i_bias: float, skip: tuple[str, ...] = ()) -> Margin:
+    """The least margin over every corner at its own supply and every bias scale, leaving out `skip`."""
     worst = []
     for corner in CORNERS.values():
         for scale in BIAS_SCALES:
-            margin = worst_margin(saturation_margins(design, corner.name, corner.vdd, table, i_bias * scale))
+            margins = saturation_margins(design, corner.name, corner.vdd, table, i_bias * scale)
+            margin = worst_margin([margin for margin in margins if margin.device not in skip])
             worst.append(replace(margin, device=f"{margin.device} at {corner.name}, {scale:g} x bias"))
     return worst_margin(worst)
+
+
+def kappa(density: float, big_gm: float, temp_c: float) -> float:
+    """Noise factor of a transconductor: the square of its input-referred density is 4kT kappa / Gm."""
+    return density ** 2 * big_gm / (4 * kt(temp_c))
+
+
+# biquad
+#
+# Each node is differential with a floating capacitor.  Per node, in
+# differential terms: sum of Gm_k v_k = v_X (2 s C_X + g_X), where C_X is the
+# floating capacitance plus half of each side's capacitance to ground, and g_X
+# the node's differential output conductance.  Gm_in and Gm_q drive A from the
+# input and from A, Gm_1 drives B from A, and Gm_fb drives A from B, inverted.
+
+@dataclass(frozen=True)
+class Biquad:
+    gm_in: float
+    gm_q: float
+    gm_1: float
+    gm_fb: float
+    c_a: float
+    c_b: float
+    g_a: float = 0.0
+    g_b: float = 0.0
+
+
+def node_capacitance(c_float: float, c_to_ground: float) -> float:
+    """Differential capacitance of a node: the floating part plus half of each side's capacitance to ground."""
+    return c_float + c_to_ground / 2
+
+
+def biquad_denominator(biquad: Biquad, s: complex) -> complex:
+    return ((2 * s * biquad.c_a + biquad.gm_q + biquad.g_a) * (2 * s * biquad.c_b + biquad.g_b)
+            + biquad.gm_1 * biquad.gm_fb)
+
+
+def biquad_f0(biquad: Biquad) -> float:
+    omega_squared = ((biquad.gm_1 * biquad.gm_fb + (biquad.gm_q + biquad.g_a) * biquad.g_b)
+                     / (4 * biquad.c_a * biquad.c_b))
+    return math.sqrt(omega_squared) / (2 * math.pi)
+
+
+def biquad_q(biquad: Biquad) -> float:
+    omega = 2 * math.pi * biquad_f0(biquad)
+    bandwidth = biquad.g_b / (2 * biquad.c_b) + (biquad.gm_q + biquad.g_a) / (2 * biquad.c_a)
+    return omega / bandwidth
+
+
+def biquad_gain(biquad: Biquad, f_hz: float) -> complex:
+    """v_A / v_in, the bandpass output."""
+    s = 2j * math.pi * f_hz
+    return biquad.gm_in * (2 * s * biquad.c_b + biquad.g_b) / biquad_denominator(biquad, s)
+
+
+def biquad_h0(biquad: Biquad) -> float:
+    return abs(biquad_gain(biquad, biquad_f0(biquad)))
+
+
+def lowpass_ratio(biquad: Biquad, f_hz: float) -> complex:
+    """v_B / v_A."""
+    s = 2j * math.pi * f_hz
+    return biquad.gm_1 / (2 * s * biquad.c_b + biquad.g_b)
+
+
+def transimpedance(biquad: Biquad, node: str, f_hz: float) -> complex:
+    """v_A per unit of differential current put into node A or node B."""
+    s = 2j * math.pi * f_hz
+    if node == "a":
+        return (2 * s * biquad.c_b + biquad.g_b) / biquad_denominator(biquad, s)
+    if node == "b":
+        return -biquad.gm_fb / biquad_denominator(biquad, s)
+    raise ValueError(f"no node '{node}' in the biquad")
+
+
+BIQUAD_NODES = {"in": "a", "q": "a", "fb": "a", "1": "b"}
+
+
+def biquad_noise(biquad: Biquad, densities: dict[str, float], f_hz: float) -> float:
+    """Input-referred density (V/rtHz) at f_hz from each transconductor's output noise current (A^2/Hz).
+
+    Keys are in, q, 1 and fb. The noise of Gm_1 enters node B, the rest node A.
+    """
+    output = 0.0
+    for name, density in densities.items():
+        if name not in BIQUAD_NODES:
+            raise ValueError(f"no transconductor '{name}' in the biquad")
+        output += density * abs(transimpedance(biquad, BIQUAD_NODES[name], f_hz)) ** 2
+    return math.sqrt(output) / abs(biquad_gain(biquad, f_hz))
+
+
+def output_noise_current(kappa_value: float, big_gm: float, temp_c: float) -> float:
+    """A transconductor's differential output noise current density, 4kT kappa Gm."""
+    return 4 * kt(temp_c) * kappa_value * big_gm
+
+
+# Sign of each transconductor's current into its node: Gm_q damps A and Gm_fb
+# closes the loop inverted.
+BIQUAD_SIGNS = {"in": 1.0, "q": -1.0, "1": 1.0, "fb": -1.0}
+
+
+def biquad_inputs(biquad: Biquad, v_in: float, f_hz: float) -> dict[str, complex]:
+    """Phasor of each transconductor's differential input for a peak input v_in."""
+    v_a = biquad_gain(biquad, f_hz) * v_in
+    v_b = lowpass_ratio(biquad, f_hz) * v_a
+    return {"in": complex(v_in), "q": v_a, "1": v_a, "fb": v_b}
+
+
+def cubic_third(big_gm: float, c3: float):
+    """Third-harmonic output current of i = Gm (v - c3 v^3) for a peak input v."""
+    return lambda amplitude: -big_gm * c3 * amplitude ** 3 / 4
+
+
+def transfer_third(vid: np.ndarray, iod: np.ndarray, points: int = 256):
+    """Third-harmonic output current of a tabled transfer curve for a peak input v."""
+    angle = 2 * math.pi * np.arange(points) / points
+
+    def third(amplitude: float) -> float:
+        if amplitude > vid[-1] or -amplitude < vid[0]:
+            raise ValueError(f"{amplitude * 1e3:.0f} mV peak is beyond full steering ({vid[-1] * 1e3:.0f} mV)")
+        current = np.interp(amplitude * np.cos(angle), vid, iod)
+        return float(2 * np.mean(current * np.cos(3 * angle)))
+
+    return third
+
+
+def biquad_hd3(biquad: Biquad, thirds: dict[str, object], v_in: float, f_hz: float) -> float:
+    """Third harmonic over fundamental at node A, each cell's harmonic current taken one at a time.
+
+    `thirds` maps in, q, 1 and fb to a function of peak input giving that
+    cell's third-harmonic output current.  Harmonics that pass through a second
+    nonlinear cell are left out, which holds while each is small.
+    """
+    inputs = biquad_inputs(biquad, v_in, f_hz)
+    v_a = inputs["q"]
+    harmonic = 0j
+    for name, third in thirds.items():
+        if name not in BIQUAD_NODES:
+            raise ValueError(f"no transconductor '{name}' in the biquad")
+        phasor = inputs[name]
+        current = BIQUAD_SIGNS[name] * third(abs(phasor)) * (phasor / abs(phasor)) ** 3
+        harmonic += transimpedance(biquad, BIQUAD_NODES[name], 3 * f_hz) * current
+    return abs(harmonic) / abs(v_a)
+
+
+# trim
+#
+# A code selects a current multiplier m on the bias's reference current, and
+# f0 at each corner is a rising function of m.  Sixteen levels are made three
+# ways: four binary-weighted cells added, four switched-ratio mirrors in
+# cascade, or the code decoded to fifteen thermometer segments.
+
+TRIM_CODES = 16
+
+
+class TrimError(ValueError):
+    """A set of trim levels that is not a rising list of sixteen positive multipliers."""
+
+
+def binary_levels(base: float, step: float) -> list[float]:
+    return [base + code * step for code in range(TRIM_CODES)]
+
+
+def cascade_levels(base: float, ratios: tuple[float, float, float, float]) -> list[float]:
+    """Stage k multiplies the current by ratios[k] when bit k of the code is set."""
+    return [base * math.prod(ratio for bit, ratio in enumerate(ratios) if code >> bit & 1)
+            for code in range(TRIM_CODES)]
+
+
+def thermometer_levels(base: float, segments: list[float]) -> list[float]:
+    if len(segments) != TRIM_CODES - 1:
+        raise TrimError(f"{len(segments)} thermometer segments, {TRIM_CODES - 1} expected")
+    return [base + sum(segments[:code]) for code in range(TRIM_CODES)]
+
+
+def check_levels(levels: list[float]) -> None:
+    if len(levels) != TRIM_CODES:
+        raise TrimError(f"{len(levels)} trim levels, {TRIM_CODES} expected")
+    if any(not math.isfinite(level) or level <= 0 for level in levels):
+        raise TrimError("every trim level must be a positive number")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise TrimError("trim levels must rise with the code")
+
+
+def steps(values: list[float]) -> list[float]:
+    """Relative change from each code to the next."""
+    return [later / earlier - 1 for earlier, later in zip(values, values[1:])]
+
+
+@dataclass(frozen=True)
+class TrimCorner:
+    corner: str
+    f0: tuple[float, ...]
+    target_hz: float
+
+    @property
+    def span(self) -> float:
+        return self.f0[-1] / self.f0[0]
+
+    @property
+    def step_max(self) -> float:
+        return max(steps(list(self.f0)))
+
+    @property
+    def tuned_code(self) -> int:
+        return min(range(len(self.f0)), key=lambda code: abs(self.f0[code] - self.target_hz))
+
+    @property
+    def error(self) -> float:
+        return self.f0[self.tuned_code] / self.target_hz - 1
+
+    @property
+    def reaches(self) -> bool:
+        return self.f0[0] <= self.target_hz <= self.f0[-1]
+
+
+def trim_corners(levels: list[float], f0_of: dict, target_hz: float) -> list[TrimCorner]:
+    """f0 at every code and corner; f0_of maps a corner to f0 as a function of the multiplier."""
+    check_levels(levels)
+    return [TrimCorner(corner, tuple(function(level) for level in levels), target_hz)
+            for corner, function in f0_of.items()]
+
+
+def worst_step(corners: list[TrimCorner]) -> tuple[str, int, float]:
+    """The largest step over every corner: its corner, the code it leaves, and its size."""
+    if not corners:
+        raise TrimError("no corner to take a step from")
+    found = []
+    for item in corners:
+        values = steps(list(item.f0))
+        code = max(range(len(values)), key=values.__getitem__)
+        found.append((item.corner, code, values[code]))
+    return max(found, key=lambda entry: (entry[2], entry[0], -entry[1]))
+
+
+def trim_leverage(function, level: float, ratio: float = 1.01) -> float:
+    """d ln f0 / d ln m at one level."""
+    return math.log(function(level * ratio) / function(level / ratio)) / (2 * math.log(ratio))
+
+
+def _solve_ratio(rises, step: float, low: float = 1.0 + 1e-9, high: float = 10.0) -> float:
+    """The multiplier ratio at which rises(ratio), increasing, equals 1 + step."""
+    if rises(high) < 1 + step:
+        raise TrimError(f"no ratio up to {high:g} gives a step of {step:.1%}")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if rises(middle) > 1 + step:
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+def size_thermometer(f0_of: dict, target_hz: float, step: float, tuned_code: int, centre: float) -> list[float]:
+    """Levels whose every step is `step` at its worst corner, with the centre corner on target at tuned_code.
+
+    Each thermometer segment is then the difference of two levels, sized from
+    the leverage at its own code.
+    """
+    levels = [centre]
+    for _ in range(tuned_code + 1, TRIM_CODES):
+        here = levels[-1]
+        levels.append(here * _solve_ratio(
+            lambda ratio: max(function(here * ratio) / function(here) for function in f0_of.values()), step))
+    for _ in range(tuned_code):
+        here = levels[0]
+        levels.insert(0, here / _solve_ratio(
+            lambda ratio: max(function(here) / function(here / ratio) for function in f0_of.values()), step))
+    return levels
+
+
+def size_cascade(f0_of: dict, step: float, tuned_code: int, centre: float) -> list[float]:
+    """One ratio r for every stage (r, r^2, r^4, r^8), the largest whose worst step is `step`."""
+    def worst(ratio: float) -> float:
+        levels = [centre * ratio ** (code - tuned_code) for code in range(TRIM_CODES)]
+        return 1 + max(max(steps([function(level) for level in levels])) for function in f0_of.values())
+
+    ratio = _solve_ratio(worst, step)
+    return [centre * ratio ** (code - tuned_code) for code in range(TRIM_CODES)]
+
+
+def size_binary(f0_of: dict, step: float, tuned_code: int, centre: float) -> list[float]:
+    """Base and cell weight of four binary cells, the largest weight whose worst step is `step`."""
+    def levels_for(fraction: float) -> list[float]:
+        base = centre / (1 + tuned_code * fraction)
+        return binary_levels(base, base * fraction)
+
+    def worst(ratio: float) -> float:
+        levels = levels_for(ratio - 1)
+        return 1 + max(max(steps([function(level) for level in levels])) for function in f0_of.values())
+
+    return levels_for(_solve_ratio(worst, step) - 1)

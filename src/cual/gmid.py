@@ -21,6 +21,7 @@ NOISE_HZ = 10e6
 THERMAL_HZ = 1e9
 VGS_STEP = 0.02
 VGS_RANGE = (0.30, 1.60)
+DIFFUSION = 0.29
 
 
 @dataclass(frozen=True)
@@ -48,7 +49,7 @@ CMFB = Bias("nfet", 3.0, 0.50, 0.20, 4.0)
 SWEEPS = [PAIR, TAIL, DIODE, LOAD, CONTROL, CMFB]
 
 COLUMNS = ["corner", "device", "l", "vds", "vsb", "w", "vgs", "id_per_um", "gm_over_id", "gmb_over_id",
-           "gds_over_id", "sid_per_um", "sid_thermal_per_um", "cgg_per_um", "vdsat"]
+           "gds_over_id", "sid_per_um", "sid_thermal_per_um", "cgg_per_um", "vdsat", "cdrain_per_um"]
 
 
 def model(device: str) -> str:
@@ -63,7 +64,9 @@ def deck(bias: Bias, vgs_values: list[float], w: float | None = None) -> str:
     # The drain current is read through a 1-ohm transresistance so that .noise reports it.
     lines = [
         f"* gm/Id sweep {bias.device} l={bias.l}",
-        f"XDUT d g s b {model(bias.device)} w={w:g} l={bias.l:g}",
+        # drain and source as Magic extracts them, 0.29 um of diffusion per side
+        f"XDUT d g s b {model(bias.device)} w={w:g} l={bias.l:g} ad={w * DIFFUSION:g} as={w * DIFFUSION:g} "
+        f"pd={2 * (w + DIFFUSION):g} ps={2 * (w + DIFFUSION):g}",
         f"Vs s 0 {sign * bias.vsb:g}",
         "Vb b 0 0",
         f"Vg g 0 dc {sign * (vgs_values[0] + bias.vsb):g} ac 1",
@@ -83,7 +86,8 @@ def deck(bias: Bias, vgs_values: list[float], w: float | None = None) -> str:
             f"let gmb_{index} = abs({name}[gmbs])",
             f"let cgg_{index} = abs({name}[cgg])",
             f"let vdsat_{index} = {name}[vdsat]",
-            f"print id_{index} gm_{index} gds_{index} gmb_{index} cgg_{index} vdsat_{index}",
+            f"let cdrain_{index} = abs({name}[capbd]) + abs({name}[cgd]) + abs({name}[cdd])",
+            f"print id_{index} gm_{index} gds_{index} gmb_{index} cgg_{index} vdsat_{index} cdrain_{index}",
             f"noise v(n) vg lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
             f'echo "in_{index} = $&onoise_spectrum"',
             f"noise v(n) vg lin 1 {THERMAL_HZ:g} {THERMAL_HZ:g}",
@@ -118,6 +122,7 @@ def measure(bias: Bias, corner: ngspice.Corner, vgs_values: list[float], w: floa
             "sid_thermal_per_um": result[f"inth_{index}"] ** 2 / w,
             "cgg_per_um": result[f"cgg_{index}"] / w,
             "vdsat": result[f"vdsat_{index}"],
+            "cdrain_per_um": result[f"cdrain_{index}"] / w,
         })
     return rows
 
