@@ -2,10 +2,11 @@ Design review table
 ===================
 
 The plan of the biquad ("Cual architecture") was reviewed before any design work, in "Design review of the
-architecture". Its nine findings are listed here with what covers each one in this project. A second review
-of the plan raised five more cases, which follow. Where a
-finding concerns a part that is not built yet, the row of ``signoff/pending`` that holds that part is named,
-and the rule goes with that part when it is built. Only the gm cell, ``gm_ota``, is built so far.
+architecture". Its thirteen findings are listed here with what covers each one in this project. A second
+review of the plan raised five more cases, which are listed between the first nine findings and the four
+that came out later. Where a finding concerns a part that is not built yet, the row of ``signoff/pending``
+that holds that part is named, and the rule goes with that part when it is built. Only the gm cell,
+``gm_ota``, is built so far.
 
 Findings of the first review
 ----------------------------
@@ -165,3 +166,77 @@ the wrong way, by 7.3 mV at tt and 27.5 mV at ss instead of following the step, 
 and the pair's source follows its input, so the tail current follows the input common mode faster than the
 feedback can correct. The ss tuned code needs about 2.2 times the tt current, so the biquad's headroom at
 that code must be shown in ``cual:size:equations`` before its layout.
+
+Later findings of the review
+----------------------------
+
+Four more findings came out once the landed cell was measured and the trim arithmetic was worked in full.
+Their fixes are in "Cual architecture", sections Trim coverage, Noise and Worked budget. The failing cases
+are those that "Design review of the architecture" gives. The tolerances and spans in the last column are
+the limits that the tests hold, not measured results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 8 22 26
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10
+     - neither four binary-weighted cells nor a single-ratio cascade spans the corners in even steps
+     - The trim must span about 1.9, but binary cells with a 4.5 % first step reach at most 1.68. A cascade
+       steps evenly only where L is flat, and with the cell's L falling from 0.62 to 0.36 its best single
+       ratio spans about 1.75.
+     - blocker
+     - a 4-to-15 thermometer decode with each segment sized from L at its code, or a cascade where L is
+       flat (the fixed-pair arrangement)
+     - ``tests/test_trim.py``: with L of the landed cell (0.62 at half bias, 0.36 at double),
+       ``test_binary_and_cascade_fall_short_of_the_span`` holds that binary cells and a single-ratio
+       cascade sized for 4.5 % steps miss a span of 1.9, and ``test_thermometer_reaches_the_span`` that
+       thermometer segments reach 1.045^15 with no step above 4.5 %. ``test_one_step_against_the_limit``
+       fails a 5.1 % step and passes 4.9 % at codes 0, 7 and 14, the ``test_worst_step_*`` tests find the
+       worst step in either order of corners and codes, and garbled levels fail. The trim bench's
+       ``step_max`` at three corners is ``biquad:spec:trim_step``.
+   * - 11
+     - the cell's measured noise puts the planned biquad at twice the limit
+     - The landed cell has kappa = 6.8 at ss. With the plan's 150 uS and H0 = 2 the biquad would give
+       113 nV/rtHz at tt and 121 to 138 at ss, against 60.
+     - blocker
+     - a cell with kappa near 5 (four times the input gate area, longer loads and mirrors, or one tail node)
+       and G near 240 uS at the ss tuned code with H0 near 3, and THD then binds at ff
+     - ``tests/test_cell_noise.py``: the equations' noise and kappa against the cell's ``.noise`` at ss
+       within 10 %, for the landed cell and for a copy with four times the input gate area. The deck is
+       held to the cell's own benches first. ``tests/test_biquad_equations.py``,
+       ``test_input_noise_at_f0``: the biquad's input-referred noise at f0 from the equations against a
+       behavioural ``.noise`` run within 10 %, at 125 and -40 C. The biquad's noise is
+       ``biquad:spec:noise``.
+   * - 12
+     - D is not held at the tuned code, so the ss current is 2.2 times tt's, not 1.9
+     - Because Gm at the tuned code must be 2 w0 C, D follows R C alone and is 1.5 at tt, about 1.8 at ss
+       and 1.32 at ff. THD at ff must then hold with D near 1.32.
+     - major
+     - the equations carry D at each corner's tuned code, THD is sized at ff with that D, and the
+       fixed-pair arrangement, which holds D, is weighed beside it
+     - ``tests/test_tuned_code.py``, ``test_tuned_code``: at the tt, ss and ff tuned codes, the equations'
+       bias current, D and supply current against a DC sweep of the cell's bias within 10 %.
+       ``test_degeneration_formula_on_the_simulated_pair`` holds 1 + (gm + gmb) Rs/2 from the simulated
+       pair against its gm/Gm. The schematic's trim bench is not built, and the biquad at its tuned codes
+       goes with the ``biquad:spec`` rows.
+   * - 13
+     - the budget's CMFB and bias line does not scale with the code
+     - The fixed-load bias and CMFB tails of ``gm_ota`` follow the tail mirror, so at the ss tuned code
+       they take 120 to 150 uA instead of the 40 budgeted. With finding 12 the ss supply comes to 355 to
+       385 uA against 400.
+     - major
+     - budget those branches as a share of the pair current, or ratio them down and show the common-mode
+       settling again
+     - ``tests/test_tuned_code.py``: ``test_tuned_code`` on ``idd_ua`` holds the cell's supply current,
+       with its fixed-load bias and two CMFB tails, against the sweep at each tuned code within 10 %, and
+       ``test_ss_carries_about_twice_the_tt_current`` holds the ratio of ss to tt supply current within
+       10 %. The first cut's search budgets these branches at 0.5 or 0.25 of the pair current
+       (``OVERHEADS`` in ``src/cual/sizing.py``). At 0.25 the common-mode loop must be settled again when
+       the cell is rebuilt (rows ``ota_cm_overshoot`` and ``ota_cm_settle``). The trim bench's ``idd_ua``
+       is ``biquad:spec:supply_current``.

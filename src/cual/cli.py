@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import cell, coils, gm_ota, gmid, ngspice, spirals
+from . import cell, coils, gm_ota, gmid, ngspice, sizing, spirals, target
 
 CORNERS = ["tt", "ss", "ff"]
 
@@ -115,6 +115,76 @@ def command_spirals(arguments) -> int:
     return 0
 
 
+def trim_text(choices: list[sizing.TrimChoice]) -> str:
+    lines = [f"{'trim':13}{'span ss':>9}{'span tt':>9}{'span ff':>9}{'worst step':>12}  outcome"]
+    for item in choices:
+        if item.levels is None:
+            lines.append(f"{item.kind:13}{'':39}  not sized: {item.why}")
+            continue
+        spans = {corner.corner: corner.f0[-1] / corner.f0[0] for corner in item.corners}
+        worst = max(corner.step_max for corner in item.corners)
+        outcome = "meets every step" if item.met else "; ".join(item.misses)
+        lines.append(f"{item.kind:13}" + "".join(f"{spans.get(corner, float('nan')):9.3f}" for corner in ("ss", "tt", "ff"))
+                     + f"{worst * 100:11.2f}%  {outcome}")
+    return "\n".join(lines)
+
+
+def command_size(arguments) -> int:
+    if not arguments.first_cut:
+        print("cual size: only --first-cut is built; the optimiser is not written yet", file=sys.stderr)
+        return 2
+    try:
+        wanted = target.load(arguments.target)
+    except target.TargetError as error:
+        print(f"cual size: {error}", file=sys.stderr)
+        return 2
+    limits = sizing.read_limits()
+    best = {}
+    for arrangement in sizing.ARRANGEMENTS:
+        scored, failed = sizing.search(wanted, arrangement, arguments.jobs, limits)
+        best[arrangement] = scored[0]
+        worst = sizing.worst_row(scored[0][1])
+        print(f"{arrangement}: {len(scored)} points sized, {len(failed)} could not be; best worst row "
+              f"{worst.name} at {worst.corner}, {worst.value:.4g} {worst.unit} ({worst.relative:+.1%} of its limit)")
+    chosen = max(sizing.ARRANGEMENTS, key=lambda name: sizing.worst_row(best[name][1]).relative)
+    other = next(name for name in sizing.ARRANGEMENTS if name != chosen)
+    found = sizing.first_cut(best[chosen][0], wanted, limits)
+    print()
+    print(f"Chosen: {chosen}, {found.choice}")
+    print()
+    print("Predicted rows at each corner's tuned code (margin in brackets, in the row's unit):")
+    print(sizing.table_text(found))
+    print()
+    print("The unit transconductor at each corner's tuned code:")
+    print(sizing.operating_text(found))
+    print()
+    print("Input-referred noise at f0 by device group, nV/rtHz (the groups add in power):")
+    print(sizing.noise_text(found))
+    print()
+    print("The three trims at the chosen point, each sized for 4.5 % steps:")
+    print(trim_text(sizing.trim_choices(found.model, wanted.f0_hz)))
+    print()
+    attempt = sizing.first_cut(best[other][0], wanted, limits)
+    print(f"The best point of the other arrangement, {other}, {attempt.choice}:")
+    print(sizing.table_text(attempt))
+    print()
+    print(sizing.operating_text(attempt))
+    print()
+    print(sizing.noise_text(attempt))
+    command = f"cual size {arguments.target} --first-cut"
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizing.design_text(found, best[other], command))
+    print()
+    print(f"wrote {out}")
+    misses = [row for row in found.rows if not row.met]
+    if misses:
+        print(f"{len(misses)} of {len(found.rows)} rows miss: "
+              + ", ".join(f"{row.name} at {row.corner}" for row in misses))
+        return 1
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="cual", description="Active inductor substitutes for SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -122,9 +192,9 @@ def main(argv: list[str] | None = None) -> int:
 
     commands.add_parser("gmid", help="make the gm/Id, resistor and capacitor tables").set_defaults(run=command_gmid)
 
-    sizing = commands.add_parser("cell", help="size the gm cell for a target from the equations")
-    sizing.add_argument("target", type=Path)
-    sizing.set_defaults(run=command_cell)
+    cell_command = commands.add_parser("cell", help="size the gm cell for a target from the equations")
+    cell_command.add_argument("target", type=Path)
+    cell_command.set_defaults(run=command_cell)
 
     rows = commands.add_parser("rows", help="write the cell's sign-off rows from the equations")
     rows.add_argument("--out", default=str(cell.ROWS))
@@ -158,11 +228,19 @@ def main(argv: list[str] | None = None) -> int:
     study.add_argument("--made-by", dest="made_by", default="an unnamed run", help="the command and commit for --rst")
     study.set_defaults(run=command_spirals)
 
+    size = commands.add_parser("size", help="size the biquad for a target")
+    size.add_argument("target", type=Path)
+    size.add_argument("--first-cut", dest="first_cut", action="store_true",
+                      help="from the design equations and the tables alone")
+    size.add_argument("--jobs", type=int, default=jobs)
+    size.add_argument("--out", default=str(sizing.BLOCK / "design.toml"))
+    size.set_defaults(run=command_size)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (ngspice.SimulationError, gm_ota.DesignError, gm_ota.LayoutError, gmid.TableError, cell.TargetError,
-            spirals.SpiralError, coils.CoilError,
+            spirals.SpiralError, coils.CoilError, sizing.SizingError,
             FileNotFoundError, ValueError) as error:
         print(f"cual: {error}", file=sys.stderr)
         return 1

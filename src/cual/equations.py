@@ -186,7 +186,8 @@ def mirrored_current(table: Table, corner: str, i_bias: float, unit_w: float, fi
 CMFB_DEVICES = ("XMTCA/XMTCB", "XMC1/XMC3", "XMC2/XMC4")
 
 
-def size(target: CellTarget, table: Table, resistor: Resistor, cmfb: bool = True) -> gm_ota.Design:
+def size(target: CellTarget, table: Table, resistor: Resistor, cmfb: bool = True,
+         scales: tuple[float, ...] = BIAS_SCALES) -> gm_ota.Design:
     """The design point from the equations and the tables at the typical corner.
 
     The tail unit starts at its gm/Id target and is widened until every device
@@ -200,7 +201,7 @@ def size(target: CellTarget, table: Table, resistor: Resistor, cmfb: bool = True
     skip = () if cmfb else CMFB_DEVICES
     for _ in range(WIDENING_STEPS):
         design = _sized_point(target, table, resistor, tail_w, cmfb)
-        worst = worst_over_corners(design, table, unit_current, skip)
+        worst = worst_over_corners(design, table, unit_current, skip, scales)
         if worst.margin >= target.design_margin:
             return design
         tail_w = snap(tail_w * WIDENING)
@@ -407,11 +408,12 @@ def worst_margin(margins: list[Margin]) -> Margin:
     return min(margins, key=lambda margin: margin.margin)
 
 
-def worst_over_corners(design: gm_ota.Design, table: Table, i_bias: float, skip: tuple[str, ...] = ()) -> Margin:
+def worst_over_corners(design: gm_ota.Design, table: Table, i_bias: float, skip: tuple[str, ...] = (),
+                       scales: tuple[float, ...] = BIAS_SCALES) -> Margin:
     """The least margin over every corner at its own supply and every bias scale, leaving out `skip`."""
     worst = []
     for corner in CORNERS.values():
-        for scale in BIAS_SCALES:
+        for scale in scales:
             margins = saturation_margins(design, corner.name, corner.vdd, table, i_bias * scale)
             margin = worst_margin([margin for margin in margins if margin.device not in skip])
             worst.append(replace(margin, device=f"{margin.device} at {corner.name}, {scale:g} x bias"))
@@ -635,6 +637,8 @@ class TrimCorner:
 def trim_corners(levels: list[float], f0_of: dict, target_hz: float) -> list[TrimCorner]:
     """f0 at every code and corner; f0_of maps a corner to f0 as a function of the multiplier."""
     check_levels(levels)
+    if not f0_of:
+        raise TrimError("no corner to place the trim levels at")
     return [TrimCorner(corner, tuple(function(level) for level in levels), target_hz)
             for corner, function in f0_of.items()]
 
@@ -656,11 +660,18 @@ def trim_leverage(function, level: float, ratio: float = 1.01) -> float:
     return math.log(function(level * ratio) / function(level / ratio)) / (2 * math.log(ratio))
 
 
-def _solve_ratio(rises, step: float, low: float = 1.0 + 1e-9, high: float = 10.0) -> float:
-    """The multiplier ratio at which rises(ratio), increasing, equals 1 + step."""
-    if rises(high) < 1 + step:
-        raise TrimError(f"no ratio up to {high:g} gives a step of {step:.1%}")
-    for _ in range(200):
+def _solve_ratio(rises, step: float) -> float:
+    """The multiplier ratio at which rises(ratio), increasing, equals 1 + step.
+
+    The bracket grows from a few steps up, so that f0 is never asked for far
+    beyond the levels it sizes.
+    """
+    low, high = 1.0, 1.0 + step
+    while rises(high) < 1 + step:
+        low, high = high, high * (1 + step)
+        if high > 4:
+            raise TrimError(f"no ratio up to 4 gives a step of {step:.1%}")
+    for _ in range(100):
         middle = math.sqrt(low * high)
         if rises(middle) > 1 + step:
             high = middle
@@ -669,7 +680,7 @@ def _solve_ratio(rises, step: float, low: float = 1.0 + 1e-9, high: float = 10.0
     return low
 
 
-def size_thermometer(f0_of: dict, target_hz: float, step: float, tuned_code: int, centre: float) -> list[float]:
+def size_thermometer(f0_of: dict, step: float, tuned_code: int, centre: float) -> list[float]:
     """Levels whose every step is `step` at its worst corner, with the centre corner on target at tuned_code.
 
     Each thermometer segment is then the difference of two levels, sized from
@@ -708,3 +719,26 @@ def size_binary(f0_of: dict, step: float, tuned_code: int, centre: float) -> lis
         return 1 + max(max(steps([function(level) for level in levels])) for function in f0_of.values())
 
     return levels_for(_solve_ratio(worst, step) - 1)
+
+
+def trim_misses(corners: list[TrimCorner], step_limit: float, span: float | None = None) -> list[str]:
+    """Why a set of levels fails: a step past the limit or falling, a corner not reached, or too little span."""
+    if not corners:
+        raise TrimError("no corner to judge the trim levels at")
+    misses = []
+    for item in corners:
+        if not all(math.isfinite(value) and value > 0 for value in item.f0):
+            misses.append(f"{item.corner}: f0 is not a positive number at every code")
+            continue
+        for code, value in enumerate(steps(list(item.f0))):
+            if value <= 0:
+                misses.append(f"{item.corner}: code {code} to {code + 1} does not raise f0")
+            elif value > step_limit:
+                misses.append(f"{item.corner}: code {code} to {code + 1} steps f0 by {value:.2%}, "
+                              f"past {step_limit:.2%}")
+        if not item.reaches:
+            misses.append(f"{item.corner}: f0 from {item.f0[0]:.4g} to {item.f0[-1]:.4g} Hz misses "
+                          f"{item.target_hz:.4g} Hz")
+        if span is not None and item.span < span:
+            misses.append(f"{item.corner}: span {item.span:.3f}, below {span:.3f}")
+    return misses
