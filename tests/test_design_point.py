@@ -71,3 +71,29 @@ def test_operating_text_gives_each_corner(found):
     assert header.split()[:3] == ["corner", "multiplier", "IB"]
     assert [line.split()[0] for line in lines] == ["tt", "ss", "ff"]
     assert numbers(lines[0])[0] == pytest.approx(1.0)
+
+
+def gate_area(design) -> float:
+    """One unit's gate area counted from its sizes: two sides of `fingers` pair devices, two tails of nf
+    fingers and four single mirror units, two loads of nf fingers and the load diode, three control
+    devices, four CMFB devices."""
+    pair = 2 * design.pair.fingers * design.pair.w * design.pair.l
+    tails = (2 * design.tail.nf + 4) * design.tail.w * design.tail.l
+    loads = (2 * design.load.nf + 1) * design.load.w * design.load.l + 3 * design.control.w * design.control.l
+    return pair + tails + loads + 4 * design.cmfb.w * design.cmfb.l
+
+
+def test_unit_gate_area_by_hand(found):
+    for design in (found.plan.cell, sizing.gm_ota.load()):
+        assert sizing.unit_gate_area(design) == pytest.approx(gate_area(design), rel=1e-6)
+
+
+def test_area_by_hand(found):
+    # two 3.6 pF plates at 2 fF/um2, thirteen units scaled by gate area from the landed
+    # cell's 1699 um2, and one landed cell's area for the bias and trim
+    design = found.plan.cell
+    landed = sizing.gm_ota.load()
+    assert found.choice.c_float == pytest.approx(3.6e-12)
+    assert found.plan.units.total == 13
+    by_hand = 2 * 3.6e-12 / 2e-15 + 13 * 1699 * gate_area(design) / gate_area(landed) + 1699
+    assert found.area == pytest.approx(by_hand, rel=1e-6)

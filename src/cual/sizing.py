@@ -94,15 +94,6 @@ def cell_point(design: gm_ota.Design, corner: str, table: Table, resistor: Resis
                      pair["cgg_per_um"] * pair_w, c_out, transfer)
 
 
-def gate_area(design: gm_ota.Design) -> float:
-    """Gate area of every device of one unit, um2."""
-    pair = 4 * design.pair.w * design.pair.fingers * design.pair.l
-    tails = (2 * design.tail.nf + 4) * design.tail.w * design.tail.l
-    loads = (2 * design.load.nf + 1) * design.load.w * design.load.l + 3 * design.control.w * design.control.l
-    cmfb = 4 * design.cmfb.w * design.cmfb.l
-    return pair + tails + loads + cmfb
-
-
 def unit_gate_area(design: gm_ota.Design) -> float:
     """Gate area of one unit as its netlist draws it, um2."""
     _, devices = gm_ota._schematic_devices(design)
