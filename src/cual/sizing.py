@@ -715,15 +715,19 @@ def table_text(found: Candidate) -> str:
 
 
 def operating_text(found: Candidate) -> str:
-    """The transconductor at each corner's tuned code."""
-    lines = [f"{'corner':8}{'multiplier':>11}{'IB uA':>8}{'D':>7}{'Gm uS':>8}{'leverage':>10}{'kappa':>8}"
-             f"{'H0':>6}{'Q':>6}{'A mVppd':>9}{'B mVppd':>9}"]
+    """The transconductor at each corner's tuned code.
+
+    The linear range is the pair's differential input at which its incremental Gm has fallen by 10 %."""
+    lines = [f"{'corner':8}{'multiplier':>11}{'IB uA':>8}{'pair uA':>9}{'D':>7}{'Gm uS':>8}{'linear mV':>11}"
+             f"{'leverage':>10}{'kappa':>8}{'H0':>6}{'Q':>6}{'A mVppd':>9}{'B mVppd':>9}"]
     for corner, figures in found.corners.items():
         here = figures.here
         gm = here.point.gm * here.gain
         kappa = equations.kappa(math.sqrt(sum(found.model.unit_noise(here).values())), gm, CORNERS[corner].temp)
-        lines.append(f"{corner:8}{here.multiplier:11.3f}{here.point.i_bias * 1e6:8.2f}{here.point.degeneration:7.2f}"
-                     f"{gm * 1e6:8.1f}{figures.leverage:10.3f}{kappa:8.2f}{figures.h0:6.2f}{figures.q:6.2f}"
+        linear = equations.linear_range(*here.point.transfer())
+        lines.append(f"{corner:8}{here.multiplier:11.3f}{here.point.i_bias * 1e6:8.2f}"
+                     f"{here.point.pair_current * 1e6:9.2f}{here.point.degeneration:7.2f}{gm * 1e6:8.1f}"
+                     f"{linear * 1e3:11.0f}{figures.leverage:10.3f}{kappa:8.2f}{figures.h0:6.2f}{figures.q:6.2f}"
                      f"{figures.swing_a_mv:9.0f}{figures.swing_b_mv:9.0f}")
     return "\n".join(lines)
 
