@@ -47,3 +47,8 @@ Only the gm cell is built, so these are the times of its five benches at three c
 tests. "Cual architecture", section CI, asks for the first number here to be one tt_mm trim run on the
 extracted biquad. That run cannot be made until the biquad exists, so the budget of the trim searches
 ("Design review of the architecture", finding 9) is still unmeasured.
+
+The biquad's first cut, ``cual size targets/bpf_10mhz.toml --first-cut``, is not a CI stage. Its search of
+two grids of 4704 points took 4 min 7 s on 7 worker processes of this machine at commit 819b03a, which is
+about 15 minutes on 2 cores. CI holds the committed ``blocks/biquad/design.toml`` instead, by rebuilding every
+row and size from its recorded choice in ``tests/test_design_point.py`` in well under a second.
