@@ -3,7 +3,6 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CUAL := $(VENV)/bin/cual
-TARGET := targets/bpf_10mhz.toml
 
 .PHONY: run build test tables pytest signoff clean
 
@@ -11,7 +10,7 @@ TARGET := targets/bpf_10mhz.toml
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
 run: $(VENV)/installed
-	$(CUAL) run $(TARGET)
+	$(CUAL) run
 
 build: $(VENV)/installed
 	@$(STAGE) $(CUAL) build

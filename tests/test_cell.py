@@ -1,3 +1,5 @@
+from dataclasses import asdict
+
 import pytest
 
 from cual import cell, equations, gm_ota, ngspice
@@ -42,7 +44,7 @@ def test_one_sided_rows():
 
 
 def test_committed_rows_are_current():
-    text = cell.rows_text(cell.predictions(gm_ota.load(), ["tt", "ss", "ff"]))
+    text = cell.rows_text(cell.predictions(gm_ota.load(), ["tt", "ss", "ff"], cell.read_bias()))
     assert text == cell.ROWS.read_text()
 
 
@@ -73,9 +75,52 @@ def test_malformed_design_points_fail(cases, name, message):
         gm_ota.load(cases / "designs" / name)
 
 
-def test_committed_design_is_what_the_equations_give():
-    design = cell.size(cell.PROJECT / "targets" / "bpf_10mhz.toml")
+def significant(value: float) -> float:
+    return float(f"{value:.4g}")
+
+
+@pytest.mark.parametrize("value, other, same", [(1.2264e-6, 1.226e-6, True), (1.2266e-6, 1.226e-6, False),
+                                               (1.226e-6, 1.2266e-6, False)])
+def test_four_figures_just_either_side_of_a_rounding(value, other, same):
+    assert (significant(value) == significant(other)) is same
+
+
+def test_committed_design_is_the_first_cuts():
+    design, bias = cell.size()
     assert design == gm_ota.load()
+    committed = cell.read_bias()
+    assert {name: significant(value) for name, value in asdict(bias).items()} == asdict(committed)
+
+
+def test_bias_reads_every_current_and_the_swing(cases):
+    bias = cell.read_bias(cases / "bias" / "good.toml")
+    assert bias == cell.Bias(nominal=1.226e-6, ff_tuned=8.054e-7, ss_tuned=2.243e-6, lowest=7.334e-7,
+                             highest=2.375e-6, swing=0.09035)
+
+
+def test_bias_takes_the_least_positive_current(cases):
+    assert cell.read_bias(cases / "bias" / "least_current.toml").lowest == 1e-18
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.toml", r"no usable \[bias\] \(FileNotFoundError"),
+    ("no_bias.toml", r"no usable \[bias\] \(KeyError: 'bias'\)"),
+    ("flat_bias.toml", r"no usable \[bias\]"),
+    ("no_ss_tuned.toml", r"no usable \[bias\] \(KeyError: 'ss_tuned'\)"),
+    ("zero_lowest.toml", r"\[bias\] lowest = 0.0 must be a positive finite number"),
+    ("negative_nominal.toml", r"\[bias\] nominal = -1.226e-06 must be a positive finite number"),
+    ("nan_ff_tuned.toml", r"\[bias\] ff_tuned = nan must be a positive finite number"),
+    ("text_swing.toml", r"\[bias\] swing = 'wide' is not a number"),
+    ("garbled.toml", "TOMLDecodeError"),
+    ("boolean_nominal.toml", r"\[bias\] nominal = True is not a number"),
+    ("quoted_nominal.toml", r"\[bias\] nominal = '1.226e-06' is not a number"),
+    ("infinite_highest.toml", r"\[bias\] highest = inf must be a positive finite number"),
+])
+def test_unusable_bias_fails_naming_the_file(cases, name, message):
+    path = cases / "bias" / name
+    with pytest.raises(gm_ota.DesignError, match=message) as error:
+        cell.read_bias(path)
+    assert str(path) in str(error.value)
 
 
 @pytest.mark.parametrize("values", [[8.0, 0.8], [0.8, 8.0]])

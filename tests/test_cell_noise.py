@@ -15,13 +15,16 @@ TOLERANCE = 0.10
 GATE_AREA = 4
 RUNS = cell.BUILD / "test_cell_noise"
 DECK = Path(__file__).parent / "cases" / "cell_noise" / "noise_gm.sp"
+LANDED = Path(__file__).parent / "cases" / "landed_gm_ota"
+BIAS = cell.read_bias(LANDED / "bias.toml")
 
 
 def widened(design: gm_ota.Design, factor: float) -> gm_ota.Design:
     return replace(design, pair=replace(design.pair, w=design.pair.w * factor))
 
 
-DESIGNS = {"landed": gm_ota.load(), "wide": widened(gm_ota.load(), GATE_AREA)}
+DESIGNS = {"landed": gm_ota.load(LANDED / "design.toml"),
+           "wide": widened(gm_ota.load(LANDED / "design.toml"), GATE_AREA)}
 
 
 def relative_error(predicted: float, simulated: float) -> float:
@@ -41,17 +44,17 @@ def write_netlist(design: gm_ota.Design, name: str) -> Path:
 
 @pytest.fixture(scope="module")
 def simulated():
-    """noise_nv and gm_us of each design at ss, and of the landed cell from its own benches."""
+    """noise_nv and gm_us of each design at ss, and of the landed cell from its own benches at 5 uA."""
     netlists = {name: write_netlist(design, name) for name, design in DESIGNS.items()}
     jobs = [("landed", DECK), ("wide", DECK),
-            ("landed_integrator", cell.BENCHES / "integrator.sp"), ("landed_gm", cell.BENCHES / "gm.sp")]
+            ("landed_integrator", LANDED / "benches" / "integrator.sp"), ("landed_gm", LANDED / "benches" / "gm.sp")]
 
     def one(job):
         name, deck = job
         design = name.split("_")[0]
         return ngspice.run(deck, f"test_cell_noise_{name}", CORNER, [netlists[design]])
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip((name for name, _ in jobs), pool.map(one, jobs)))
     figures = {name: {"noise_nv": results[name]["noise_nv"], "gm_us": results[name]["gm_us"]}
                for name in DESIGNS}
@@ -62,7 +65,7 @@ def simulated():
 
 @pytest.fixture(scope="module")
 def predicted():
-    return {name: cell.predictions(design, [CORNER.name])[CORNER.name] for name, design in DESIGNS.items()}
+    return {name: cell.predictions(design, [CORNER.name], BIAS)[CORNER.name] for name, design in DESIGNS.items()}
 
 
 def test_the_deck_measures_what_the_benches_do(simulated):
@@ -74,7 +77,7 @@ def test_wide_pair_density_lies_in_the_table():
     table = Table()
     densities = {}
     for name, design in DESIGNS.items():
-        _, tail_current, _ = equations.branch_currents(design, CORNER.name, table, cell.BIAS_CURRENT)
+        _, tail_current, _ = equations.branch_currents(design, CORNER.name, table, BIAS.nominal)
         densities[name] = tail_current / (design.pair.w * design.pair.fingers)
     assert densities["wide"] == pytest.approx(densities["landed"] / GATE_AREA)
     table.at_density(CORNER.name, PAIR, densities["wide"])

@@ -74,12 +74,14 @@ def test_operating_text_gives_each_corner(found):
 
 
 def gate_area(design) -> float:
-    """One unit's gate area counted from its sizes: two sides of `fingers` pair devices, two tails of nf
-    fingers and four single mirror units, two loads of nf fingers and the load diode, three control
-    devices, four CMFB devices."""
+    """One unit's gate area counted from its sizes: two sides of `fingers` pair devices; the bias diode, the
+    load-bias tail, two tails of nf fingers and two CMFB tails of the steered loads' fingers; two fixed loads
+    of nf fingers and their diode; the steered diode and two steered loads of nf fingers; four CMFB
+    devices."""
     pair = 2 * design.pair.fingers * design.pair.w * design.pair.l
-    tails = (2 * design.tail.nf + 4) * design.tail.w * design.tail.l
-    loads = (2 * design.load.nf + 1) * design.load.w * design.load.l + 3 * design.control.w * design.control.l
+    tails = (2 + 2 * design.tail.nf + 2 * design.control.nf) * design.tail.w * design.tail.l
+    loads = (2 * design.load.nf + 1) * design.load.w * design.load.l \
+        + 3 * design.control.nf * design.control.w * design.control.l
     return pair + tails + loads + 4 * design.cmfb.w * design.cmfb.l
 
 
@@ -88,12 +90,18 @@ def test_unit_gate_area_by_hand(found):
         assert sizing.unit_gate_area(design) == pytest.approx(gate_area(design), rel=1e-6)
 
 
+def test_landed_gate_area_is_the_recorded_one(cases):
+    landed = sizing.gm_ota.load(cases / "landed_gm_ota" / "design.toml")
+    assert gate_area(landed) == pytest.approx(sizing.CELL_GATE_AREA, rel=1e-6)
+
+
 def test_area_by_hand(found):
-    # two 3.6 pF plates at 2 fF/um2, thirteen units scaled by gate area from the landed
-    # cell's 1699 um2, and one landed cell's area for the bias and trim
+    # node A's 3.4 pF plate and node B's 3.4/0.9 pF at 2 fF/um2, thirteen units scaled by gate area
+    # from the landed cell's 1699 um2 for 213.455 um2 of gate, and one landed cell for the bias and trim
     design = found.plan.cell
-    landed = sizing.gm_ota.load()
-    assert found.choice.c_float == pytest.approx(3.6e-12)
+    assert found.choice.c_float == pytest.approx(3.4e-12)
+    assert found.choice.node_b == pytest.approx(0.9)
     assert found.plan.units.total == 13
-    by_hand = 2 * 3.6e-12 / 2e-15 + 13 * 1699 * gate_area(design) / gate_area(landed) + 1699
+    plates = (3.4e-12 * 0.9 + 3.4e-12 / 0.9) / 2e-15
+    by_hand = plates + 13 * 1699 * gate_area(design) / 213.455 + 1699
     assert found.area == pytest.approx(by_hand, rel=1e-6)

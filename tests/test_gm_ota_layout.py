@@ -1,3 +1,5 @@
+import tomllib
+
 import klayout.db as db
 import pytest
 
@@ -65,3 +67,44 @@ def test_build_raises_on_a_broken_script(design, tmp_path, monkeypatch):
     with pytest.raises(gm_ota.LayoutError, match="broken on purpose"):
         gm_ota.build_gds(design, tmp_path)
     assert not (tmp_path / "gm_ota.gds").exists()
+
+
+def test_script_sources_the_library_and_defines_no_procedures(design):
+    script = gm_ota.layout(design)
+    lines = [line.strip() for line in script.splitlines()]
+    assert f"source $env({gm_ota.LIBRARY_VARIABLE})" in lines
+    assert not [line for line in lines if line.startswith("proc ")]
+
+    # The committed script is compared with a fresh build on clones at other paths.
+    assert str(gm_ota.PROJECT) not in script
+    assert str(gm_ota.LIBRARY) not in script
+
+
+def test_library_ships_as_package_data():
+    config = tomllib.loads((gm_ota.PROJECT / "pyproject.toml").read_text())
+    patterns = config["tool"]["setuptools"]["package-data"]["cual"]
+    relative = gm_ota.LIBRARY.relative_to(gm_ota.PROJECT / "src" / "cual")
+    assert any(relative.match(pattern) for pattern in patterns)
+
+    library = gm_ota.LIBRARY.read_text()
+    assert "proc place_rows {" in library and "proc draw_ports {" in library
+
+
+def test_build_raises_on_a_missing_library(design, tmp_path):
+    missing = tmp_path / "nowhere" / "layout.tcl"
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "gm_ota.gds").write_bytes(b"stale")
+    with pytest.raises(gm_ota.LayoutError, match="couldn't read file .*nowhere/layout.tcl"):
+        gm_ota.build_gds(design, tmp_path / "build", library=missing)
+    assert not (tmp_path / "build" / "gm_ota.gds").exists()
+
+
+def test_build_raises_on_a_garbled_library(design, tmp_path):
+    library = gm_ota.LIBRARY.read_text()
+    unbalanced = library.replace("proc place_rows {planname rows} {", "proc place_rows {planname rows {")
+    assert unbalanced != library
+    garbled = tmp_path / "layout.tcl"
+    garbled.write_text(unbalanced)
+    with pytest.raises(gm_ota.LayoutError, match="no GDS written"):
+        gm_ota.build_gds(design, tmp_path / "build", library=garbled)
+    assert not (tmp_path / "build" / "gm_ota.gds").exists()

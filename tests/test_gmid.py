@@ -4,15 +4,16 @@ from cual import gmid, ngspice
 
 
 def independent_deck() -> str:
-    # A DC sweep and a numerical derivative, with a finger of another width, as a second opinion.
+    # A DC sweep and a numerical derivative, at the pair's own drain and source, as a second opinion.
+    source = gmid.PAIR.vsb
     return "\n".join([
         "* second opinion on one gm/Id point",
         "XDUT d g s 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5",
-        "Vs s 0 0.2",
-        "Vd d 0 0.9",
-        "Vg g 0 0.9",
+        f"Vs s 0 {source:g}",
+        f"Vd d 0 {source + gmid.PAIR.vds:g}",
+        f"Vg g 0 {source + 0.7:g}",
         ".control",
-        "dc vg 0.88 0.92 0.01",
+        f"dc vg {source + 0.68:g} {source + 0.72:g} 0.01",
         "let id = -i(vd)",
         "let gm = deriv(id)",
         "let id_mid = id[2]",
@@ -29,6 +30,39 @@ def test_table_against_a_second_run():
     result = ngspice.run(independent_deck(), "test_gmid_second", ngspice.CORNERS["tt"])
     assert row["id_per_um"] == pytest.approx(result["id_mid"] / 2.5, rel=0.05)
     assert row["gm_over_id"] == pytest.approx(result["gm_mid"] / result["id_mid"], rel=0.05)
+
+
+def long_mirror_deck() -> str:
+    # The tail of the long mirror at its 0.2 V drain, a finger wider than the swept one.
+    return "\n".join([
+        "* second opinion on one point of the long mirror's tail",
+        "XDUT d g 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=4",
+        "Vd d 0 0.2",
+        "Vg g 0 0.6",
+        ".control",
+        "dc vg 0.58 0.62 0.01",
+        "let id = -i(vd)",
+        "let gm = deriv(id)",
+        "let id_mid = id[2]",
+        "let gm_mid = gm[2]",
+        "print id_mid gm_mid",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def test_long_mirror_against_a_second_run():
+    row = gmid.Table().at_vgs("tt", gmid.TAIL_LONG, 0.60)
+    result = ngspice.run(long_mirror_deck(), "test_gmid_long_mirror", ngspice.CORNERS["tt"])
+    assert row["id_per_um"] == pytest.approx(result["id_mid"] / 2.5, rel=0.05)
+    assert row["gm_over_id"] == pytest.approx(result["gm_mid"] / result["id_mid"], rel=0.05)
+
+
+@pytest.mark.parametrize("corner", list(ngspice.CORNERS))
+@pytest.mark.parametrize("bias", [gmid.TAIL_LONG, gmid.DIODE_LONG], ids=["tail", "diode"])
+def test_long_mirror_is_tabled_at_every_corner(corner, bias):
+    curve = gmid.Table().curve(corner, bias)
+    assert len(curve["vgs"]) > 1
 
 
 def test_table_lookups_agree():

@@ -63,7 +63,7 @@ def test_size_without_first_cut_exits_2_and_writes_nothing(tmp_path, capsys):
 
 def test_recorded_choice_reads_the_small_design(folder):
     assert sizing.recorded_choice(folder / "design_small.toml") == Choice(
-        "gain stage", 1.7, 16.0, 3e-12, Units(gm_in=4, gm_q=2, gm_1=11, gm_fb=10), node_b=0.8, overhead=0.25)
+        "gain stage", 1.7, 16.0, 3e-12, Units(gm_in=4, gm_q=2, gm_1=11, gm_fb=10), node_b=0.8, overhead=0.5)
 
 
 @pytest.mark.parametrize("name, wording", [
@@ -73,6 +73,7 @@ def test_recorded_choice_reads_the_small_design(folder):
     ("design_half_unit.toml", "units.gm_in = 2.5 is not a positive whole number"),
     ("design_misspelt_arrangement.toml", "arrangement = 'gain-stage' is not one of"),
     ("design_negative_c.toml", "choice.c_float = -3e-12 is not a positive number"),
+    ("design_quarter_overhead.toml", "choice.overhead = 0.25 is not one of 0.5, 0.4166666666666667"),
 ])
 def test_recorded_choice_refuses_a_bad_design(folder, name, wording):
     path = folder / name

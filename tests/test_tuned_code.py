@@ -19,6 +19,7 @@ I_GUESS = 5e-6
 CORNERS = ("tt", "ss", "ff")
 FIGURES = ("i_bias_ua", "degeneration", "idd_ua")
 DECK = Path(__file__).parent / "cases" / "tuned_code" / "bias_sweep.sp"
+LANDED = Path(__file__).parent / "cases" / "landed_gm_ota"
 RUNS = cell.BUILD / "test_tuned_code"
 
 
@@ -96,7 +97,7 @@ def tuned_figures(here: sizing.Operating, result: ngspice.Result, design: gm_ota
 
 @pytest.fixture(scope="module")
 def design() -> gm_ota.Design:
-    return gm_ota.load()
+    return gm_ota.load(LANDED / "design.toml")
 
 
 @pytest.fixture(scope="module")
@@ -118,7 +119,7 @@ def sweeps(netlist) -> dict[str, ngspice.Result]:
     def one(corner):
         return ngspice.run(DECK, f"test_tuned_code_{corner}", ngspice.CORNERS[corner], [netlist])
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         return dict(zip(CORNERS, pool.map(one, CORNERS)))
 
 
@@ -136,9 +137,10 @@ def test_probe_is_the_cells_degeneration(design):
 
 
 def test_deck_measures_what_the_bench_does(sweeps, netlist):
-    bench = ngspice.run(cell.BENCHES / "gm.sp", "test_tuned_code_bench", ngspice.CORNERS["tt"], [netlist])
+    bench = ngspice.run(LANDED / "benches" / "gm.sp", "test_tuned_code_bench", ngspice.CORNERS["tt"], [netlist])
     sweep = sweeps["tt"]
-    assert value_at(sweep.all("ibias_ua"), sweep.all("gm_us"), 5.0) == pytest.approx(bench["gm_us"], rel=2e-3)
+    at = cell.read_bias(LANDED / "bias.toml").nominal * 1e6
+    assert value_at(sweep.all("ibias_ua"), sweep.all("gm_us"), at) == pytest.approx(bench["gm_us"], rel=2e-3)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -1,6 +1,8 @@
 * gm_ota common-mode loop: a 20 mV step of the reference at half, nominal and double bias
 * The floating capacitor does not load the common mode, so the loop sees only the cell's own nodes.
-.param ibias=5u vcm=0.95 step=0.02
+* ibias comes from the cell's bias.spice.
+.param vcm=0.95 step=0.02
+.csparam ibias={ibias}
 Vdd vdd 0 {vdd}
 Ib vdd ib {ibias}
 Vin in 0 {vcm}
@@ -10,7 +12,7 @@ Xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
 .control
 foreach scale 0.5 1 2
-  let current = 5u*$scale
+  let current = ibias*$scale
   alter ib dc = $&current
   tran 0.1n 400n
   let ocm = (v(outp)+v(outn))/2

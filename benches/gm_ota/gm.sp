@@ -1,6 +1,12 @@
 * gm_ota transconductance, leverage, output conductance and large-signal Gm
 * Outputs are held at the common mode, so the currents in Vop and Von are the short-circuit outputs.
-.param ibias=5u vcm=0.95
+* ibias, ibias_low, ibias_high, ibias_ff and swing come from the cell's bias.spice.
+.param vcm=0.95
+.csparam ibias={ibias}
+.csparam ibias_low={ibias_low}
+.csparam ibias_high={ibias_high}
+.csparam ibias_ff={ibias_ff}
+.csparam swing={swing}
 Vdd vdd 0 {vdd}
 Ib vdd ib {ibias}
 Vcm vcm 0 {vcm}
@@ -20,26 +26,68 @@ let gm_us = real(i(von)-i(vop))*1e6
 print gm_us
 set gm_us = "$&gm_us"
 
-* leverage over the bias current, +-10 % about the nominal
-alter ib dc = 4.5u
+* leverage over the bias current, +-10 % about the nominal and about each end of the trim
+let current = ibias*0.9
+alter ib dc = $&current
 ac lin 1 1e5 1e5
-let gm_low = real(i(von)-i(vop))
-set gm_low = "$&gm_low"
-alter ib dc = 5.5u
+let gm_below = real(i(von)-i(vop))
+set gm_below = "$&gm_below"
+let current = ibias*1.1
+alter ib dc = $&current
 ac lin 1 1e5 1e5
-let leverage = ln(real(i(von)-i(vop))/$gm_low)/ln(5.5/4.5)
+let leverage = ln(real(i(von)-i(vop))/$gm_below)/ln(1.1/0.9)
 print leverage
 
+let current = ibias_low*0.9
+alter ib dc = $&current
+ac lin 1 1e5 1e5
+let gm_below = real(i(von)-i(vop))
+set gm_below = "$&gm_below"
+let current = ibias_low*1.1
+alter ib dc = $&current
+ac lin 1 1e5 1e5
+let leverage_low = ln(real(i(von)-i(vop))/$gm_below)/ln(1.1/0.9)
+print leverage_low
+
+let current = ibias_high*0.9
+alter ib dc = $&current
+ac lin 1 1e5 1e5
+let gm_below = real(i(von)-i(vop))
+set gm_below = "$&gm_below"
+let current = ibias_high*1.1
+alter ib dc = $&current
+ac lin 1 1e5 1e5
+let leverage_high = ln(real(i(von)-i(vop))/$gm_below)/ln(1.1/0.9)
+print leverage_high
+
 * Gm at half and double the nominal bias
-alter ib dc = 2.5u
+let current = ibias*0.5
+alter ib dc = $&current
 ac lin 1 1e5 1e5
 let gm_half_us = real(i(von)-i(vop))*1e6
 print gm_half_us
-alter ib dc = 10u
+let current = ibias*2
+alter ib dc = $&current
 ac lin 1 1e5 1e5
 let gm_double_us = real(i(von)-i(vop))*1e6
 print gm_double_us
-alter ib dc = 5u
+
+* incremental Gm at the first cut's swing, ff tuned bias, as a share of Gm at zero there
+alter ib dc = $&ibias_ff
+ac lin 1 1e5 1e5
+let gm_ff = real(i(von)-i(vop))
+set gm_ff = "$&gm_ff"
+alter vid dc = $&swing
+ac lin 1 1e5 1e5
+let gm_swing_p = real(i(von)-i(vop))/$gm_ff
+print gm_swing_p
+let minus = -swing
+alter vid dc = $&minus
+ac lin 1 1e5 1e5
+let gm_swing_m = real(i(von)-i(vop))/$gm_ff
+print gm_swing_m
+alter vid dc = 0
+alter ib dc = $&ibias
 
 * incremental Gm at a differential input offset, as a share of Gm at zero
 alter vid dc = 0.05

@@ -1,5 +1,6 @@
 * gm_ota as an integrator into a floating MIM capacitor: unity-gain frequency, common mode, noise, current
-.param ibias=5u vcm=0.95
+* ibias comes from the cell's bias.spice.
+.param vcm=0.95
 Vdd vdd 0 {vdd}
 Ib vdd ib {ibias}
 Vcm vcm 0 {vcm}

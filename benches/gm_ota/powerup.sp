@@ -1,6 +1,7 @@
 * gm_ota power-up from 0 V with every node discharged, fast and slow supply ramps
 * The bias current ramps with the supply, as it would from an on-chip reference.
-.param ibias=5u vcm=0.95 ramp=1u
+* ibias comes from the cell's bias.spice.
+.param vcm=0.95 ramp=1u
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Bib vdd ib i = {ibias}*min(max(v(vdd),0),{vdd})/{vdd}
 Vcm vcm 0 dc {vcm}

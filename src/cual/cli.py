@@ -19,9 +19,9 @@ def command_gmid(arguments) -> int:
 
 
 def command_cell(arguments) -> int:
-    design = cell.size(arguments.target)
+    design, bias = cell.size(arguments.first_cut)
     path = gm_ota.BLOCK / "design.toml"
-    path.write_text(cell.design_text(design, arguments.target))
+    path.write_text(cell.design_text(design, bias, arguments.first_cut))
     print(f"wrote {path}")
     return 0
 
@@ -29,7 +29,7 @@ def command_cell(arguments) -> int:
 def command_rows(arguments) -> int:
     path = Path(arguments.out)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cell.rows_text(cell.predictions(gm_ota.load(), CORNERS)))
+    path.write_text(cell.rows_text(cell.predictions(gm_ota.load(), CORNERS, cell.read_bias())))
     print(f"wrote {path}")
     return 0
 
@@ -54,7 +54,7 @@ def command_build(arguments) -> int:
     for path in cell.write_views(design, folder):
         print(f"wrote {path}")
     rows = folder / "gm_ota.rows.toml"
-    rows.write_text(cell.rows_text(cell.predictions(design, CORNERS)))
+    rows.write_text(cell.rows_text(cell.predictions(design, CORNERS, cell.read_bias())))
     print(f"wrote {rows}")
     gds = gm_ota.build_gds(design, cell.BUILD / "gds")
     print(f"wrote {gds}")
@@ -65,9 +65,9 @@ def command_build(arguments) -> int:
 
 def characterise(workers: int) -> None:
     design = gm_ota.load()
-    spice, _ = cell.write_views(design, cell.BUILD / "gm_ota")
-    simulated = cell.run_benches(spice, CORNERS, workers)
-    print(cell.format_table(simulated, cell.predictions(design, CORNERS)))
+    spice, _, parameters = cell.write_views(design, cell.BUILD / "gm_ota")
+    simulated = cell.run_benches(spice, CORNERS, workers, parameters)
+    print(cell.format_table(simulated, cell.predictions(design, CORNERS, cell.read_bias())))
 
 
 def command_benches(arguments) -> int:
@@ -192,8 +192,8 @@ def main(argv: list[str] | None = None) -> int:
 
     commands.add_parser("gmid", help="make the gm/Id, resistor and capacitor tables").set_defaults(run=command_gmid)
 
-    cell_command = commands.add_parser("cell", help="size the gm cell for a target from the equations")
-    cell_command.add_argument("target", type=Path)
+    cell_command = commands.add_parser("cell", help="write the gm cell's design point from the biquad's first cut")
+    cell_command.add_argument("--first-cut", dest="first_cut", type=Path, default=cell.FIRST_CUT)
     cell_command.set_defaults(run=command_cell)
 
     rows = commands.add_parser("rows", help="write the cell's sign-off rows from the equations")
@@ -215,8 +215,8 @@ def main(argv: list[str] | None = None) -> int:
     benches.add_argument("--jobs", type=int, default=jobs)
     benches.set_defaults(run=command_benches)
 
-    run = commands.add_parser("run", help="size, draw and characterise the cell for a target")
-    run.add_argument("target", type=Path)
+    run = commands.add_parser("run", help="size, draw and characterise the gm cell from the biquad's first cut")
+    run.add_argument("--first-cut", dest="first_cut", type=Path, default=cell.FIRST_CUT)
     run.add_argument("--jobs", type=int, default=jobs)
     run.set_defaults(run=command_run)
 

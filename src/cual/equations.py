@@ -7,19 +7,22 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from . import gm_ota
+from . import gm_ota, gmid
 from .ngspice import CORNERS
-from .gmid import CMFB, CONTROL, DIODE, LOAD, PAIR, TAIL, Resistor, Table, TableError
+from .gmid import CMFB, CONTROL, DIODE, LOAD, PAIR, TAIL, Resistor, Table, TableError, mirror
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 # inputs and outputs of the cell rest here, and the trim moves the bias over this range
-VCM = 0.95
+VCM = gmid.VCM
 BIAS_SCALES = (0.5, 1.0, 2.0)
 
 # the tail unit grows by this factor per step until every device keeps its margin
 WIDENING = 1.05
+# The kit's narrowest finger is 0.42 um, but ngspice finds no model bin for a
+# finger of exactly 0.42 um written as w and nf, so units stay clear of it.
+MIN_WIDTH = 0.5
 WIDENING_STEPS = 60
 
 
@@ -153,6 +156,7 @@ class CellTarget:
     tail_current: float = 15e-6
     tail_fingers: int = 3
     load_fingers: int = 2
+    control_fingers: int = 1
     pair_fingers: int = 2
     pair_l: float = 0.5
     tail_l: float = 1.0
@@ -173,14 +177,16 @@ def snap(value: float, grid: float = 0.01) -> float:
     return round(round(value / grid) * grid, 4)
 
 
-def mirrored_current(table: Table, corner: str, i_bias: float, unit_w: float, fingers: int) -> float:
+def mirrored_current(table: Table, corner: str, i_bias: float, unit_w: float, fingers: int,
+                     length: float = TAIL.l) -> float:
     """Current of a tail of `fingers` units mirrored from the diode unit carrying i_bias.
 
     The diode sits at VDS = VGS and the tail at the pair's source voltage, so
     the two do not carry quite the same current per micron.
     """
-    vgs = table.at_density(corner, DIODE, i_bias / unit_w)["vgs"]
-    return fingers * unit_w * table.at_vgs(corner, TAIL, vgs)["id_per_um"]
+    tail, diode = mirror(length)
+    vgs = table.at_density(corner, diode, i_bias / unit_w)["vgs"]
+    return fingers * unit_w * table.at_vgs(corner, tail, vgs)["id_per_um"]
 
 
 CMFB_DEVICES = ("XMTCA/XMTCB", "XMC1/XMC3", "XMC2/XMC4")
@@ -190,14 +196,18 @@ def size(target: CellTarget, table: Table, resistor: Resistor, cmfb: bool = True
          scales: tuple[float, ...] = BIAS_SCALES) -> gm_ota.Design:
     """The design point from the equations and the tables at the typical corner.
 
-    The tail unit starts at its gm/Id target and is widened until every device
-    keeps the design margin at every corner and bias scale. Without cmfb the
+    The tail unit starts at its gm/Id target, no narrower than half the swept
+    finger, and is widened until every device keeps the design margin at every
+    corner and bias scale. Without cmfb the
     common-mode pair keeps its first width and its devices are left out of the
     margins, for a unit whose node shares one loop with other units.
     """
     unit_current = target.tail_current / target.tail_fingers
-    tail = table.at_gm_over_id(target.corner, TAIL, target.tail_gm_over_id)
-    tail_w = snap(unit_current / tail["id_per_um"])
+    tail_bias = mirror(target.tail_l)[0]
+    tail = table.at_gm_over_id(target.corner, tail_bias, target.tail_gm_over_id)
+    # Fingers far narrower than the swept ones carry less current per micron
+    # than the curves say, so every unit is held to half the swept width.
+    tail_w = max(MIN_WIDTH, tail_bias.w / 2, snap(unit_current / tail["id_per_um"]))
     skip = () if cmfb else CMFB_DEVICES
     for _ in range(WIDENING_STEPS):
         design = _sized_point(target, table, resistor, tail_w, cmfb)
@@ -213,12 +223,16 @@ def _sized_point(target: CellTarget, table: Table, resistor: Resistor, tail_w: f
                  cmfb: bool = True) -> gm_ota.Design:
     corner = target.corner
     unit_current = target.tail_current / target.tail_fingers
-    tail_current = mirrored_current(table, corner, unit_current, tail_w, target.tail_fingers)
+    tail_current = mirrored_current(table, corner, unit_current, tail_w, target.tail_fingers, target.tail_l)
 
     big_gm = gm_for_unity_gain(target.f0_hz, target.c_float)
     gm = target.degeneration * big_gm
     pair = table.at_gm_over_id(corner, PAIR, gm / tail_current)
     pair_w = tail_current / pair["id_per_um"]
+    # Fingers near the swept width, since wider ones carry more current per
+    # micron and have more drain conductance than its curves say; an even
+    # number a side for the common-centroid row.
+    fingers = max(target.pair_fingers, 2 * round(pair_w / PAIR.w / 2))
     gmb = pair["gmb_over_id"] * tail_current
     rs = 2 * (target.degeneration - 1) / (gm + gmb)
 
@@ -226,11 +240,13 @@ def _sized_point(target: CellTarget, table: Table, resistor: Resistor, tail_w: f
     control = table.at_gm_over_id(corner, CONTROL, target.control_gm_over_id)
 
     design = gm_ota.Design(
-        pair=gm_ota.Pair(snap(pair_w / target.pair_fingers), target.pair_l, target.pair_fingers),
+        pair=gm_ota.Pair(snap(pair_w / fingers), target.pair_l, fingers),
         degeneration=gm_ota.Resistor(snap(resistor.length(corner, rs))),
         tail=gm_ota.Device(tail_w, target.tail_l, target.tail_fingers),
-        load=gm_ota.Device(snap(unit_current / load["id_per_um"]), target.load_l, target.load_fingers),
-        control=gm_ota.Device(snap(unit_current / control["id_per_um"]), target.control_l),
+        load=gm_ota.Device(max(MIN_WIDTH, LOAD.w / 2, snap(unit_current / load["id_per_um"])), target.load_l,
+                           target.load_fingers),
+        control=gm_ota.Device(max(MIN_WIDTH, CONTROL.w / 2, snap(unit_current / control["id_per_um"])),
+                              target.control_l, target.control_fingers),
         cmfb=gm_ota.Device(target.cmfb_step, target.cmfb_l),
     )
     if not cmfb:
@@ -242,22 +258,22 @@ def _sized_point(target: CellTarget, table: Table, resistor: Resistor, tail_w: f
 def cmfb_width(design: gm_ota.Design, table: Table, i_bias: float, step: float) -> float:
     """The narrowest CMFB pair whose VGS stays at or below the input pair's at every corner and bias scale.
 
-    Each CMFB tail is one unit at the main tails' current density, so it then
-    has at least the main tails' drain voltage. Wider only costs phase margin
+    Each CMFB tail is at the main tails' current density, so it then has at
+    least the main tails' drain voltage. Wider only costs phase margin
     in the common-mode loop, which sees little but the cell's own capacitance.
     """
     def excess(width: float) -> float:
         excesses = []
         for corner in CORNERS:
             for scale in BIAS_SCALES:
-                unit_current = mirrored_current(table, corner, i_bias * scale, design.tail.w, 1)
+                unit_current = mirrored_current(table, corner, i_bias * scale, design.tail.w, 1, design.tail.l)
                 tail_current = unit_current * design.tail.nf
                 pair = table.at_density(corner, PAIR, tail_current / (design.pair.w * design.pair.fingers))
-                cmfb = table.at_density(corner, CMFB, unit_current / 2 / width)
+                cmfb = table.at_density(corner, CMFB, unit_current * design.control.nf / 2 / width)
                 excesses.append(cmfb["vgs"] - pair["vgs"])
         return max(excesses)
 
-    width = step
+    width = max(step, snap(CMFB.w / 2))
     for _ in range(WIDENING_STEPS):
         if excess(width) <= 0:
             return snap(width)
@@ -279,11 +295,19 @@ class Prediction:
     noise_nv: float
     idd_ua: float
     sat_margin_mv: float
+    # over the trim's range, and at the first cut's swing at the ff tuned code
+    leverage_low: float = math.nan
+    leverage_high: float = math.nan
+    gm_swing_ratio: float = math.nan
 
 
 def check_lengths(design: gm_ota.Design) -> None:
     """The tables hold one length per device, so a design of another length would be read wrongly."""
-    for part, bias in [("pair", PAIR), ("tail", TAIL), ("load", LOAD), ("control", CONTROL), ("cmfb", CMFB)]:
+    try:
+        mirror(design.tail.l)
+    except TableError as error:
+        raise TableError(f"[tail] {error}") from None
+    for part, bias in [("pair", PAIR), ("load", LOAD), ("control", CONTROL), ("cmfb", CMFB)]:
         length = getattr(design, part).l
         if not math.isclose(length, bias.l):
             raise TableError(f"[{part}] l = {length:g} um, but its gm/Id curves are at l = {bias.l:g} um")
@@ -291,12 +315,37 @@ def check_lengths(design: gm_ota.Design) -> None:
 
 def branch_currents(design: gm_ota.Design, corner: str, table: Table, i_bias: float) -> tuple[float, float, float]:
     """One mirror unit's current, each tail's, and what the steered load of each output carries."""
-    unit_current = mirrored_current(table, corner, i_bias, design.tail.w, 1)
-    tail_current = mirrored_current(table, corner, i_bias, design.tail.w, design.tail.nf)
+    unit_current = mirrored_current(table, corner, i_bias, design.tail.w, 1, design.tail.l)
+    tail_current = mirrored_current(table, corner, i_bias, design.tail.w, design.tail.nf, design.tail.l)
     control_current = tail_current - unit_current * design.load.nf
     if control_current <= 0:
         raise TableError(f"{corner}: the fixed loads carry more than the tails, so the feedback has no range")
     return unit_current, tail_current, control_current
+
+
+def pair_transfer(design: gm_ota.Design, corner: str, table: Table, resistor: Resistor,
+                  i_bias: float) -> tuple[np.ndarray, np.ndarray]:
+    """The degenerated pair's differential output current against its differential input."""
+    _, tail_current, _ = branch_currents(design, corner, table, i_bias)
+    pair_w = design.pair.w * design.pair.fingers
+    pair = table.at_density(corner, PAIR, tail_current / pair_w)
+    rs = resistor.resistance(corner, design.degeneration.l)
+    gm = pair["gm_over_id"] * tail_current
+    gmb = pair["gmb_over_id"] * tail_current
+    curve = table.curve(corner, PAIR)
+
+    def vgs_of_current(current):
+        return np.interp(np.log(current / pair_w), np.log(curve["id_per_um"]), curve["vgs"])
+
+    # body effect adds gmb/gm of the resistor's drop to the threshold difference
+    return transfer(vgs_of_current, tail_current, rs * (1 + gmb / gm))
+
+
+def swing_ratio(design: gm_ota.Design, corner: str, table: Table, resistor: Resistor, i_bias: float,
+                swing: float) -> float:
+    """The lesser incremental Gm at +swing and -swing, over Gm at zero."""
+    vid, iod = pair_transfer(design, corner, table, resistor, i_bias)
+    return min(gm_at(vid, iod, swing), gm_at(vid, iod, -swing)) / gm_at(vid, iod, 0.0)
 
 
 def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, resistor: Resistor,
@@ -307,9 +356,9 @@ def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, res
     fixed_current = unit_current * design.load.nf
     pair_w = design.pair.w * design.pair.fingers
     pair = table.at_density(corner, PAIR, tail_current / pair_w)
-    tail = table.at_density(corner, TAIL, tail_current / (design.tail.w * design.tail.nf))
+    tail = table.at_density(corner, mirror(design.tail.l)[0], tail_current / (design.tail.w * design.tail.nf))
     load = table.at_density(corner, LOAD, unit_current / design.load.w)
-    control = table.at_density(corner, CONTROL, control_current / design.control.w)
+    control = table.at_density(corner, CONTROL, control_current / (design.control.w * design.control.nf))
     rs = resistor.resistance(corner, design.degeneration.l)
 
     gm = pair["gm_over_id"] * tail_current
@@ -320,16 +369,13 @@ def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, res
     gout = output_conductance(pair["gds_over_id"] * tail_current, gm, rs,
                               load["gds_over_id"] * fixed_current + control["gds_over_id"] * control_current, gmb)
 
-    def vgs_of_current(current):
-        return np.interp(np.log(current / pair_w), np.log(curve["id_per_um"]), curve["vgs"])
-
-    # body effect adds gmb/gm of the resistor's drop to the threshold difference
-    vid, iod = transfer(vgs_of_current, tail_current, rs * (1 + gmb / gm))
+    vid, iod = pair_transfer(design, corner, table, resistor, i_bias)
     small = gm_at(vid, iod, 0.0)
     noise = input_noise_density(
         pair["sid_per_um"] * pair_w,
         tail["sid_per_um"] * design.tail.w * design.tail.nf,
-        load["sid_per_um"] * design.load.w * design.load.nf + control["sid_per_um"] * design.control.w,
+        load["sid_per_um"] * design.load.w * design.load.nf
+        + control["sid_per_um"] * design.control.w * design.control.nf,
         gm, rs, temp_c, gmb)
     return Prediction(
         corner=corner,
@@ -342,7 +388,7 @@ def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, res
         gm150_ratio=min(gm_at(vid, iod, 0.15), gm_at(vid, iod, -0.15)) / small,
         linear_mv=linear_range(vid, iod) * 1e3,
         noise_nv=noise * 1e9,
-        idd_ua=(i_bias + 2 * tail_current + 3 * unit_current) * 1e6,
+        idd_ua=(i_bias + 2 * tail_current + (1 + 2 * design.control.nf) * unit_current) * 1e6,
         sat_margin_mv=min(worst_margin(saturation_margins(design, corner, CORNERS[corner].vdd, table,
                                                           i_bias * scale)).margin
                           for scale in BIAS_SCALES) * 1e3,
@@ -368,19 +414,21 @@ def saturation_margins(design: gm_ota.Design, corner: str, vdd: float, table: Ta
                        vcm: float = VCM) -> list[Margin]:
     """Every device's margin with inputs and outputs at the common mode.
 
-    Node voltages come from the tables' VGS at each device's density. The CMFB
-    pairs each carry half a unit, and the steered diode XMPD one unit.
+    Node voltages come from the tables' VGS at each device's density. Each CMFB
+    tail and the steered diode XMPD are as many units as each steered load, so
+    the CMFB pairs each carry half that and XMPD one unit per unit.
     """
     check_lengths(design)
     unit_current, tail_current, control_current = branch_currents(design, corner, table, i_bias)
 
     pair = table.at_density(corner, PAIR, tail_current / (design.pair.w * design.pair.fingers))
-    tail = table.at_density(corner, TAIL, tail_current / (design.tail.w * design.tail.nf))
-    unit = table.at_density(corner, TAIL, unit_current / design.tail.w)
-    diode = table.at_density(corner, DIODE, i_bias / design.tail.w)
-    cmfb = table.at_density(corner, CMFB, unit_current / 2 / design.cmfb.w)
+    tail_bias, diode_bias = mirror(design.tail.l)
+    tail = table.at_density(corner, tail_bias, tail_current / (design.tail.w * design.tail.nf))
+    unit = table.at_density(corner, tail_bias, unit_current / design.tail.w)
+    diode = table.at_density(corner, diode_bias, i_bias / design.tail.w)
+    cmfb = table.at_density(corner, CMFB, unit_current * design.control.nf / 2 / design.cmfb.w)
     load = table.at_density(corner, LOAD, unit_current / design.load.w)
-    control = table.at_density(corner, CONTROL, control_current / design.control.w)
+    control = table.at_density(corner, CONTROL, control_current / (design.control.w * design.control.nf))
     steered_diode = table.at_density(corner, CONTROL, unit_current / design.control.w)
 
     source = vcm - pair["vgs"]

@@ -135,6 +135,10 @@ PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 MIN_FINGERED_L = 0.26
 
+# Magic procedures that every cell's script sources, found through this variable
+LIBRARY = Path(__file__).resolve().parent / "magic" / "layout.tcl"
+LIBRARY_VARIABLE = "CUAL_MAGIC_LIBRARY"
+
 
 def _schematic_devices(design: Design) -> tuple[list[str], list[tuple[str, str, list[str], dict]]]:
     ports: list[str] = []
@@ -222,7 +226,7 @@ def layout(design: Design) -> str:
         header=HEADER, **_layout_rows(design))
 
 
-def build_gds(design: Design, out_dir: Path) -> Path:
+def build_gds(design: Design, out_dir: Path, library: Path = LIBRARY) -> Path:
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     script = out_dir / "gm_ota.tcl"
@@ -237,8 +241,9 @@ def build_gds(design: Design, out_dir: Path) -> Path:
 
     # Magic reads its console once the script ends, so it gets an empty one and stops.
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name]
+    environment = {**os.environ, LIBRARY_VARIABLE: str(Path(library).resolve())}
     try:
-        result = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL,
+        result = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, env=environment,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError as error:
         raise LayoutError("magic is not on PATH") from error

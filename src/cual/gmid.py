@@ -5,7 +5,7 @@ from __future__ import annotations
 import csv
 import os
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -22,13 +22,17 @@ THERMAL_HZ = 1e9
 VGS_STEP = 0.02
 VGS_RANGE = (0.30, 1.60)
 DIFFUSION = 0.29
+# the cell's output common mode, which the loads' drains sit at
+VCM = 0.95
 
 
 @dataclass(frozen=True)
 class Bias:
     """One swept finger: polarity, length, width and the |VDS| and |VSB| of its place in the cell.
 
-    A vds of zero means diode-connected, with the drain on the gate.
+    A vds of zero means diode-connected, with the drain on the gate. A load
+    whose drain sits at the output common mode has from_supply set, and its
+    |VDS| at each corner is that corner's VDD less VCM; vds is then tt's.
     """
 
     device: str
@@ -36,20 +40,41 @@ class Bias:
     vds: float
     vsb: float
     w: float
+    from_supply: bool = False
+
+    def at(self, corner: str) -> Bias:
+        """The sweep as it stands at one corner."""
+        if not self.from_supply:
+            return self
+        return replace(self, vds=round(ngspice.CORNERS[corner].vdd - VCM, 4))
 
 
 # The finger widths are near those the cell uses, because narrow sky130
 # devices carry noticeably less current per micron than wide ones.
-PAIR = Bias("nfet", 0.5, 0.70, 0.20, 2.5)
+PAIR = Bias("nfet", 0.5, 0.65, 0.30, 2.5)
 TAIL = Bias("nfet", 1.0, 0.20, 0.0, 10.0)
 DIODE = Bias("nfet", 1.0, 0.0, 0.0, 10.0)
-LOAD = Bias("pfet", 2.0, 0.85, 0.0, 5.0)
-CONTROL = Bias("pfet", 0.5, 0.85, 0.0, 1.3)
-CMFB = Bias("nfet", 3.0, 0.50, 0.20, 4.0)
-SWEEPS = [PAIR, TAIL, DIODE, LOAD, CONTROL, CMFB]
+LOAD = Bias("pfet", 2.0, 0.85, 0.0, 5.0, from_supply=True)
+CONTROL = Bias("pfet", 0.5, 0.85, 0.0, 1.3, from_supply=True)
+CMFB = Bias("nfet", 3.0, 0.50, 0.30, 4.0)
+# Mirror units of a few uA come out narrower than a micron at L 1, where the
+# W 10 curves no longer hold, so small cells use long units near W 2.
+TAIL_LONG = Bias("nfet", 4.0, 0.20, 0.0, 2.0)
+DIODE_LONG = Bias("nfet", 4.0, 0.0, 0.0, 2.0)
+SWEEPS = [PAIR, TAIL, DIODE, LOAD, CONTROL, CMFB, TAIL_LONG, DIODE_LONG]
+MIRRORS = {TAIL.l: (TAIL, DIODE), TAIL_LONG.l: (TAIL_LONG, DIODE_LONG)}
 
 COLUMNS = ["corner", "device", "l", "vds", "vsb", "w", "vgs", "id_per_um", "gm_over_id", "gmb_over_id",
            "gds_over_id", "sid_per_um", "sid_thermal_per_um", "cgg_per_um", "vdsat", "cdrain_per_um"]
+
+
+def mirror(length: float) -> tuple[Bias, Bias]:
+    """The tail and diode curves of mirror units of one length."""
+    for tabled, biases in MIRRORS.items():
+        if abs(tabled - length) < 1e-9:
+            return biases
+    raise TableError(f"mirror units of l = {length:g} um have no curves; tabled lengths are "
+                     + ", ".join(f"{tabled:g}" for tabled in MIRRORS))
 
 
 def model(device: str) -> str:
@@ -105,6 +130,7 @@ def sweep_values() -> list[float]:
 
 def measure(bias: Bias, corner: ngspice.Corner, vgs_values: list[float], w: float | None = None,
             run_name: str | None = None) -> list[dict]:
+    bias = bias.at(corner.name)
     name = run_name or f"gmid_{corner.name}_{bias.device}_{bias.l:g}_{bias.vds:g}"
     w = w or bias.w
     result = ngspice.run(deck(bias, vgs_values, w), name, corner)
@@ -181,6 +207,7 @@ class Table:
         self.path = path
 
     def curve(self, corner: str, bias: Bias) -> dict[str, np.ndarray]:
+        bias = bias.at(corner)
         key = (corner, bias.device, float(bias.l), float(bias.vds))
         if key not in self.curves:
             raise TableError(f"{self.path}: no curve for {bias.device} l={bias.l:g} vds={bias.vds:g} at {corner}")

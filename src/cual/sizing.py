@@ -11,7 +11,7 @@ import numpy as np
 
 from . import equations, gm_ota, kit
 from .equations import Biquad
-from .gmid import CAPACITOR_SIDES, CONTROL, LOAD, PAIR, Resistor, Table, TableError, capacitance
+from .gmid import CAPACITOR_SIDES, CONTROL, LOAD, PAIR, Resistor, Table, TableError, capacitance, mirror
 from .ngspice import CORNERS
 from .target import Target
 
@@ -22,7 +22,9 @@ BLOCK = PROJECT / "blocks" / "biquad"
 BENCH_LOAD = 0.2e-12
 ELECTRON = 1.602176634e-19
 # the landed gm_ota, 1699 um2, holds this much gate area per um2 of cell
+# The landed gm_ota (commit 61196aa): 1699 um2 drawn for 213.455 um2 of gate
 CELL_AREA = 1699.0
+CELL_GATE_AREA = 213.455
 TRANSCONDUCTORS = ("in", "q", "1", "fb")
 
 
@@ -62,9 +64,9 @@ def cell_point(design: gm_ota.Design, corner: str, table: Table, resistor: Resis
     fixed_current = unit_current * design.load.nf
     pair_w = design.pair.w * design.pair.fingers
     pair = table.at_density(corner, PAIR, tail_current / pair_w)
-    tail = table.at_density(corner, equations.TAIL, tail_current / (design.tail.w * design.tail.nf))
+    tail = table.at_density(corner, mirror(design.tail.l)[0], tail_current / (design.tail.w * design.tail.nf))
     load = table.at_density(corner, LOAD, unit_current / design.load.w)
-    control = table.at_density(corner, CONTROL, control_current / design.control.w)
+    control = table.at_density(corner, CONTROL, control_current / (design.control.w * design.control.nf))
     rs = resistor.resistance(corner, design.degeneration.l)
 
     gm = pair["gm_over_id"] * tail_current
@@ -77,7 +79,8 @@ def cell_point(design: gm_ota.Design, corner: str, table: Table, resistor: Resis
     groups = equations.noise_groups(
         pair["sid_per_um"] * pair_w,
         tail["sid_per_um"] * design.tail.w * design.tail.nf,
-        load["sid_per_um"] * design.load.w * design.load.nf + control["sid_per_um"] * design.control.w,
+        load["sid_per_um"] * design.load.w * design.load.nf
+        + control["sid_per_um"] * design.control.w * design.control.nf,
         gm, rs, temp, gmb, pair["sid_thermal_per_um"] * pair_w)
 
     def vgs_of_current(current):
@@ -88,7 +91,7 @@ def cell_point(design: gm_ota.Design, corner: str, table: Table, resistor: Resis
         return equations.transfer(vgs_of_current, tail_current, rs * (1 + gmb / gm))
 
     c_out = (pair["cdrain_per_um"] * pair_w + load["cdrain_per_um"] * design.load.w * design.load.nf
-             + control["cdrain_per_um"] * design.control.w)
+             + control["cdrain_per_um"] * design.control.w * design.control.nf)
     return CellPoint(corner, i_bias, tail_current, equations.gm_differential(gm, rs, gmb),
                      equations.degeneration(gm, rs, gmb), equations.leverage(a, gm, rs, gmb), gout, groups,
                      pair["cgg_per_um"] * pair_w, c_out, transfer)
@@ -467,8 +470,11 @@ def unit_cell(choice: Choice, f0_hz: float, table: Table, resistor: Resistor) ->
     for _ in range(3):
         gm_unit = equations.gm_for_unity_gain(f0_hz, c_node) / choice.units.gm_1
         tail = choice.degeneration * gm_unit / choice.gm_over_id
+        tail_fingers, load_fingers, control_fingers = FINGERS[choice.overhead]
         cell_target = equations.CellTarget(f0_hz=f0_hz, c_float=c_node / choice.units.gm_1,
-                                           degeneration=choice.degeneration, tail_current=tail)
+                                           degeneration=choice.degeneration, tail_current=tail,
+                                           tail_fingers=tail_fingers, tail_l=TAIL_LENGTH, load_fingers=load_fingers,
+                                           control_fingers=control_fingers)
         design = equations.size(cell_target, table, resistor, cmfb=False,
                                 scales=PAIR_SCALES[choice.arrangement])
         i_bias = tail / cell_target.tail_fingers
@@ -485,8 +491,7 @@ def plan_of(choice: Choice, design: gm_ota.Design) -> Plan:
 
 def area_estimate(plan: Plan, density: float) -> float:
     """MIM plate, units scaled from the landed cell's area per gate area, and one cell's area for bias and trim."""
-    landed = unit_gate_area(gm_ota.load())
-    per_gate = CELL_AREA / landed
+    per_gate = CELL_AREA / CELL_GATE_AREA
     units = plan.units.total * unit_gate_area(plan.cell) * per_gate
     mim = (plan.c_float_a + plan.c_float_b) / (density * 1e-12) * 1e-12
     return mim + units + CELL_AREA
@@ -517,6 +522,20 @@ def candidate(choice: Choice, target: Target, limits: dict[str, Limit], table: T
     design, i_bias = unit_cell(choice, target.f0_hz, table, resistor)
     plan = plan_of(choice, design)
     model = Model.centred(plan, table, resistor, i_bias, target.f0_hz)
+
+    # The unit was sized about its first bias, and the trim centres it about
+    # another, so its tails are widened until they keep the margin there too.
+    margin = equations.CellTarget().design_margin
+    for _ in range(equations.WIDENING_STEPS):
+        worst = equations.worst_over_corners(design, table, model.i_tt, equations.CMFB_DEVICES,
+                                             PAIR_SCALES[choice.arrangement])
+        if worst.margin >= margin:
+            break
+        design = replace(design, tail=replace(design.tail, w=equations.snap(design.tail.w * equations.WIDENING)))
+        plan = plan_of(choice, design)
+        model = Model.centred(plan, table, resistor, model.i_tt, target.f0_hz)
+    else:
+        raise SizingError(f"{worst.device} keeps only {worst.margin * 1e3:.0f} mV at the centred bias")
     corners = {corner: corner_figures(model, target, corner) for corner in target.corners}
     kind = "thermometer" if choice.arrangement == "pair bias" else "cascade"
     levels, trim = trim_for(model, target.f0_hz, kind)
@@ -552,6 +571,9 @@ def recorded_choice(path: Path) -> Choice:
     try:
         data = tomllib.loads(Path(path).read_text())
         picked, units = data["choice"], data["units"]
+        if picked["overhead"] not in OVERHEADS:
+            raise ValueError(f"choice.overhead = {picked['overhead']!r} is not one of "
+                             f"{', '.join(map(str, OVERHEADS))}")
         if data["arrangement"] not in ARRANGEMENTS:
             raise ValueError(f"arrangement = {data['arrangement']!r} is not one of {', '.join(ARRANGEMENTS)}")
         return Choice(data["arrangement"], number(picked, "degeneration"), number(picked, "gm_over_id"),
@@ -595,16 +617,22 @@ def rows_of(corners: dict[str, CornerFigures], trim: list, area: float, target: 
 DEGENERATIONS = (1.3, 1.5, 1.7, 2.0)
 # The pairs' linear range sets the top: at gm/Id 22 THD at the ff tuned code
 # passes 1 % at every capacitor tried (3.3 to 4.2 pF).
-GM_OVER_ID = (14.0, 16.0, 18.0, 19.0, 20.0, 21.0)
+GM_OVER_ID = (16.0, 18.0, 19.0, 20.0, 21.0)
 # Noise falls and supply current rises with the capacitor (Gm = 2 w0 C);
 # the first grid stopped at 3 pF, where noise at ss missed by 5.5 nV/rtHz.
-FLOATING = (1.8e-12, 2.4e-12, 3.0e-12, 3.3e-12, 3.6e-12, 3.9e-12, 4.2e-12)
-UNIT_SETS = (Units(2, 1, 5, 5), Units(3, 1, 5, 5), Units(3, 1, 6, 6), Units(5, 2, 10, 10),
-             Units(4, 2, 11, 11), Units(5, 2, 11, 11), Units(6, 2, 11, 11))
-NODE_B = (1.0, 0.8)
-# gm_ota's fixed-load bias and CMFB tails draw half its pair current; a
-# quarter needs its common-mode loop settled again
-OVERHEADS = (0.5, 0.25)
+FLOATING = (1.8e-12, 2.4e-12, 2.8e-12, 3.0e-12, 3.2e-12, 3.4e-12, 3.6e-12, 3.8e-12, 4.2e-12)
+UNIT_SETS = (Units(2, 1, 5, 5), Units(3, 1, 5, 5), Units(3, 1, 6, 6), Units(3, 1, 7, 7), Units(4, 2, 10, 10),
+             Units(5, 2, 10, 10), Units(4, 2, 11, 11), Units(5, 2, 11, 11), Units(6, 2, 11, 11), Units(5, 2, 12, 12))
+NODE_B = (1.0, 0.9, 0.8)
+# Each main tail is three or six mirror units. The fixed loads' bias tail is
+# one unit, and each CMFB tail and the steered diode are as many units as each
+# steered load, which carries a third of a tail, so the overhead is 3 units
+# against 6 (a half) or 5 against 12. Six-unit tails with one steered unit (a
+# sixth) settled the common mode 3 times slower after extraction, and with a
+# 1:2 steered mirror overshot by half.
+OVERHEADS = (0.5, 5 / 12)
+FINGERS = {0.5: (3, 2, 1), 5 / 12: (6, 4, 2)}
+TAIL_LENGTH = 4.0
 
 
 def choices(arrangement: str) -> list[Choice]:

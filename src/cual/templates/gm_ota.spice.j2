@@ -6,8 +6,13 @@
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
 XMTA SA IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w * tail.nf) }} l={{ fmt(tail.l) }} nf={{ tail.nf }}
 XMTB SB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w * tail.nf) }} l={{ fmt(tail.l) }} nf={{ tail.nf }}
+{%- if control.nf > 1 %}
+XMTCA CA IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w * control.nf) }} l={{ fmt(tail.l) }} nf={{ control.nf }}
+XMTCB CB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w * control.nf) }} l={{ fmt(tail.l) }} nf={{ control.nf }}
+{%- else %}
 XMTCA CA IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
 XMTCB CB IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
+{%- endif %}
 XMTF VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l) }}
 
 * input pair, common centroid
@@ -25,9 +30,15 @@ XMPA OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w * load.nf) }} l={{
 XMPB OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(load.w * load.nf) }} l={{ fmt(load.l) }} nf={{ load.nf }}
 
 * loads steered by the common-mode feedback
+{%- if control.nf > 1 %}
+XMPD CMD CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w * control.nf) }} l={{ fmt(control.l) }} nf={{ control.nf }}
+XMPCA OUTN CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w * control.nf) }} l={{ fmt(control.l) }} nf={{ control.nf }}
+XMPCB OUTP CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w * control.nf) }} l={{ fmt(control.l) }} nf={{ control.nf }}
+{%- else %}
 XMPD CMD CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w) }} l={{ fmt(control.l) }}
 XMPCA OUTN CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w) }} l={{ fmt(control.l) }}
 XMPCB OUTP CMD VDD VDD sky130_fd_pr__pfet_01v8 w={{ fmt(control.w) }} l={{ fmt(control.l) }}
+{%- endif %}
 
 * common-mode feedback pairs
 XMC1 VDD OUTP CA VSS sky130_fd_pr__nfet_01v8 w={{ fmt(cmfb.w) }} l={{ fmt(cmfb.l) }}

@@ -7,7 +7,7 @@ degeneration = 1.7
 gm_over_id = 16.0
 c_float = 3e-12
 node_b = 0.8
-overhead = 0.25
+overhead = 0.5
 
 [units]
 gm_in = 4

@@ -1,0 +1,2 @@
+cell = "gm_ota"
+bias = 1.226e-06

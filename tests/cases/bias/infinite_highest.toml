@@ -1,0 +1,9 @@
+cell = "gm_ota"
+
+[bias]
+nominal = 1.226e-06
+ff_tuned = 8.054e-07
+ss_tuned = 2.243e-06
+lowest = 7.334e-07
+highest = inf
+swing = 0.09035
