@@ -236,7 +236,7 @@ the limits that the tests hold, not measured results.
      - ``tests/test_tuned_code.py``: ``test_tuned_code`` on ``idd_ua`` holds the cell's supply current,
        with its fixed-load bias and two CMFB tails, against the sweep at each tuned code within 10 %, and
        ``test_ss_carries_about_twice_the_tt_current`` holds the ratio of ss to tt supply current within
-       10 %. The first cut's search budgets these branches at 0.5 or 0.25 of the pair current
-       (``OVERHEADS`` in ``src/cual/sizing.py``). At 0.25 the common-mode loop must be settled again when
-       the cell is rebuilt (rows ``ota_cm_overshoot`` and ``ota_cm_settle``). The trim bench's ``idd_ua``
-       is ``biquad:spec:supply_current``.
+       10 %. The first cut's search budgets these branches at 0.5 or 5/12 of the pair current
+       (``OVERHEADS`` in ``src/cual/sizing.py``), and the rebuilt ``gm_ota`` draws 5/12 with six-unit
+       tails. Its common-mode loop is held again by rows ``ota_cm_overshoot`` and ``ota_cm_settle`` after
+       extraction. The trim bench's ``idd_ua`` is ``biquad:spec:supply_current``.

@@ -69,6 +69,7 @@ def test_missing_target_fails(tmp_path):
     ("text_tail_w.toml", r"\[tail\]: field 'w' is not a number"),
     ("odd_fingers.toml", "fingers must be even"),
     ("no_control.toml", r"section \[control\] is missing"),
+    ("many_fingers.toml", "28 fingers a side, at most 26 are named"),
 ])
 def test_malformed_design_points_fail(cases, name, message):
     with pytest.raises(gm_ota.DesignError, match=message):
@@ -144,3 +145,35 @@ def test_datasheet_refuses_garbled_or_missing_values(tmp_path):
     short.write_text("row,where,value,unit,netlist\nota_gm,tt,141.9,uS,layout\n")
     with pytest.raises(ValueError, match="no value of row ota_gm at ss"):
         cell.figures_text(cell.read_signoff_values(short), "a test")
+
+
+NEW_ROWS = ["ota_leverage_low", "ota_leverage_high", "ota_swing_p", "ota_swing_m"]
+
+
+def trim_predictions(order):
+    figures = {"tt": (0.70, 0.45, 0.62), "ss": (0.74, 0.50, 0.75)}
+    return {corner: equations.Prediction(corner, 90.0, 1.4, 0.6, 0.9, 6.0, 0.9, 0.4, 50.0, 30.0, 17.0, 60.0,
+                                         *figures[corner]) for corner in order}
+
+
+@pytest.mark.parametrize("name", NEW_ROWS)
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_rows_over_the_trim_take_the_least_and_greatest_prediction(name, order):
+    row = next(item for item in cell.CELL_ROWS if item.name == name)
+    predicted = trim_predictions(order)
+    low, high = cell.bounds(row, predicted)
+    values = [getattr(prediction, row.predicted) for prediction in predicted.values()]
+    assert low == pytest.approx(min(values) * (1 - cell.TOLERANCE))
+    if row.sense == "min":
+        assert high is None
+    else:
+        assert high == pytest.approx(max(values) * (1 + cell.TOLERANCE))
+
+
+def test_a_row_over_the_trim_without_its_prediction_fails():
+    row = next(item for item in cell.CELL_ROWS if item.name == "ota_leverage_low")
+    with pytest.raises(ValueError, match="no corner predicted"):
+        cell.bounds(row, {})
+    unfilled = {"tt": equations.Prediction("tt", 90.0, 1.4, 0.6, 0.9, 6.0, 0.9, 0.4, 50.0, 30.0, 17.0, 60.0)}
+    with pytest.raises(ValueError, match="not a number at every corner"):
+        cell.bounds(row, unfilled)

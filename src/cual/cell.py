@@ -306,6 +306,8 @@ def bounds(row: Row, predicted: dict[str, equations.Prediction]) -> tuple[float 
     values = [getattr(prediction, row.predicted) for prediction in predicted.values()]
     if not values:
         raise ValueError(f"row {row.name}: no corner predicted")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"row {row.name}: the prediction {row.predicted} is {values}, not a number at every corner")
     low = min(values) * (1 - TOLERANCE)
     high = max(values) * (1 + TOLERANCE)
     if row.sense == "min":

@@ -233,6 +233,9 @@ def _sized_point(target: CellTarget, table: Table, resistor: Resistor, tail_w: f
     # micron and have more drain conductance than its curves say; an even
     # number a side for the common-centroid row.
     fingers = max(target.pair_fingers, 2 * round(pair_w / PAIR.w / 2))
+    if fingers > gm_ota.MAX_PAIR_FINGERS:
+        raise TableError(f"the pair needs {fingers} fingers a side of {PAIR.w:g} um, "
+                         f"more than the {gm_ota.MAX_PAIR_FINGERS} the schematic names")
     gmb = pair["gmb_over_id"] * tail_current
     rs = 2 * (target.degeneration - 1) / (gm + gmb)
 

@@ -14,6 +14,10 @@ PROJECT = Path(__file__).resolve().parents[2]
 BLOCK = PROJECT / "blocks" / "gm_ota"
 
 
+# the schematic names a side's fingers A to Z
+MAX_PAIR_FINGERS = 26
+
+
 class DesignError(ValueError):
     """A design point that is missing a field or holds an impossible value."""
 
@@ -87,6 +91,8 @@ def load(path: Path = BLOCK / "design.toml") -> Design:
     )
     if design.pair.fingers % 2:
         raise DesignError(f"{path} [pair]: fingers must be even for a common-centroid row")
+    if design.pair.fingers > MAX_PAIR_FINGERS:
+        raise DesignError(f"{path} [pair]: {design.pair.fingers} fingers a side, at most {MAX_PAIR_FINGERS} are named")
     return design
 
 

@@ -17,8 +17,8 @@ XMTF VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w={{ fmt(tail.w) }} l={{ fmt(tail.l)
 
 * input pair, common centroid
 {%- for finger in range(pair.fingers) %}
-XM1{{ "ABCDEFGH"[finger] }} OUTN INP SA VSS sky130_fd_pr__nfet_01v8 w={{ fmt(pair.w) }} l={{ fmt(pair.l) }}
-XM2{{ "ABCDEFGH"[finger] }} OUTP INN SB VSS sky130_fd_pr__nfet_01v8 w={{ fmt(pair.w) }} l={{ fmt(pair.l) }}
+XM1{{ "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[finger] }} OUTN INP SA VSS sky130_fd_pr__nfet_01v8 w={{ fmt(pair.w) }} l={{ fmt(pair.l) }}
+XM2{{ "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[finger] }} OUTP INN SB VSS sky130_fd_pr__nfet_01v8 w={{ fmt(pair.w) }} l={{ fmt(pair.l) }}
 {%- endfor %}
 
 * degeneration
