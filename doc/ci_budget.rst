@@ -49,7 +49,7 @@ extracted biquad. That run cannot be made until the biquad exists, so the budget
 ("Design review of the architecture", finding 9) is still unmeasured.
 
 The biquad's first cut, ``cual size targets/bpf_10mhz.toml --first-cut``, is not a CI stage. Its search of
-two grids of 4704 points took 4 min 7 s on 7 worker processes of this machine at commit 819b03a, which we
-estimate at about 15 minutes on 2 cores. CI holds the committed ``blocks/biquad/design.toml`` instead, by
+two grids of 10800 points took 25 min 22 s on 7 worker processes of this machine at commit 1e0adee, which we
+estimate at about 90 minutes on 2 cores. CI holds the committed ``blocks/biquad/design.toml`` instead, by
 rebuilding every row and size from its recorded choice in ``tests/test_design_point.py`` in well under a
 second.

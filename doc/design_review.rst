@@ -87,7 +87,7 @@ table come from ``signoff run signoff/biquad.toml`` (after extraction) and from
      - 57 runs of 16 codes leave about 2.3 s a step on 2 cores.
      - major
      - ``alter`` on the trim sources, bisection elsewhere, stage times measured
-     - ``doc/ci_budget.rst`` holds each stage's measured time. The tt_mm trim run it should start with does
+     - "CI budget" holds each stage's measured time. The tt_mm trim run it should start with does
        not exist until the biquad does.
 
 Cases of the second review
@@ -113,10 +113,12 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
        gates, and we estimate it near 20 MHz.
      - Fixed in ``gm_ota``: the feedback steers a third of each load through short devices, with a
        long sensing pair. The ``ota_cm`` bench steps VCM at half, nominal and double bias at every corner,
-       and rows ``ota_cm_overshoot`` (at most 30 %, worst 8.0 %) and ``ota_cm_settle`` (at most 100 ns,
-       worst 30 ns) hold it, from ``signoff run signoff/biquad.toml`` at commit 045d8ed. The planted
-       fault ``cm_first_cut`` puts the first cut back, and ``ota_cm_settle`` catches it. For the biquad, whose nodes share loads and one feedback loop
-       each, the same step at the lowest, tuned and highest codes goes with ``cual:cell:biquad``.
+       and rows ``ota_cm_overshoot`` (at most 30 %) and ``ota_cm_settle`` (at most 100 ns) hold it. The
+       cell rebuilt to the biquad's first cut, at a fifth of the landed cell's bias, gives 13.75 % and
+       99.6 ns at worst after extraction, from ``signoff run signoff/biquad.toml`` at commit 1e0adee, so
+       its settling has almost no margin. The planted fault ``cm_first_cut`` puts the cell's first version
+       back, and ``ota_cm_settle`` catches it. For the biquad, whose nodes share loads and one feedback
+       loop each, the same step at the lowest, tuned and highest codes goes with ``cual:cell:biquad``.
    * - 2
      - bias start-up is never simulated from power-off
      - Partly checked. The cell, with every node discharged and its bias current ramped with VDD, reaches
@@ -211,8 +213,9 @@ the limits that the tests hold, not measured results.
        within 10 %, for the landed cell and for a copy with four times the input gate area. The deck is
        held to the cell's own benches first. ``tests/test_biquad_equations.py``,
        ``test_input_noise_at_f0``: the biquad's input-referred noise at f0 from the equations against a
-       behavioural ``.noise`` run within 10 %, at 125 and -40 C. The biquad's noise is
-       ``biquad:spec:noise``.
+       behavioural ``.noise`` run within 10 %, at 125 and -40 C. ``tests/test_rebuilt_cell.py``: kappa,
+       Gm and leverage of the rebuilt ``gm_ota`` (kappa 4.75 to 5.39 in the first cut) against its
+       benches at tt and ss within 10 %. The biquad's noise is ``biquad:spec:noise``.
    * - 12
      - D is not held at the tuned code, so the ss current is 2.2 times tt's, not 1.9
      - Because Gm at the tuned code must be 2 w0 C, D follows R C alone and is 1.5 at tt, about 1.8 at ss

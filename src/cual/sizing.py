@@ -21,7 +21,6 @@ BLOCK = PROJECT / "blocks" / "biquad"
 
 BENCH_LOAD = 0.2e-12
 ELECTRON = 1.602176634e-19
-# the landed gm_ota, 1699 um2, holds this much gate area per um2 of cell
 # The landed gm_ota (commit 61196aa): 1699 um2 drawn for 213.455 um2 of gate
 CELL_AREA = 1699.0
 CELL_GATE_AREA = 213.455

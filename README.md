@@ -17,7 +17,7 @@ On a fresh machine, from the repository's root:
     make run     # size the gm cell from the biquad's first cut, write its views, build its GDS, print its table
     make test    # build every view, run the tests and the sign-off, print signoff/pending
     .venv/bin/cual spirals   # the kit's three spiral inductors, and the best of them at the target
-    .venv/bin/cual size targets/bpf_10mhz.toml --first-cut   # the biquad's first cut, about 5 minutes on 7 cores
+    .venv/bin/cual size targets/bpf_10mhz.toml --first-cut   # the biquad's first cut, about 25 minutes on 7 cores
 
 `make` creates a Python virtual environment in `.venv` on first use and installs the package `cual`
 with numpy, scipy, optuna, spicelib, jinja2, klayout and pytest from PyPI.
