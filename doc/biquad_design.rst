@@ -291,7 +291,7 @@ Of the pair-bias grid's 10800 points, 1440 could not be sized, for the following
 839   the trim's centring needs a multiplier beyond the tabled 0.25 to 4 times the current
 302   the main tails keep less than 50 mV at ss at twice the centred bias, however wide they are
       made
-183   a load's or a pair's current density lies outside the gm/Id table
+183   a device's current density lies outside the gm/Id table
 116   no trim level from 0.25 to 4 times the tt current tunes f0 to 10 MHz at ss
 ====  ===========================================================================================
 
