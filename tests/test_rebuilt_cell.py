@@ -137,7 +137,7 @@ def logged(name: str) -> ngspice.Result:
 
 
 def test_gm_log_gives_every_figure():
-    figures = bench_figures(logged("gm_tt.log"), "gm")
+    figures = bench_figures(logged("gm_tt.out"), "gm")
     assert set(figures) == {figure.name for figure in cell.FIGURES if figure.bench == "gm"}
     assert figures["leverage_low"] == 0.6248104
     assert figures["leverage_high"] == 0.3672305
@@ -145,11 +145,11 @@ def test_gm_log_gives_every_figure():
 
 
 @pytest.mark.parametrize("log, message", [
-    ("gm_no_leverage_low.log", "printed no figure 'leverage_low'"),
-    ("gm_empty_leverage_low.log", "printed no figure 'leverage_low'"),
-    ("gm_garbled_leverage_low.log", "cannot read the value of 'leverage_low'"),
-    ("gm_nan_leverage_low.log", "cannot read the value of 'leverage_low'"),
-    ("gm_twice_leverage_low.log", "leverage_low was printed 2 times"),
+    ("gm_no_leverage_low.out", "printed no figure 'leverage_low'"),
+    ("gm_empty_leverage_low.out", "printed no figure 'leverage_low'"),
+    ("gm_garbled_leverage_low.out", "cannot read the value of 'leverage_low'"),
+    ("gm_nan_leverage_low.out", "cannot read the value of 'leverage_low'"),
+    ("gm_twice_leverage_low.out", "leverage_low was printed 2 times"),
 ])
 def test_gm_log_without_one_readable_leverage_low_fails(log, message):
     with pytest.raises(ngspice.SimulationError, match=message):
