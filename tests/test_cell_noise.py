@@ -1,6 +1,5 @@
 """The cell's noise equations against .noise at ss, for the landed cell and one with four times the gate area."""
 
-import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -10,8 +9,9 @@ import pytest
 from cual import cell, equations, gm_ota, ngspice
 from cual.gmid import PAIR, Table
 
+from comparison import TOLERANCE, relative_error
+
 CORNER = ngspice.CORNERS["ss"]
-TOLERANCE = 0.10
 GATE_AREA = 4
 RUNS = cell.BUILD / "test_cell_noise"
 DECK = Path(__file__).parent / "cases" / "cell_noise" / "noise_gm.sp"
@@ -25,14 +25,6 @@ def widened(design: gm_ota.Design, factor: float) -> gm_ota.Design:
 
 DESIGNS = {"landed": gm_ota.load(LANDED / "design.toml"),
            "wide": widened(gm_ota.load(LANDED / "design.toml"), GATE_AREA)}
-
-
-def relative_error(predicted: float, simulated: float) -> float:
-    if not math.isfinite(predicted):
-        raise ValueError(f"predicted value {predicted} is not finite")
-    if not math.isfinite(simulated) or simulated <= 0:
-        raise ValueError(f"simulated value {simulated} is not a positive number")
-    return abs(predicted - simulated) / simulated
 
 
 def write_netlist(design: gm_ota.Design, name: str) -> Path:
@@ -97,18 +89,6 @@ def test_kappa_at_ss(simulated, predicted, name):
                                       CORNER.temp)
     assert relative_error(kappa, simulated_kappa) <= TOLERANCE, (
         f"{name}: kappa {kappa:.2f} from the equations, {simulated_kappa:.2f} from the cell")
-
-
-@pytest.mark.parametrize("predicted_value, inside", [(32.9, True), (33.1, False), (27.1, True), (26.9, False)])
-def test_relative_error_just_past_the_limit(predicted_value, inside):
-    assert (relative_error(predicted_value, 30.0) <= TOLERANCE) is inside
-
-
-@pytest.mark.parametrize("predicted_value, simulated_value", [(30.0, 0.0), (30.0, -30.0), (30.0, math.nan),
-                                                              (math.inf, 30.0)])
-def test_relative_error_refuses_a_garbled_value(predicted_value, simulated_value):
-    with pytest.raises(ValueError):
-        relative_error(predicted_value, simulated_value)
 
 
 def test_deck_without_the_cell_fails(tmp_path):

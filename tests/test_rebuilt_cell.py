@@ -1,6 +1,5 @@
 """The rebuilt gm_ota against its equations at the first cut's bias, and the readers of its bench inputs and logs."""
 
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -10,7 +9,8 @@ import pytest
 
 from cual import cell, equations, gm_ota, gmid, ngspice
 
-TOLERANCE = 0.10
+from comparison import TOLERANCE, relative_error
+
 CORNERS = ("tt", "ss")
 RUNS = cell.BUILD / "test_rebuilt_cell"
 CASES = Path(__file__).parent / "cases" / "rebuilt_gm_ota"
@@ -23,14 +23,6 @@ MISSES: dict[tuple[str, str], str] = {}
 
 class BenchError(ValueError):
     """A bench parameter that is missing, set twice or unreadable."""
-
-
-def relative_error(predicted: float, simulated: float) -> float:
-    if not math.isfinite(predicted):
-        raise ValueError(f"predicted value {predicted} is not finite")
-    if not math.isfinite(simulated) or simulated <= 0:
-        raise ValueError(f"simulated value {simulated} is not a positive number")
-    return abs(predicted - simulated) / simulated
 
 
 def significant(value: float) -> float:
@@ -242,14 +234,3 @@ def test_equations_against_the_rebuilt_cell(simulated, predicted, corner, name):
     assert relative_error(expected, measured) <= TOLERANCE, (
         f"{corner} {name}: equations {expected:.4g}, simulation {measured:.4g}")
 
-
-@pytest.mark.parametrize("predicted_value, inside", [(32.9, True), (33.1, False), (27.1, True), (26.9, False)])
-def test_relative_error_just_past_the_limit(predicted_value, inside):
-    assert (relative_error(predicted_value, 30.0) <= TOLERANCE) is inside
-
-
-@pytest.mark.parametrize("predicted_value, simulated_value", [(30.0, 0.0), (30.0, -30.0), (30.0, math.nan),
-                                                              (math.inf, 30.0)])
-def test_relative_error_refuses_a_garbled_value(predicted_value, simulated_value):
-    with pytest.raises(ValueError):
-        relative_error(predicted_value, simulated_value)

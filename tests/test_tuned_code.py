@@ -11,7 +11,8 @@ import pytest
 from cual import cell, equations, gm_ota, ngspice, sizing
 from cual.gmid import Resistor, Table
 
-TOLERANCE = 0.10
+from comparison import TOLERANCE, relative_error
+
 TARGET_HZ = 10e6
 C_FLOAT = 1.2e-12
 OVERHEAD = 0.5
@@ -63,14 +64,6 @@ def value_at(bias, values, at: float) -> float:
     if not (math.isfinite(at) and bias[0] <= at <= bias[-1]):
         raise SweepError(f"bias {at:.4g} lies outside the sweep from {bias[0]:.4g} to {bias[-1]:.4g}")
     return float(np.exp(np.interp(math.log(at), np.log(bias), np.log(values))))
-
-
-def relative_error(predicted: float, simulated: float) -> float:
-    if not math.isfinite(predicted):
-        raise ValueError(f"predicted value {predicted} is not finite")
-    if not math.isfinite(simulated) or simulated <= 0:
-        raise ValueError(f"simulated value {simulated} is not a positive number")
-    return abs(predicted - simulated) / simulated
 
 
 def tuned_figures(here: sizing.Operating, result: ngspice.Result, design: gm_ota.Design) -> dict:
@@ -251,14 +244,3 @@ def test_a_run_without_a_figure_fails(model, sweeps, design, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="side_gm_us"):
         tuned_figures(model.tuned("tt", TARGET_HZ), ngspice.Result(tmp_path, values), design)
 
-
-@pytest.mark.parametrize("predicted_value, inside", [(32.9, True), (33.1, False), (27.1, True), (26.9, False)])
-def test_relative_error_just_past_the_limit(predicted_value, inside):
-    assert (relative_error(predicted_value, 30.0) <= TOLERANCE) is inside
-
-
-@pytest.mark.parametrize("predicted_value, simulated_value", [(30.0, 0.0), (30.0, -30.0), (30.0, math.nan),
-                                                              (math.inf, 30.0)])
-def test_relative_error_refuses_a_garbled_value(predicted_value, simulated_value):
-    with pytest.raises(ValueError):
-        relative_error(predicted_value, simulated_value)
