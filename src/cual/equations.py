@@ -9,7 +9,7 @@ import numpy as np
 
 from . import gm_ota, gmid
 from .ngspice import CORNERS
-from .gmid import CMFB, CONTROL, DIODE, LOAD, PAIR, TAIL, Resistor, Table, TableError, mirror
+from .gmid import CMFB, CONTROL, LOAD, PAIR, TAIL, Resistor, Table, TableError, mirror
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -351,9 +351,27 @@ def swing_ratio(design: gm_ota.Design, corner: str, table: Table, resistor: Resi
     return min(gm_at(vid, iod, swing), gm_at(vid, iod, -swing)) / gm_at(vid, iod, 0.0)
 
 
-def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, resistor: Resistor,
-            i_bias: float, c_float: float) -> Prediction:
-    """The cell's figures at one corner for a given bias current."""
+@dataclass(frozen=True)
+class CellReading:
+    """One cell's branch currents, each device's table row, Rs and the pair's small-signal figures."""
+
+    unit_current: float
+    tail_current: float
+    control_current: float
+    fixed_current: float
+    pair: dict
+    tail: dict
+    load: dict
+    control: dict
+    rs: float
+    gm: float
+    gmb: float
+    a: float
+    gout: float
+
+
+def read_cell(design: gm_ota.Design, corner: str, table: Table, resistor: Resistor, i_bias: float) -> CellReading:
+    """The cell at one corner and bias, read from the tables."""
     check_lengths(design)
     unit_current, tail_current, control_current = branch_currents(design, corner, table, i_bias)
     fixed_current = unit_current * design.load.nf
@@ -366,26 +384,36 @@ def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, res
 
     gm = pair["gm_over_id"] * tail_current
     gmb = pair["gmb_over_id"] * tail_current
-    big_gm = gm_differential(gm, rs, gmb)
     curve = table.curve(corner, PAIR)
     a = log_slope(curve["id_per_um"], curve["gm_over_id"] * curve["id_per_um"], tail_current / pair_w)
     gout = output_conductance(pair["gds_over_id"] * tail_current, gm, rs,
                               load["gds_over_id"] * fixed_current + control["gds_over_id"] * control_current, gmb)
+    return CellReading(unit_current, tail_current, control_current, fixed_current, pair, tail, load, control, rs,
+                       gm, gmb, a, gout)
+
+
+def predict(design: gm_ota.Design, corner: str, temp_c: float, table: Table, resistor: Resistor,
+            i_bias: float, c_float: float) -> Prediction:
+    """The cell's figures at one corner for a given bias current."""
+    here = read_cell(design, corner, table, resistor, i_bias)
+    unit_current, tail_current, rs, gm, gmb = here.unit_current, here.tail_current, here.rs, here.gm, here.gmb
+    pair_w = design.pair.w * design.pair.fingers
+    big_gm = gm_differential(gm, rs, gmb)
 
     vid, iod = pair_transfer(design, corner, table, resistor, i_bias)
     small = gm_at(vid, iod, 0.0)
     noise = input_noise_density(
-        pair["sid_per_um"] * pair_w,
-        tail["sid_per_um"] * design.tail.w * design.tail.nf,
-        load["sid_per_um"] * design.load.w * design.load.nf
-        + control["sid_per_um"] * design.control.w * design.control.nf,
+        here.pair["sid_per_um"] * pair_w,
+        here.tail["sid_per_um"] * design.tail.w * design.tail.nf,
+        here.load["sid_per_um"] * design.load.w * design.load.nf
+        + here.control["sid_per_um"] * design.control.w * design.control.nf,
         gm, rs, temp_c, gmb)
     return Prediction(
         corner=corner,
         gm_us=big_gm * 1e6,
         degeneration=degeneration(gm, rs, gmb),
-        leverage=leverage(a, gm, rs, gmb),
-        gout_us=gout * 1e6,
+        leverage=leverage(here.a, gm, rs, gmb),
+        gout_us=here.gout * 1e6,
         ugf_mhz=unity_gain_hz(big_gm, c_float) / 1e6,
         gm50_ratio=min(gm_at(vid, iod, 0.05), gm_at(vid, iod, -0.05)) / small,
         gm150_ratio=min(gm_at(vid, iod, 0.15), gm_at(vid, iod, -0.15)) / small,

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import equations, gm_ota, kit
 from .equations import Biquad
-from .gmid import CAPACITOR_SIDES, CONTROL, LOAD, PAIR, Resistor, Table, TableError, capacitance, mirror
+from .gmid import CAPACITOR_SIDES, PAIR, Resistor, Table, TableError, capacitance
 from .ngspice import CORNERS
 from .target import Target
 
@@ -57,43 +57,24 @@ class CellPoint:
 
 
 def cell_point(design: gm_ota.Design, corner: str, table: Table, resistor: Resistor, i_bias: float) -> CellPoint:
-    equations.check_lengths(design)
-    temp = CORNERS[corner].temp
-    unit_current, tail_current, control_current = equations.branch_currents(design, corner, table, i_bias)
-    fixed_current = unit_current * design.load.nf
+    here = equations.read_cell(design, corner, table, resistor, i_bias)
+    tail_current, rs, gm, gmb = here.tail_current, here.rs, here.gm, here.gmb
     pair_w = design.pair.w * design.pair.fingers
-    pair = table.at_density(corner, PAIR, tail_current / pair_w)
-    tail = table.at_density(corner, mirror(design.tail.l)[0], tail_current / (design.tail.w * design.tail.nf))
-    load = table.at_density(corner, LOAD, unit_current / design.load.w)
-    control = table.at_density(corner, CONTROL, control_current / (design.control.w * design.control.nf))
-    rs = resistor.resistance(corner, design.degeneration.l)
-
-    gm = pair["gm_over_id"] * tail_current
-    gmb = pair["gmb_over_id"] * tail_current
-    curve = table.curve(corner, PAIR)
-    a = equations.log_slope(curve["id_per_um"], curve["gm_over_id"] * curve["id_per_um"], tail_current / pair_w)
-    gout = equations.output_conductance(
-        pair["gds_over_id"] * tail_current, gm, rs,
-        load["gds_over_id"] * fixed_current + control["gds_over_id"] * control_current, gmb)
     groups = equations.noise_groups(
-        pair["sid_per_um"] * pair_w,
-        tail["sid_per_um"] * design.tail.w * design.tail.nf,
-        load["sid_per_um"] * design.load.w * design.load.nf
-        + control["sid_per_um"] * design.control.w * design.control.nf,
-        gm, rs, temp, gmb, pair["sid_thermal_per_um"] * pair_w)
+        here.pair["sid_per_um"] * pair_w,
+        here.tail["sid_per_um"] * design.tail.w * design.tail.nf,
+        here.load["sid_per_um"] * design.load.w * design.load.nf
+        + here.control["sid_per_um"] * design.control.w * design.control.nf,
+        gm, rs, CORNERS[corner].temp, gmb, here.pair["sid_thermal_per_um"] * pair_w)
 
-    def vgs_of_current(current):
-        return np.interp(np.log(current / pair_w), np.log(curve["id_per_um"]), curve["vgs"])
-
-    # body effect adds gmb/gm of the resistor's drop to the threshold difference
     def transfer():
-        return equations.transfer(vgs_of_current, tail_current, rs * (1 + gmb / gm))
+        return equations.pair_transfer(design, corner, table, resistor, i_bias)
 
-    c_out = (pair["cdrain_per_um"] * pair_w + load["cdrain_per_um"] * design.load.w * design.load.nf
-             + control["cdrain_per_um"] * design.control.w * design.control.nf)
+    c_out = (here.pair["cdrain_per_um"] * pair_w + here.load["cdrain_per_um"] * design.load.w * design.load.nf
+             + here.control["cdrain_per_um"] * design.control.w * design.control.nf)
     return CellPoint(corner, i_bias, tail_current, equations.gm_differential(gm, rs, gmb),
-                     equations.degeneration(gm, rs, gmb), equations.leverage(a, gm, rs, gmb), gout, groups,
-                     pair["cgg_per_um"] * pair_w, c_out, transfer)
+                     equations.degeneration(gm, rs, gmb), equations.leverage(here.a, gm, rs, gmb), here.gout, groups,
+                     here.pair["cgg_per_um"] * pair_w, c_out, transfer)
 
 
 def unit_gate_area(design: gm_ota.Design) -> float:
