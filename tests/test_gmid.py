@@ -3,17 +3,16 @@ import pytest
 from cual import gmid, ngspice
 
 
-def independent_deck() -> str:
-    # A DC sweep and a numerical derivative, at the pair's own drain and source, as a second opinion.
-    source = gmid.PAIR.vsb
+def second_opinion_deck(title: str, l: float, source: float, vds: float, vgs: float) -> str:
+    # A DC sweep and a numerical derivative, one finger 2.5 um wide, as a second opinion on a table point.
     return "\n".join([
-        "* second opinion on one gm/Id point",
-        "XDUT d g s 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5",
+        f"* second opinion on {title}",
+        f"XDUT d g s 0 sky130_fd_pr__nfet_01v8 w=2.5 l={l:g}",
         f"Vs s 0 {source:g}",
-        f"Vd d 0 {source + gmid.PAIR.vds:g}",
-        f"Vg g 0 {source + 0.7:g}",
+        f"Vd d 0 {source + vds:g}",
+        f"Vg g 0 {source + vgs:g}",
         ".control",
-        f"dc vg {source + 0.68:g} {source + 0.72:g} 0.01",
+        f"dc vg {source + vgs - 0.02:g} {source + vgs + 0.02:g} 0.01",
         "let id = -i(vd)",
         "let gm = deriv(id)",
         "let id_mid = id[2]",
@@ -22,6 +21,11 @@ def independent_deck() -> str:
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def independent_deck() -> str:
+    # at the pair's own drain and source
+    return second_opinion_deck("one gm/Id point", 0.5, gmid.PAIR.vsb, gmid.PAIR.vds, 0.7)
 
 
 def test_table_against_a_second_run():
@@ -34,21 +38,7 @@ def test_table_against_a_second_run():
 
 def long_mirror_deck() -> str:
     # The tail of the long mirror at its 0.2 V drain, a finger wider than the swept one.
-    return "\n".join([
-        "* second opinion on one point of the long mirror's tail",
-        "XDUT d g 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=4",
-        "Vd d 0 0.2",
-        "Vg g 0 0.6",
-        ".control",
-        "dc vg 0.58 0.62 0.01",
-        "let id = -i(vd)",
-        "let gm = deriv(id)",
-        "let id_mid = id[2]",
-        "let gm_mid = gm[2]",
-        "print id_mid gm_mid",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return second_opinion_deck("one point of the long mirror's tail", 4.0, 0.0, 0.2, 0.6)
 
 
 def test_long_mirror_against_a_second_run():
