@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import cell, coils, gm_ota, gmid, ngspice, sizing, spirals, target
+from . import bias_trim, cell, coils, gm_ota, gmid, ngspice, sizing, spirals, target
 
 CORNERS = ["tt", "ss", "ff"]
 
@@ -23,6 +23,20 @@ def command_cell(arguments) -> int:
     path = gm_ota.BLOCK / "design.toml"
     path.write_text(cell.design_text(design, bias, arguments.first_cut))
     print(f"wrote {path}")
+    return 0
+
+
+def command_bias(arguments) -> int:
+    design = bias_trim.size(arguments.first_cut)
+    bias_trim.BLOCK.mkdir(parents=True, exist_ok=True)
+    path = bias_trim.BLOCK / "design.toml"
+    path.write_text(bias_trim.design_text(design))
+    print(f"wrote {path}")
+    design = bias_trim.load(path)
+    for path in bias_trim.write_views(design, bias_trim.BLOCK):
+        print(f"wrote {path}")
+    bias_trim.ROWS.write_text(bias_trim.rows(design))
+    print(f"wrote {bias_trim.ROWS}")
     return 0
 
 
@@ -57,6 +71,15 @@ def command_build(arguments) -> int:
     rows.write_text(cell.rows_text(cell.predictions(design, CORNERS, cell.read_bias())))
     print(f"wrote {rows}")
     gds = gm_ota.build_gds(design, cell.BUILD / "gds")
+    print(f"wrote {gds}")
+    bias = bias_trim.load()
+    folder = cell.BUILD / bias_trim.CELL
+    for path in bias_trim.write_views(bias, folder):
+        print(f"wrote {path}")
+    rows = folder / bias_trim.ROWS.name
+    rows.write_text(bias_trim.rows(bias))
+    print(f"wrote {rows}")
+    gds = bias_trim.build_gds(bias, cell.BUILD / "gds")
     print(f"wrote {gds}")
     for path in gmid.generate_all(cell.BUILD / "data"):
         print(f"wrote {path}")
@@ -196,6 +219,9 @@ def main(argv: list[str] | None = None) -> int:
     cell_command.add_argument("--first-cut", dest="first_cut", type=Path, default=cell.FIRST_CUT)
     cell_command.set_defaults(run=command_cell)
 
+    bias = commands.add_parser("bias", help="write the bias cell's design point, views and rows from the first cut")
+    bias.add_argument("--first-cut", default=str(bias_trim.FIRST_CUT))
+    bias.set_defaults(run=command_bias)
     rows = commands.add_parser("rows", help="write the cell's sign-off rows from the equations")
     rows.add_argument("--out", default=str(cell.ROWS))
     rows.set_defaults(run=command_rows)

@@ -147,9 +147,14 @@ LIBRARY_VARIABLE = "CUAL_MAGIC_LIBRARY"
 
 
 def _schematic_devices(design: Design) -> tuple[list[str], list[tuple[str, str, list[str], dict]]]:
+    return netlist_devices(schematic(design))
+
+
+def netlist_devices(text: str) -> tuple[list[str], list[tuple[str, str, list[str], dict]]]:
+    """The subcircuit's ports and its devices as (name, model, nodes, parameters)."""
     ports: list[str] = []
     devices = []
-    for line in schematic(design).splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -228,17 +233,25 @@ def _layout_rows(design: Design) -> dict:
 
 
 def layout(design: Design) -> str:
-    return _environment().get_template("gm_ota.tcl.j2").render(
-        header=HEADER, **_layout_rows(design))
+    return layout_script("gm_ota", HEADER, _layout_rows(design))
+
+
+def layout_script(cell: str, header: str, rows: dict) -> str:
+    return _environment().get_template("rows.tcl.j2").render(cell=cell, header=header, **rows)
 
 
 def build_gds(design: Design, out_dir: Path, library: Path = LIBRARY) -> Path:
+    return magic_gds("gm_ota", layout(design), out_dir, library)
+
+
+def magic_gds(cell: str, script_text: str, out_dir: Path, library: Path = LIBRARY) -> Path:
+    """Run one generated layout script in Magic and return the GDS it wrote."""
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
-    script = out_dir / "gm_ota.tcl"
-    script.write_text(layout(design))
-    gds = out_dir / "gm_ota.gds"
-    log = out_dir / "gm_ota.magic.log"
+    script = out_dir / f"{cell}.tcl"
+    script.write_text(script_text)
+    gds = out_dir / f"{cell}.gds"
+    log = out_dir / f"{cell}.magic.log"
     gds.unlink(missing_ok=True)
 
     rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"

@@ -61,7 +61,9 @@ CMFB = Bias("nfet", 3.0, 0.50, 0.30, 4.0)
 # W 10 curves no longer hold, so small cells use long units near W 2.
 TAIL_LONG = Bias("nfet", 4.0, 0.20, 0.0, 2.0)
 DIODE_LONG = Bias("nfet", 4.0, 0.0, 0.0, 2.0)
-SWEEPS = [PAIR, TAIL, DIODE, LOAD, CONTROL, CMFB, TAIL_LONG, DIODE_LONG]
+# the bias cell's beta-multiplier diode, a finger of the pair with its source grounded
+CORE = Bias("nfet", 0.5, 0.0, 0.0, 2.35)
+SWEEPS = [PAIR, TAIL, DIODE, LOAD, CONTROL, CMFB, TAIL_LONG, DIODE_LONG, CORE]
 MIRRORS = {TAIL.l: (TAIL, DIODE), TAIL_LONG.l: (TAIL_LONG, DIODE_LONG)}
 
 COLUMNS = ["corner", "device", "l", "vds", "vsb", "w", "vgs", "id_per_um", "gm_over_id", "gmb_over_id",

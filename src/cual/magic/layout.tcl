@@ -18,6 +18,7 @@ array set rules {
     well_margin 400
     well_overlap 300
     ring_margin 500
+    resistor_clearance 500
 }
 
 # Geometry helpers
@@ -64,7 +65,7 @@ proc start_cell {name ground supply} {
     cellname create $name
     load $name
     return [dict create cell $name ground $ground supply $supply x_start 0 y_cursor 0 \
-        right_edge 0 rows {} tap_strips {} well_box {}]
+        right_edge 0 rows {} tap_strips {} well_boxes {}]
 }
 
 # Device cells, measured once per size
@@ -220,7 +221,7 @@ proc place_rows {planname rows} {
     set right_edge [dict get $plan right_edge]
     set placed [dict get $plan rows]
     set tap_strips [dict get $plan tap_strips]
-    set well_box [dict get $plan well_box]
+    set well_boxes [dict get $plan well_boxes]
 
     foreach {row well devices} $rows {
         set sd_nets {}
@@ -273,17 +274,25 @@ proc place_rows {planname rows} {
         }
         set band_top [expr {$top + $rules(track_offset) \
             + ([llength $gate_nets] - 1) * $rules(track_pitch) + $rules(wire_end)}]
+        # A row of resistors alone has no gate tracks to keep the next tap strip off its poly.
+        foreach device $devices {
+            if {[lindex $device 1] eq "resistor" && $band_top < $top + $rules(resistor_clearance)} {
+                set band_top [expr {$top + $rules(resistor_clearance)}]
+            }
+        }
 
+        set well_box {}
         if {$well eq "nwell"} {
             set well_box [list [expr {$x_start - $rules(well_margin)}] \
                 [expr {$band_bottom - $rules(well_margin)}] \
                 [expr {$x + $rules(well_margin)}] [expr {$band_top + $rules(well_margin)}]]
+            lappend well_boxes $well_box
             set y_cursor [expr {$band_top + $rules(well_margin) + $rules(tap_width) \
                 + $rules(well_overlap)}]
         } else {
             set y_cursor $band_top
         }
-        lappend placed [dict create name $row well $well sd_tracks $sd_tracks \
+        lappend placed [dict create name $row well $well well_box $well_box sd_tracks $sd_tracks \
             gate_tracks $gate_tracks sd_terminals $sd_terminals gate_terminals $gate_terminals]
     }
 
@@ -291,7 +300,7 @@ proc place_rows {planname rows} {
     dict set plan right_edge $right_edge
     dict set plan rows $placed
     dict set plan tap_strips $tap_strips
-    dict set plan well_box $well_box
+    dict set plan well_boxes $well_boxes
 }
 
 # Trunks for nets that span more than one track, in a channel left of the rows and the well
@@ -307,10 +316,12 @@ proc plan_trunks {planname} {
         }
     }
 
-    set well_box [dict get $plan well_box]
     set left_edge [dict get $plan x_start]
-    if {$well_box ne {}} {
-        set left_edge [expr {[lindex $well_box 0] - $rules(tap_width) - $rules(well_overlap)}]
+    foreach well_box [dict get $plan well_boxes] {
+        set well_left [expr {[lindex $well_box 0] - $rules(tap_width) - $rules(well_overlap)}]
+        if {$well_left < $left_edge} {
+            set left_edge $well_left
+        }
     }
     set channel_right [expr {$left_edge - $rules(ring_margin)}]
     set trunks [dict create]
@@ -332,8 +343,7 @@ proc plan_ring {planname} {
     set x1 [expr {[dict get $plan channel_left] - $rules(ring_margin)}]
     set y1 [expr {-$rules(ring_margin)}]
     set x2 [expr {[dict get $plan right_edge] + $rules(ring_margin)}]
-    set well_box [dict get $plan well_box]
-    if {$well_box ne {}} {
+    foreach well_box [dict get $plan well_boxes] {
         set well_right [expr {[lindex $well_box 2] + $rules(tap_width) + $rules(well_overlap)}]
         if {$well_right + $rules(ring_margin) > $x2} {
             set x2 [expr {$well_right + $rules(ring_margin)}]
@@ -381,7 +391,7 @@ proc draw_stubs {planname} {
                 error "[dict get $plan cell]: no $supply track in the well to tie its ring to"
             }
             set track [dict get $sd_tracks $supply]
-            set ring_left [expr {[lindex [dict get $plan well_box] 0] - $rules(tap_width) / 2}]
+            set ring_left [expr {[lindex [dict get $row well_box] 0] - $rules(tap_width) / 2}]
             lappend vias [list $ring_left $track]
             dict lappend spans [list $supply $track] $ring_left
         }
@@ -458,14 +468,12 @@ proc tap_ring {x1 y1 x2 y2 diffusion contact} {
 proc draw_well {planname} {
     upvar $planname plan
     global rules
-    set well_box [dict get $plan well_box]
-    if {$well_box eq {}} {
-        return
-    }
-    lassign $well_box x1 y1 x2 y2
-    tap_ring $x1 $y1 $x2 $y2 nsd nsc
     set grow [expr {$rules(tap_width) + $rules(well_overlap)}]
-    rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    foreach well_box [dict get $plan well_boxes] {
+        lassign $well_box x1 y1 x2 y2
+        tap_ring $x1 $y1 $x2 $y2 nsd nsc
+        rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
 }
 
 proc draw_substrate_ring {planname} {

@@ -19,7 +19,7 @@ set supply {{ supply }}
 # The procedures come from the package's layout library, whose path cual sets.
 source $env(CUAL_MAGIC_LIBRARY)
 
-set plan [start_cell gm_ota $ground $supply]
+set plan [start_cell {{ cell }} $ground $supply]
 place_rows plan $rows
 plan_trunks plan
 plan_ring plan
@@ -32,6 +32,6 @@ draw_tap_strips plan
 draw_vias plan
 draw_ports plan $ports
 
-puts "gm_ota: bounding box [bounding_box] nm"
-gds write gm_ota
+puts "{{ cell }}: bounding box [bounding_box] nm"
+gds write {{ cell }}
 quit -noprompt

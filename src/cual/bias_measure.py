@@ -1,0 +1,369 @@
+"""Figures of the bias_trim benches, read from a sign-off run folder after ngspice."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from collections.abc import Mapping, Sequence
+from dataclasses import dataclass
+from pathlib import Path
+
+from .ngspice import FIGURE_RE, NUMBER_RE, SimulationError, parse_figures
+
+CODES = 16
+LOG = "run.log"
+WAVEFORMS = {"powerup_fast_pct": "powerup_fast.txt", "powerup_slow_pct": "powerup_slow.txt"}
+SETTLED_FROM = 0.9
+SETTLED_ROWS = 5
+
+
+class MeasureError(SimulationError):
+    """A run folder or design file from which the figures cannot be read."""
+
+
+# Arithmetic
+
+def _finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_currents(currents: Sequence[float], count: int = CODES) -> list[float]:
+    currents = list(currents)
+    if len(currents) != count:
+        raise MeasureError(f"{len(currents)} currents, {count} expected")
+    for code, current in enumerate(currents):
+        if not _finite(current) or current <= 0:
+            raise MeasureError(f"the current at code {code} is {current!r}, not a positive current")
+    return [float(current) for current in currents]
+
+
+def check_levels(levels) -> list[float]:
+    if not isinstance(levels, (list, tuple)) or len(levels) != CODES:
+        raise MeasureError(f"levels must be {CODES} numbers")
+    for code, level in enumerate(levels):
+        if not _finite(level) or level <= 0:
+            raise MeasureError(f"the level of code {code} is {level!r}, not a positive number")
+    for code in range(CODES - 1):
+        if levels[code + 1] <= levels[code]:
+            raise MeasureError(f"levels must rise from code to code, code {code + 1} holds "
+                               f"{levels[code + 1]!r} after {levels[code]!r}")
+    return [float(level) for level in levels]
+
+
+def check_tuned_code(code) -> int:
+    if code is None:
+        raise MeasureError("no tuned_code")
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < CODES:
+        raise MeasureError(f"tuned_code = {code!r} must be a code from 0 to {CODES - 1}")
+    return code
+
+
+def code_figures(currents: Sequence[float], levels: Sequence[float], tuned_code: int) -> dict[str, float]:
+    """The trim's end and tuned currents, and its largest and smallest steps.
+
+    A step is also read against its designed step, as ln(ratio) / ln(designed
+    ratio), so 1 is exact and a step that does not rise reads 0 or less.
+    """
+    currents = check_currents(currents)
+    levels = check_levels(list(levels))
+    tuned_code = check_tuned_code(tuned_code)
+
+    ratios = [currents[code + 1] / currents[code] for code in range(CODES - 1)]
+    steps = [math.log(ratio) / math.log(levels[code + 1] / levels[code]) for code, ratio in enumerate(ratios)]
+    return {
+        "i_tuned_ua": currents[tuned_code] * 1e6,
+        "i_lowest_ua": currents[0] * 1e6,
+        "i_highest_ua": currents[-1] * 1e6,
+        "ratio_max": max(ratios),
+        "ratio_min": min(ratios),
+        "step_excess": max(steps),
+        "step_least": min(steps),
+    }
+
+
+def check_units(units: Mapping[str, float]) -> dict[str, float]:
+    if not units:
+        raise MeasureError("no output ports")
+    for port, count in units.items():
+        if not _finite(count) or count <= 0:
+            raise MeasureError(f"port {port} has {count!r} units, not a positive number")
+    return {port: float(count) for port, count in units.items()}
+
+
+def output_error(currents: Mapping[str, float], units: Mapping[str, float]) -> float:
+    """The worst port's departure in percent from its share of the summed output current."""
+    units = check_units(units)
+    if set(currents) != set(units):
+        missing = sorted(set(units) - set(currents))
+        extra = sorted(set(currents) - set(units))
+        raise MeasureError(f"the currents miss ports {missing} and hold ports {extra} that have no units")
+    for port, current in currents.items():
+        if not _finite(current) or current <= 0:
+            raise MeasureError(f"port {port} carries {current!r}, not a positive current")
+
+    unit = sum(currents.values()) / sum(units.values())
+    return max(abs(currents[port] / (units[port] * unit) - 1) for port in units) * 100
+
+
+def settle_error(times: Sequence[float], values: Sequence[float], operating: float) -> float:
+    """The largest departure in percent from the operating current over the final tenth of the run."""
+    if not _finite(operating) or operating <= 0:
+        raise MeasureError(f"operating current {operating!r} is not a positive current")
+    if len(times) != len(values):
+        raise MeasureError(f"{len(times)} times against {len(values)} values")
+    if not all(_finite(value) for value in [*times, *values]):
+        raise MeasureError("the waveform holds a value that is not a finite number")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time does not rise from row to row")
+
+    start = times[0] + SETTLED_FROM * (times[-1] - times[0]) if len(times) else 0.0
+    settled = [value for time, value in zip(times, values) if time >= start]
+    if len(settled) < SETTLED_ROWS:
+        raise MeasureError(f"{len(settled)} rows in the final tenth of the run, {SETTLED_ROWS} needed")
+    return max(abs(value / operating - 1) for value in settled) * 100
+
+
+def powerup_error(times: Sequence[float], columns: Mapping[str, Sequence[float]],
+                  operating: Mapping[str, float]) -> float:
+    """The worst output's settle_error, every output taken against its own operating current."""
+    if not operating:
+        raise MeasureError("no outputs")
+    missing = sorted(set(operating) - set(columns))
+    if missing:
+        raise MeasureError(f"no waveform for {', '.join(missing)}")
+    return max(settle_error(times, columns[name], operating[name]) for name in operating)
+
+
+# Files
+
+def _read_text(path: Path) -> str:
+    try:
+        return path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path} is missing") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+
+
+def read_figures(path: Path) -> dict[str, tuple[float, int]]:
+    """Every `name = value` line of an ngspice log as {name: (value, line)}, names in lower case."""
+    text = _read_text(path)
+    parse_figures(text, str(path))
+
+    found: dict[str, tuple[float, int]] = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE_RE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name in found:
+            raise MeasureError(f"{path}:{number}: {name} is printed again, first on line {found[name][1]}")
+        found[name] = (float(match.group(2)), number)
+    return found
+
+
+def current(figures: Mapping[str, tuple[float, int]], name: str, path: Path) -> float:
+    if name not in figures:
+        raise MeasureError(f"{path}: no figure {name}")
+    value, number = figures[name]
+    if value <= 0:
+        raise MeasureError(f"{path}:{number}: {name} = {value:g} is not a positive current")
+    return value
+
+
+def _key_line(text: str, table: str, key: str) -> int | None:
+    section = ""
+    for number, line in enumerate(text.splitlines(), 1):
+        header = re.match(r"^\s*\[\s*([\w.-]+)\s*\]", line)
+        if header:
+            section = header.group(1)
+        elif section == table and re.match(rf"^\s*{re.escape(key)}\s*=", line):
+            return number
+    return None
+
+
+@dataclass(frozen=True)
+class TrimDesign:
+    tuned_code: int
+    levels: list[float]
+    units: dict[str, float]
+
+
+def read_design(path: Path) -> TrimDesign:
+    """The tuned code, levels and output units of a bias_trim design file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"design file {path} is missing")
+    text = _read_text(path)
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    def where(table: str, key: str | None = None) -> str:
+        number = _key_line(text, table, key) if key else None
+        return f"{path}:{number}" if number else str(path)
+
+    for table in ("trim", "outputs"):
+        if not isinstance(data.get(table), dict):
+            raise MeasureError(f"{path}: no table [{table}]")
+    trim, outputs = data["trim"], data["outputs"]
+
+    try:
+        tuned_code = check_tuned_code(trim.get("tuned_code"))
+    except MeasureError as error:
+        raise MeasureError(f"{where('trim', 'tuned_code')}: [trim] {error}") from None
+    try:
+        levels = check_levels(trim.get("levels"))
+    except MeasureError as error:
+        raise MeasureError(f"{where('trim', 'levels')}: [trim] {error}") from None
+
+    units = {}
+    for port, count in outputs.items():
+        try:
+            check_units({port: count})
+        except MeasureError as error:
+            raise MeasureError(f"{where('outputs', port)}: [outputs] {error}") from None
+        name = port.lower()
+        if name in units:
+            raise MeasureError(f"{where('outputs', port)}: [outputs] port {port} is named twice")
+        units[name] = float(count)
+    if not units:
+        raise MeasureError(f"{path}: [outputs] names no port")
+    return TrimDesign(tuned_code, levels, units)
+
+
+@dataclass(frozen=True)
+class Waveform:
+    times: list[float]
+    columns: dict[str, list[float]]
+    header_line: int
+
+
+def read_waveform(path: Path) -> Waveform:
+    """A wrdata file written with wr_singlescale and wr_vecnames: a header of names, time first, then rows."""
+    text = _read_text(path)
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: the file is empty")
+
+    header_line, names = lines[0]
+    names = [name.lower() for name in names]
+    if any(NUMBER_RE.match(name) for name in names):
+        raise MeasureError(f"{path}:{header_line}: the first line holds numbers, not the vectors' names")
+    if names[0] != "time":
+        raise MeasureError(f"{path}:{header_line}: the first vector is {names[0]}, not time")
+    for index, name in enumerate(names):
+        if name in names[:index]:
+            raise MeasureError(f"{path}:{header_line}: vector {name} is named twice")
+
+    rows: list[list[float]] = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
+        row = []
+        for name, field in zip(names, fields):
+            value = float(field) if NUMBER_RE.match(field) else math.nan
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: cannot read {name} = {field}")
+            row.append(value)
+        if rows and row[0] <= rows[-1][0]:
+            raise MeasureError(f"{path}:{number}: time {row[0]:g} does not rise past {rows[-1][0]:g}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no rows after the header")
+
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    return Waveform(columns.pop("time"), columns, header_line)
+
+
+# Commands
+
+def measure_codes(folder: Path, design_path: Path) -> dict[str, float]:
+    design = read_design(design_path)
+    log = Path(folder) / LOG
+    figures = read_figures(log)
+
+    expected = {f"code_{code:02d}" for code in range(CODES)} | {f"out_{port}" for port in design.units}
+    for name, (_, number) in figures.items():
+        if name.startswith(("code_", "out_")) and name not in expected:
+            raise MeasureError(f"{log}:{number}: {name} is neither a code from 0 to {CODES - 1} "
+                               f"nor an output of {design_path}")
+
+    currents = [current(figures, f"code_{code:02d}", log) for code in range(CODES)]
+    outputs = {port: current(figures, f"out_{port}", log) for port in design.units}
+    try:
+        result = code_figures(currents, design.levels, design.tuned_code)
+        result["outputs_err_pct"] = output_error(outputs, design.units)
+    except MeasureError as error:
+        raise MeasureError(f"{log}: {error}") from None
+    return result
+
+
+def measure_powerup(folder: Path) -> dict[str, float]:
+    log = Path(folder) / LOG
+    figures = read_figures(log)
+    operating = {name.removeprefix("op_"): current(figures, name, log)
+                 for name in figures if name.startswith("op_")}
+    if not operating:
+        raise MeasureError(f"{log}: no operating current op_<output>")
+
+    result = {}
+    for figure, file in WAVEFORMS.items():
+        path = Path(folder) / file
+        waveform = read_waveform(path)
+        for name in operating:
+            if name not in waveform.columns:
+                raise MeasureError(f"{path}:{waveform.header_line}: no vector {name}")
+        for name in waveform.columns:
+            if name not in operating:
+                raise MeasureError(f"{path}:{waveform.header_line}: vector {name} has no op_{name} in {log}")
+        try:
+            result[figure] = powerup_error(waveform.times, waveform.columns, operating)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    return result
+
+
+def run_folder(folder: Path | None) -> Path:
+    if folder is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise MeasureError("no run folder: give --folder or set SIGNOFF_DIR")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise MeasureError(f"run folder {folder} is missing")
+    return folder
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m cual.bias_measure", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    codes = commands.add_parser("codes", help="currents at every trim code and the outputs' ratios")
+    codes.add_argument("--design", type=Path, required=True, help="the cell's design.toml")
+    powerup = commands.add_parser("powerup", help="how far every output is from its operating current at the end")
+    for command in (codes, powerup):
+        command.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = run_folder(arguments.folder)
+        if arguments.command == "codes":
+            figures = measure_codes(folder, arguments.design)
+        else:
+            figures = measure_powerup(folder)
+    except SimulationError as error:
+        print(f"bias_measure: {error}", file=sys.stderr)
+        return 1
+
+    # full precision, so that rounding never carries a figure across its limit
+    for name, value in figures.items():
+        print(f"{name} = {value!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
