@@ -654,10 +654,25 @@ def tuned_bias(cell_point: Path = GM_OTA) -> tuple[float, float]:
             _positive(bias.get("ff_tuned"), f"{cell_point} [bias] ff_tuned"))
 
 
-def rows(design: Design) -> str:
+def predictions(design: Design) -> list[Prediction]:
     table, resistor = Table(), Resistor()
-    predictions = [predict(design, corner, table, resistor) for corner in CORNERS]
-    return rows_text(design, predictions, *tuned_bias())
+    return [predict(design, corner, table, resistor) for corner in CORNERS]
+
+
+def rows(design: Design) -> str:
+    return rows_text(design, predictions(design), *tuned_bias())
+
+
+def prediction_table(design: Design) -> str:
+    ss_tuned, ff_tuned = tuned_bias()
+    lines = ["corner  unit output at the tuned code (uA)  code 0 (uA)  code 15 (uA)  pairs' D"]
+    for prediction in predictions(design):
+        lowest = prediction.current * design.fingers[0] / design.fingers[design.tuned_code]
+        highest = prediction.current * design.fingers[-1] / design.fingers[design.tuned_code]
+        lines.append(f"{prediction.corner:6}  {prediction.current * 1e6:34.4f}  {lowest * 1e6:11.4f}  "
+                     f"{highest * 1e6:12.4f}  {prediction.degeneration:8.4f}")
+    lines.append(f"the trim must reach {ff_tuned * 1e6:.4f} uA at ff and {ss_tuned * 1e6:.4f} uA at ss")
+    return "\n".join(lines)
 
 
 def write_views(design: Design, folder: Path) -> list[Path]:

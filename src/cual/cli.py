@@ -37,6 +37,11 @@ def command_bias(arguments) -> int:
         print(f"wrote {path}")
     bias_trim.ROWS.write_text(bias_trim.rows(design))
     print(f"wrote {bias_trim.ROWS}")
+    print()
+    print(f"core: {design.core_ratio} to 1, {design.resistors} resistors of l {design.resistor_l} um; "
+          f"trim: {design.fingers[0]} to {design.fingers[-1]} fingers, {design.fingers[design.tuned_code]} "
+          f"at code {design.tuned_code}")
+    print(bias_trim.prediction_table(design))
     return 0
 
 
