@@ -121,12 +121,16 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
        loop each, the same step at the lowest, tuned and highest codes goes with ``cual:cell:biquad``.
    * - 2
      - bias start-up is never simulated from power-off
-     - Partly checked. The cell, with every node discharged and its bias current ramped with VDD, reaches
-       its operating point after fast (10 ns) and slow (10 us) ramps at every corner. The beta-multiplier
-       that would have the zero-current state does not exist yet.
-     - The cell's common-mode loop does not stick at a rail: rows ``ota_powerup_fast`` and
-       ``ota_powerup_slow``. The bias start-up bench, over corners and crossings, goes with
-       ``cual:cell:biquad``.
+     - Held for both cells. The gm cell, with every node discharged and its bias current ramped with VDD,
+       reaches its operating point after fast (10 ns) and slow (10 us) ramps at every corner. The bias
+       cell's beta-multiplier has the zero-current state. With its start-up branch every output is within
+       2 % of its operating current from 1 us after a 1 us or a 1 ms supply ramp at every corner. Without
+       the branch the extracted cell starts 3 to 7 us after a 1 us ramp at tt and ff, and not at all after a
+       1 ms ramp at ss ("bias_trim: bias reference and trim", section Rows).
+     - Rows ``ota_powerup_fast`` and ``ota_powerup_slow`` hold the gm cell's common-mode loop, and rows
+       ``bias_powerup_fast`` and ``bias_powerup_slow`` the bias cell. The planted fault ``no_startup``
+       removes the start-up branch, and ``bias_powerup_fast`` catches it. The biquad's own power-up, with
+       the bias feeding every loop, and the crossings go with ``cual:cell:biquad``.
    * - 3
      - the noise budget leaves out the loads, and with them ss misses 60 nV/rtHz
      - Held, and by more than the case says. At ss the cell gives 34.2 nV/rtHz, of which the loads are
@@ -152,8 +156,10 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
        unity-gain frequency falls 12.1 %, and with a bias current that scales as 1/R it falls 14.3 %. With
        an ideal constant-gm bias (the bias diode's gm times R held) it falls only 1.9 %, and 1.0 % at
        -40 C.
-     - Not built yet: the beta-multiplier must hold gm times R, not I times R, and its own drift is
-       measured when it exists (``cual:cell:biquad``; the drift row is a stretch row).
+     - Built in ``bias_trim``: its core fingers are the pair's own, so the pairs' D = 1 + gm Rs / 2 at the
+       tt tuned code stays between 1.249 and 1.290 from -40 to 125 C at tt, ss and ff after extraction,
+       while the current rises 43 % over that range at tt (row ``bias_degeneration``). The biquad's f0
+       drift is measured with the biquad (the drift row is a stretch row, with ``cual:cell:biquad``).
 
 Two further points came out of these runs. ngspice draws the kit's mismatch while it parses the deck, before
 ``.spiceinit`` sets its seed, so fixed seeds did not fix the draws. The runner now writes the seed as a

@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 
 from cual import bias_measure
-from cual.bias_measure import MeasureError, code_figures, output_error, powerup_error, settle_error
+from cual.bias_measure import (MeasureError, code_figures, output_error, powerup_error, settle_error,
+                               settle_start)
 
 PROJECT = Path(__file__).resolve().parents[1]
 
@@ -25,8 +26,6 @@ UNIFORM = [DESIGNED ** (code - 7) for code in range(16)]
 CODE_FIGURES = ["i_tuned_ua", "i_lowest_ua", "i_highest_ua", "ratio_max", "ratio_min",
                 "step_excess", "step_least", "outputs_err_pct"]
 POWERUP_FIGURES = ["powerup_fast_pct", "powerup_slow_pct"]
-OPERATING = 1e-6
-TIMES = [float(time) for time in range(101)]
 
 
 def currents_from(ratios, first=UNIT):
@@ -173,75 +172,192 @@ def test_output_error_refuses_impossible_inputs(currents, units):
 
 # Power-up
 
+OPERATING = 1e-6
+VDD = 1.8
+RAMP = 1e-6
+STEP = 0.05e-6
+TIMES = [row * STEP for row in range(401)]
+
+# the supply reaches 99.9 % at 0.999 us, so the window opens at 1.999 us, between the rows at 1.95 and 2 us
+START = 1.999e-6
+
+
+def ramp(times=TIMES):
+    return [VDD * min(time / RAMP, 1.0) for time in times]
+
+
 def settling(final, times=TIMES, operating=OPERATING):
-    return [operating * final * (1 - math.exp(-time / 5)) for time in times]
+    return [operating * final * (1 - math.exp(-time / 0.1e-6)) for time in times]
+
+
+def starting(reached, times=TIMES, leak=1e-4):
+    """Leakage until 0.25 us before reached, then a straight rise to the operating current."""
+    rise = 0.25e-6
+    return [OPERATING * (leak + (1 - leak) * min(max((time - reached + rise) / rise, 0.0), 1.0)) for time in times]
+
+
+def test_the_window_opens_one_microsecond_after_the_supply_reaches_its_value():
+    assert bias_measure.SETTLE == 1e-6
+    assert settle_start(TIMES, ramp()) == pytest.approx(START, rel=1e-9)
+    assert settle_start(TIMES, ramp(), settle=0.0) == pytest.approx(0.999e-6, rel=1e-9)
+
+
+def test_a_row_on_the_threshold_is_the_start():
+    supply = [0.0, bias_measure.SUPPLY_REACHED * VDD, VDD, VDD]
+    assert settle_start([0.0, 1.0, 2.0, 3.0], supply, settle=0.0) == 1.0
+
+
+def test_a_supply_that_is_up_from_the_first_row_opens_the_window_at_once():
+    assert settle_start(TIMES, [VDD] * len(TIMES)) == pytest.approx(1e-6, rel=1e-12)
+
+
+def test_the_first_crossing_counts_when_the_supply_overshoots_and_rings():
+    # 1.89 V at 1.05 us, down to 1.79 V at 1.5 us, settled at 1.8 V from 2.5 us
+    corners = [(0.0, 0.0), (1.05e-6, 1.89), (1.5e-6, 1.79), (2.5e-6, VDD), (TIMES[-1], VDD)]
+    supply = []
+    for time in TIMES:
+        (before, low), (after, high) = next(pair for pair in zip(corners, corners[1:]) if pair[1][0] >= time)
+        supply.append(low + (high - low) * (time - before) / (after - before))
+
+    assert min(supply[31:]) < bias_measure.SUPPLY_REACHED * VDD
+    assert settle_start(TIMES, supply) == pytest.approx(START, rel=1e-9)
 
 
 @pytest.mark.parametrize("final, figure", [
     (1.03, 3.0), (0.97, 3.0), (1e-9, 100.0), (1.019, 1.9), (0.981, 1.9), (1.021, 2.1), (0.979, 2.1),
 ], ids=["3 % high", "3 % low", "never starts", "1.9 % high", "1.9 % low", "2.1 % high", "2.1 % low"])
 def test_settle_error_of_a_waveform(final, figure):
-    error = settle_error(TIMES, settling(final), OPERATING)
+    error = settle_error(TIMES, settling(final), OPERATING, START)
 
     assert error == pytest.approx(figure, abs=1e-4)
     assert (error > 2) is (figure > 2)
 
 
-@pytest.mark.parametrize("time, counts", [(50, False), (89, False), (90, True), (95, True), (100, True)])
-def test_a_spike_counts_only_inside_the_final_tenth(time, counts):
-    values = [OPERATING * (1.5 if moment == time else 1.0) for moment in TIMES]
-    error = settle_error(TIMES, values, OPERATING)
+@pytest.mark.parametrize("offset, counts", [(-1e-10, False), (0.0, True), (1e-10, True)],
+                         ids=["0.1 ns before", "at the start", "0.1 ns after"])
+def test_a_spike_counts_from_the_window_start_on(offset, counts):
+    spike = settle_start(TIMES, ramp()) + offset
+    times = sorted([*TIMES, spike])
+    values = [OPERATING * (1.5 if time == spike else 1.0) for time in times]
+
+    start = settle_start(times, ramp(times))
+    assert start == settle_start(TIMES, ramp())
+    assert settle_error(times, values, OPERATING, start) == pytest.approx(50.0 if counts else 0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("row, counts", [(10, False), (20, False), (39, False), (40, True), (200, True), (400, True)],
+                         ids=["in the ramp", "ramp end", "1.95 us", "2 us", "10 us", "last row"])
+def test_a_spike_on_a_row_counts_only_inside_the_window(row, counts):
+    values = [OPERATING * (1.5 if index == row else 1.0) for index in range(len(TIMES))]
+    error = settle_error(TIMES, values, OPERATING, settle_start(TIMES, ramp()))
 
     assert error == pytest.approx(50.0 if counts else 0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(1.015, 0.975), (0.975, 1.015)])
-def test_the_worst_moment_of_the_final_tenth_in_either_order(first, second):
+def test_the_worst_moment_of_the_window_in_either_order(first, second):
     values = [OPERATING] * len(TIMES)
-    values[92], values[97] = OPERATING * first, OPERATING * second
+    values[100], values[300] = OPERATING * first, OPERATING * second
 
-    assert settle_error(TIMES, values, OPERATING) == pytest.approx(2.5, rel=1e-9)
+    assert settle_error(TIMES, values, OPERATING, START) == pytest.approx(2.5, rel=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(1.03, 1.01), (1.01, 1.03)])
 def test_the_worst_output_of_a_powerup_in_either_order(first, second):
     columns = {"ibin": settling(first, operating=2 * OPERATING), "ibq": settling(second)}
-    error = powerup_error(TIMES, columns, {"ibin": 2 * OPERATING, "ibq": OPERATING})
+    error = powerup_error(TIMES, columns, {"ibin": 2 * OPERATING, "ibq": OPERATING}, START)
 
     assert error == pytest.approx(3.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("final_rows, enough", [([92.5, 95, 97.5, 100], False), ([90, 92.5, 95, 97.5, 100], True)])
-def test_the_final_tenth_needs_five_rows(final_rows, enough):
-    times = [float(time) for time in range(0, 90, 10)] + final_rows
+@pytest.mark.parametrize("delay, passes", [(0.5e-6, True), (3e-6, False)])
+def test_a_cell_that_starts_after_the_ramp(delay, passes):
+    columns = {"ibin": starting(RAMP), "ibq": starting(RAMP + delay)}
+    error = powerup_error(TIMES, columns, {"ibin": OPERATING, "ibq": OPERATING}, settle_start(TIMES, ramp()))
+
+    if passes:
+        assert error == pytest.approx(0.0, abs=1e-9)
+    else:
+        assert error == pytest.approx(99.99, abs=1e-6)
+    assert (error < 2) is passes
+
+
+@pytest.mark.parametrize("rows, enough", [(4, False), (5, True)])
+def test_the_window_needs_five_rows(rows, enough):
+    # the row at 1.95 us lies before the window and is not counted
+    times = TIMES[:40] + [2e-6 + row * 4e-6 for row in range(rows)]
     values = [OPERATING] * len(times)
+    start = settle_start(times, ramp(times))
 
     if enough:
-        assert settle_error(times, values, OPERATING) == pytest.approx(0.0, abs=1e-12)
+        assert settle_error(times, values, OPERATING, start) == pytest.approx(0.0, abs=1e-12)
     else:
         with pytest.raises(MeasureError, match="4 rows"):
-            settle_error(times, values, OPERATING)
+            settle_error(times, values, OPERATING, start)
 
 
-@pytest.mark.parametrize("times, values, operating", [
-    (TIMES[:50] + [TIMES[49]] + TIMES[51:], [OPERATING] * 101, OPERATING),
-    (TIMES[:50] + [TIMES[48]] + TIMES[51:], [OPERATING] * 101, OPERATING),
-    (TIMES, [OPERATING] * 100, OPERATING),
-    (TIMES, [OPERATING] * 100 + [math.nan], OPERATING),
-    (TIMES, [OPERATING] * 101, 0.0),
-    (TIMES, [OPERATING] * 101, -OPERATING),
-    (TIMES, [OPERATING] * 101, math.nan),
-    ([], [], OPERATING),
-], ids=["time repeated", "time falls", "a value short", "nan value", "zero operating current",
-        "negative operating current", "nan operating current", "no rows"])
-def test_settle_error_refuses_impossible_inputs(times, values, operating):
+@pytest.mark.parametrize("offset, message", [(0.0, "1 rows"), (1e-12, "after the last row")])
+def test_a_window_that_starts_at_and_past_the_last_row(offset, message):
+    with pytest.raises(MeasureError, match=message):
+        settle_error(TIMES, [OPERATING] * len(TIMES), OPERATING, TIMES[-1] + offset)
+
+
+def test_a_run_that_ends_before_the_window_fails():
+    times = TIMES[:30]
+    with pytest.raises(MeasureError, match="after the last row"):
+        settle_error(times, [OPERATING] * len(times), OPERATING, settle_start(times, ramp(times)))
+
+
+@pytest.mark.parametrize("final", [0.0, -VDD], ids=["zero", "negative"])
+def test_a_supply_that_never_rises_fails(final):
+    supply = [0.0] * (len(TIMES) - 1) + [final]
+    with pytest.raises(MeasureError, match="never rose"):
+        settle_start(TIMES, supply)
+
+
+@pytest.mark.parametrize("times, supply, settle", [
+    (TIMES, ramp()[:-1], 1e-6),
+    ([], [], 1e-6),
+    (TIMES, ramp()[:-1] + [math.nan], 1e-6),
+    (TIMES, ramp()[:-1] + [math.inf], 1e-6),
+    (TIMES, ramp()[:10] + [math.nan] + ramp()[11:], 1e-6),
+    (TIMES[:-1] + [math.nan], ramp(), 1e-6),
+    (TIMES[:50] + [TIMES[49]] + TIMES[51:], ramp(), 1e-6),
+    (TIMES[:50] + [TIMES[48]] + TIMES[51:], ramp(), 1e-6),
+    (TIMES, ramp(), -1e-9),
+    (TIMES, ramp(), math.nan),
+], ids=["a value short", "no rows", "nan last supply", "infinite last supply", "nan supply", "nan time",
+        "time repeated", "time falls", "negative settling", "nan settling"])
+def test_settle_start_refuses_impossible_inputs(times, supply, settle):
     with pytest.raises(MeasureError):
-        settle_error(times, values, operating)
+        settle_start(times, supply, settle)
+
+
+@pytest.mark.parametrize("times, values, operating, start", [
+    (TIMES[:50] + [TIMES[49]] + TIMES[51:], [OPERATING] * 401, OPERATING, START),
+    (TIMES[:50] + [TIMES[48]] + TIMES[51:], [OPERATING] * 401, OPERATING, START),
+    (TIMES, [OPERATING] * 400, OPERATING, START),
+    (TIMES, [OPERATING] * 400 + [math.nan], OPERATING, START),
+    (TIMES, [OPERATING] * 401, 0.0, START),
+    (TIMES, [OPERATING] * 401, -OPERATING, START),
+    (TIMES, [OPERATING] * 401, math.nan, START),
+    (TIMES, [OPERATING] * 401, OPERATING, math.nan),
+    ([], [], OPERATING, START),
+], ids=["time repeated", "time falls", "a value short", "nan value", "zero operating current",
+        "negative operating current", "nan operating current", "nan start", "no rows"])
+def test_settle_error_refuses_impossible_inputs(times, values, operating, start):
+    with pytest.raises(MeasureError):
+        settle_error(times, values, operating, start)
 
 
 def test_powerup_error_needs_a_waveform_for_every_output():
     with pytest.raises(MeasureError, match="ibq"):
-        powerup_error(TIMES, {"ibin": settling(1.0)}, {"ibin": OPERATING, "ibq": OPERATING})
+        powerup_error(TIMES, {"ibin": settling(1.0)}, {"ibin": OPERATING, "ibq": OPERATING}, START)
+
+
+def test_powerup_error_needs_an_output():
+    with pytest.raises(MeasureError, match="no outputs"):
+        powerup_error(TIMES, {"ibin": settling(1.0)}, {}, START)
 
 
 # Run folders
@@ -310,7 +426,9 @@ def test_powerup_of_the_committed_case(tmp_path, capsys, monkeypatch):
 
     assert list(figures) == POWERUP_FIGURES
     assert captured.err == ""
-    assert figures["powerup_fast_pct"] == pytest.approx(0.3, abs=1e-4)
+
+    # ibcmb is still 0.35 % high at 2 us, the first row of the window, and 0.1 % low at the end
+    assert figures["powerup_fast_pct"] == pytest.approx(0.35, abs=1e-4)
     assert figures["powerup_slow_pct"] == pytest.approx(0.4, abs=1e-4)
 
 
@@ -327,9 +445,13 @@ def rewrite_rows(path, keep=lambda index, fields: True, change=lambda index, fie
     path.write_text("\n".join([lines[0], *("  ".join(fields) for fields in rows)]) + "\n")
 
 
+def currents_from_row(fields, value):
+    return fields[:1] + [value] * 6 + fields[7:]
+
+
 def test_a_powerup_that_never_starts_is_a_figure(tmp_path, capsys):
     folder = run_case(tmp_path, "powerup")
-    rewrite_rows(folder / "powerup_slow.txt", change=lambda index, fields: fields[:1] + ["0"] * 6)
+    rewrite_rows(folder / "powerup_slow.txt", change=lambda index, fields: currents_from_row(fields, "0"))
 
     assert bias_measure.main(["powerup", "--folder", str(folder)]) == 0
     figures = printed(capsys.readouterr().out)
@@ -337,14 +459,30 @@ def test_a_powerup_that_never_starts_is_a_figure(tmp_path, capsys):
     assert figures["powerup_fast_pct"] < 2
 
 
-def test_a_powerup_needs_five_rows_in_the_final_tenth(tmp_path, capsys):
-    # rows are 0.25 us apart over 20 us, so the final tenth begins at row 72
+def test_a_powerup_that_starts_3_us_late_is_a_figure(tmp_path, capsys):
+    # no current until 4 us, 3 us after the ramp ends, and exactly the operating currents after
     folder = run_case(tmp_path, "powerup")
-    rewrite_rows(folder / "powerup_fast.txt", keep=lambda index, fields: index < 68 or index in (73, 75, 77, 79, 80))
+    operating = [line.split(" = ")[1] for line in (folder / "run.log").read_text().splitlines()
+                 if line.startswith("op_")]
+
+    def late(index, fields):
+        return currents_from_row(fields, "0") if float(fields[0]) < 4e-6 else fields[:1] + operating + fields[7:]
+
+    rewrite_rows(folder / "powerup_fast.txt", change=late)
+    assert bias_measure.main(["powerup", "--folder", str(folder)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["powerup_fast_pct"] == pytest.approx(100.0, abs=1e-9)
+    assert figures["powerup_slow_pct"] < 2
+
+
+def test_a_powerup_needs_five_rows_in_the_window(tmp_path, capsys):
+    # rows are 0.25 us apart and the window opens at 1.999 us, so row 7 at 1.75 us is not counted
+    folder = run_case(tmp_path, "powerup")
+    rewrite_rows(folder / "powerup_fast.txt", keep=lambda index, fields: index < 8 or index in (20, 40, 60, 79, 80))
     assert bias_measure.main(["powerup", "--folder", str(folder)]) == 0
     capsys.readouterr()
 
-    rewrite_rows(folder / "powerup_fast.txt", keep=lambda index, fields: fields[0] != "1.82500000e-05")
+    rewrite_rows(folder / "powerup_fast.txt", keep=lambda index, fields: fields[0] != "1.97500000e-05")
     assert bias_measure.main(["powerup", "--folder", str(folder)]) == 1
     captured = capsys.readouterr()
     assert "powerup_fast.txt" in captured.err and "4 rows" in captured.err
@@ -464,6 +602,12 @@ POWERUP_FAULTS = {
                                           change=lambda i, row: ["1.0e-06"] + row[1:] if i == 40 else row),
                    "powerup_slow.txt:42"),
     "no rows": (lambda f: rewrite_rows(f / "powerup_fast.txt", keep=lambda i, row: False), "no rows"),
+    "supply missing": (lambda f: drop_column(f / "powerup_fast.txt", "supply"), "powerup_fast.txt:1: no vector supply"),
+    "supply never rises": (lambda f: rewrite_rows(f / "powerup_slow.txt", change=lambda i, row: row[:-1] + ["0"]),
+                           "powerup_slow.txt: the supply ends at 0"),
+    "op for the supply": (lambda f: append(f / "run.log", "op_supply = 1.8\n"), "op_supply names the supply"),
+    "run ends before the window": (lambda f: rewrite_rows(f / "powerup_fast.txt", keep=lambda i, row: i < 7),
+                                   "after the last row"),
     "empty waveform": (lambda f: (f / "powerup_slow.txt").write_text(""), "empty"),
 }
 
@@ -521,3 +665,51 @@ def test_the_module_runs_as_the_signoff_post_command(tmp_path):
     assert bad.returncode == 1
     assert bad.stdout == ""
     assert "op_ibfb" in bad.stderr
+
+
+def set_operating(folder, name, value):
+    log = folder / "run.log"
+    lines = [f"op_{name} = {value}" if line.startswith(f"op_{name} = ") else line
+             for line in log.read_text().splitlines()]
+    log.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("value, from_runs", [("9.9e-08", True), ("1.01e-07", False)])
+def test_an_operating_current_just_under_the_least_gives_way_to_the_runs(tmp_path, capsys, value, from_runs):
+    # the committed runs end at the operating currents, so a figure near 0 means they stood in
+    folder = run_case(tmp_path, "powerup")
+    set_operating(folder, "ibq", value)
+
+    assert bias_measure.main(["powerup", "--least", "1e-7", "--folder", str(folder)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert (figures["powerup_fast_pct"] < 2) is from_runs
+
+
+def test_an_output_that_never_ran_anywhere_fails(tmp_path, capsys):
+    folder = run_case(tmp_path, "powerup")
+    set_operating(folder, "ibq", "2.5e-10")
+    for name in ("powerup_fast.txt", "powerup_slow.txt"):
+        rewrite_rows(folder / name, change=lambda index, fields: fields[:2] + ["1e-10"] + fields[3:])
+
+    assert bias_measure.main(["powerup", "--least", "1e-7", "--folder", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "op_ibq" in captured.err and "never ran" in captured.err
+
+
+@pytest.mark.parametrize("fast, slow", [(1.0e-6, 0.5e-6), (0.5e-6, 1.0e-6)])
+def test_the_largest_final_current_stands_in_either_order(fast, slow):
+    running = bias_measure.running_currents({"ibq": 1e-10}, [{"ibq": fast}, {"ibq": slow}], 1e-7)
+    assert running == {"ibq": 1.0e-6}
+
+
+def test_an_operating_current_at_or_over_the_least_is_kept():
+    running = bias_measure.running_currents({"ibq": 1e-7}, [{"ibq": 1e-6}, {"ibq": 1e-6}], 1e-7)
+    assert running == {"ibq": 1e-7}
+
+
+def test_without_a_least_a_tiny_operating_current_is_judged(tmp_path, capsys):
+    folder = run_case(tmp_path, "powerup")
+    set_operating(folder, "ibq", "2.5e-10")
+
+    assert bias_measure.main(["powerup", "--folder", str(folder)]) == 0
+    assert printed(capsys.readouterr().out)["powerup_fast_pct"] > 2

@@ -215,7 +215,7 @@ def core_deck(code: int) -> str:
         "* bias_trim core and outputs at one code",
         "Vdd vdd 0 {vdd}", sources,
         "Xdut vdd 0 t0 t1 t2 t3 ibin ibq ib1 ibfb ibcma ibcmb bias_trim",
-        ".nodeset v(xdut.vbn)=0.6", loads,
+        ".nodeset v(xdut.vbn)=0.6 v(xdut.vbp)=0.9", loads,
         ".control", "op",
         "let core = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id]",
         "let unit = i(vsq)",

@@ -9,7 +9,7 @@ Vt2 t2 0 {vdd}
 Vt3 t3 0 0
 Xdut vdd 0 t0 t1 t2 t3 ibin ibq ib1 ibfb ibcma ibcmb bias_trim
 * The core has a second, zero-current operating point, so the solver starts near the running one.
-.nodeset v(xdut.vbn)=0.6
+.nodeset v(xdut.vbn)=0.6 v(xdut.vbp)=0.9
 
 Vsin ibin lin 0
 XLIN1 lin lin 0 0 sky130_fd_pr__nfet_01v8 w=1.71 l=4

@@ -28,13 +28,15 @@ set rows {
         {XR3 resistor 3.71 NR2 NR3}
         {XR4 resistor 3.71 NR3 NR4}
         {XR5 resistor 3.71 NR4 NR5}
+    }
+    resistors1 psub {
         {XR6 resistor 3.71 NR5 NR6}
         {XR7 resistor 3.71 NR6 NR7}
         {XR8 resistor 3.71 NR7 NR8}
         {XR9 resistor 3.71 NR8 NR9}
-    }
-    resistors1 psub {
         {XR10 resistor 3.71 NR9 NR10}
+    }
+    resistors2 psub {
         {XR11 resistor 3.71 NR10 NR11}
         {XR12 resistor 3.71 NR11 VSS}
     }
@@ -238,9 +240,9 @@ set rows {
         {XPGT6B pfet 1 0.15 1 GT6_S T6_N U6}
         {XPIT6 pfet 1 0.15 1 VDD T6 T6_N}
         {XPGT14A pfet 1 0.15 1 VDD T14_N B3}
-        {XPGT14B pfet 1 0.15 1 VDD T14_N U6}
     }
     logic_p4 nwell {
+        {XPGT14B pfet 1 0.15 1 VDD T14_N U6}
         {XPIT14 pfet 1 0.15 1 VDD T14 T14_N}
         {XPGT7A pfet 1 0.15 1 VDD GT7_S B3}
         {XPGT7B pfet 1 0.15 1 GT7_S T7_N U7}
@@ -252,48 +254,60 @@ set rows {
     analog_p0 nwell {
         {XDPL pfet 0.5 1 1 VDD VDD VDD}
         {XMP3A pfet 0.5 1 15 VDD VBN VBP}
+    }
+    analog_p1 nwell {
         {XMP4A pfet 0.5 1 14 VDD VBP VBP}
         {XMP4B pfet 0.5 1 15 VDD VBP VBP}
     }
-    analog_p1 nwell {
+    analog_p2 nwell {
         {XMP3B pfet 0.5 1 14 VDD VBN VBP}
         {XDPR pfet 0.5 1 1 VDD VDD VDD}
         {XCS pfet 5 5 1 VDD VDD SX}
-        {XMD0A pfet 0.5 1 19 VDD SUM VBP}
-    }
-    analog_p2 nwell {
-        {XMD0B pfet 0.5 1 19 VDD SUM VBP}
-        {XMD0C pfet 0.5 1 19 VDD SUM VBP}
     }
     analog_p3 nwell {
+        {XMD0A pfet 0.5 1 19 VDD SUM VBP}
+    }
+    analog_p4 nwell {
+        {XMD0B pfet 0.5 1 19 VDD SUM VBP}
+    }
+    analog_p5 nwell {
+        {XMD0C pfet 0.5 1 19 VDD SUM VBP}
+    }
+    analog_p6 nwell {
         {XMD0D pfet 0.5 1 19 VDD SUM VBP}
         {XMD1 pfet 0.5 1 5 VDD SUM G1}
+    }
+    analog_p7 nwell {
         {XMD2 pfet 0.5 1 5 VDD SUM G2}
         {XMD3 pfet 0.5 1 5 VDD SUM G3}
         {XMD4 pfet 0.5 1 5 VDD SUM G4}
-    }
-    analog_p4 nwell {
         {XMD5 pfet 0.5 1 6 VDD SUM G5}
+    }
+    analog_p8 nwell {
         {XMD6 pfet 0.5 1 7 VDD SUM G6}
         {XMD7 pfet 0.5 1 7 VDD SUM G7}
         {XMD8 pfet 0.5 1 7 VDD SUM G8}
-        {XMD9 pfet 0.5 1 8 VDD SUM G9}
     }
-    analog_p5 nwell {
+    analog_p9 nwell {
+        {XMD9 pfet 0.5 1 8 VDD SUM G9}
         {XMD10 pfet 0.5 1 9 VDD SUM G10}
         {XMD11 pfet 0.5 1 10 VDD SUM G11}
+    }
+    analog_p10 nwell {
         {XMD12 pfet 0.5 1 11 VDD SUM G12}
         {XMD13 pfet 0.5 1 12 VDD SUM G13}
     }
-    analog_p6 nwell {
+    analog_p11 nwell {
         {XMD14 pfet 0.5 1 13 VDD SUM G14}
         {XMD15 pfet 0.5 1 14 VDD SUM G15}
+    }
+    analog_p12 nwell {
         {XMPO pfet 2 4 1 VDD VPO VPO}
         {XOIBIN pfet 2 4 2 VDD IBIN VPO}
         {XOIBQ pfet 2 4 1 VDD IBQ VPO}
-    }
-    analog_p7 nwell {
         {XOIB1 pfet 2 4 5 VDD IB1 VPO}
+    }
+    analog_p13 nwell {
         {XOIBFB pfet 2 4 5 VDD IBFB VPO}
         {XOIBCMA pfet 2 4 1 VDD IBCMA VPO}
         {XOIBCMB pfet 2 4 1 VDD IBCMB VPO}

@@ -17,7 +17,9 @@ from .ngspice import FIGURE_RE, NUMBER_RE, SimulationError, parse_figures
 CODES = 16
 LOG = "run.log"
 WAVEFORMS = {"powerup_fast_pct": "powerup_fast.txt", "powerup_slow_pct": "powerup_slow.txt"}
-SETTLED_FROM = 0.9
+SUPPLY = "supply"
+SUPPLY_REACHED = 0.999
+SETTLE = 1e-6
 SETTLED_ROWS = 5
 
 
@@ -109,33 +111,65 @@ def output_error(currents: Mapping[str, float], units: Mapping[str, float]) -> f
     return max(abs(currents[port] / (units[port] * unit) - 1) for port in units) * 100
 
 
-def settle_error(times: Sequence[float], values: Sequence[float], operating: float) -> float:
-    """The largest departure in percent from the operating current over the final tenth of the run."""
-    if not _finite(operating) or operating <= 0:
-        raise MeasureError(f"operating current {operating!r} is not a positive current")
+def _check_rows(times: Sequence[float], values: Sequence[float]) -> None:
     if len(times) != len(values):
         raise MeasureError(f"{len(times)} times against {len(values)} values")
+    if len(times) == 0:
+        raise MeasureError("the waveform has no rows")
     if not all(_finite(value) for value in [*times, *values]):
         raise MeasureError("the waveform holds a value that is not a finite number")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError("time does not rise from row to row")
 
-    start = times[0] + SETTLED_FROM * (times[-1] - times[0]) if len(times) else 0.0
+
+def settle_start(times: Sequence[float], supply: Sequence[float], settle: float = SETTLE) -> float:
+    """The time the supply first reaches 99.9 % of its last value, plus the settling time.
+
+    Between two rows the crossing is interpolated linearly.
+    """
+    _check_rows(times, supply)
+    if not _finite(settle) or settle < 0:
+        raise MeasureError(f"settling time {settle!r} is not a time of zero or more")
+    final = supply[-1]
+    if final <= 0:
+        raise MeasureError(f"the supply ends at {final!r} V, so it never rose")
+
+    threshold = SUPPLY_REACHED * final
+    row = next(index for index, value in enumerate(supply) if value >= threshold)
+    if row == 0:
+        return times[0] + settle
+
+    # counted back from the later row, so a row that lands on the threshold is exact
+    rise = supply[row] - supply[row - 1]
+    reached = times[row] - (supply[row] - threshold) / rise * (times[row] - times[row - 1])
+    return reached + settle
+
+
+def settle_error(times: Sequence[float], values: Sequence[float], operating: float, start: float) -> float:
+    """The largest departure in percent from the operating current at or after start."""
+    if not _finite(operating) or operating <= 0:
+        raise MeasureError(f"operating current {operating!r} is not a positive current")
+    _check_rows(times, values)
+    if not _finite(start):
+        raise MeasureError(f"window start {start!r} is not a time")
+    if start > times[-1]:
+        raise MeasureError(f"the window starts at {start:g} s, after the last row at {times[-1]:g} s")
+
     settled = [value for time, value in zip(times, values) if time >= start]
     if len(settled) < SETTLED_ROWS:
-        raise MeasureError(f"{len(settled)} rows in the final tenth of the run, {SETTLED_ROWS} needed")
+        raise MeasureError(f"{len(settled)} rows from {start:g} s on, {SETTLED_ROWS} needed")
     return max(abs(value / operating - 1) for value in settled) * 100
 
 
 def powerup_error(times: Sequence[float], columns: Mapping[str, Sequence[float]],
-                  operating: Mapping[str, float]) -> float:
+                  operating: Mapping[str, float], start: float) -> float:
     """The worst output's settle_error, every output taken against its own operating current."""
     if not operating:
         raise MeasureError("no outputs")
     missing = sorted(set(operating) - set(columns))
     if missing:
         raise MeasureError(f"no waveform for {', '.join(missing)}")
-    return max(settle_error(times, columns[name], operating[name]) for name in operating)
+    return max(settle_error(times, columns[name], operating[name], start) for name in operating)
 
 
 # Files
@@ -304,18 +338,44 @@ def measure_codes(folder: Path, design_path: Path) -> dict[str, float]:
     return result
 
 
-def measure_powerup(folder: Path) -> dict[str, float]:
+def running_currents(operating: Mapping[str, float], finals: Sequence[Mapping[str, float]],
+                     least: float) -> dict[str, float]:
+    """Each output's current in the running state, to judge the power-up runs against.
+
+    The operating point gives it, unless the solver left it under `least`, in
+    the reference's zero-current state. Then the largest final current of the
+    runs stands in, and when every run also stays under `least` nothing ran.
+    """
+    running = {}
+    for name, value in operating.items():
+        if value >= least:
+            running[name] = value
+            continue
+        reached = max(final[name] for final in finals)
+        if not _finite(reached) or reached < least:
+            raise MeasureError(f"op_{name} = {value:g} A and every run's final current lie below {least:g} A, "
+                               "so the output never ran")
+        running[name] = reached
+    return running
+
+
+def measure_powerup(folder: Path, least: float = 0.0) -> dict[str, float]:
     log = Path(folder) / LOG
     figures = read_figures(log)
     operating = {name.removeprefix("op_"): current(figures, name, log)
                  for name in figures if name.startswith("op_")}
     if not operating:
         raise MeasureError(f"{log}: no operating current op_<output>")
+    if SUPPLY in operating:
+        raise MeasureError(f"{log}:{figures['op_' + SUPPLY][1]}: op_{SUPPLY} names the supply, not an output")
 
-    result = {}
+    runs = {}
     for figure, file in WAVEFORMS.items():
         path = Path(folder) / file
         waveform = read_waveform(path)
+        if SUPPLY not in waveform.columns:
+            raise MeasureError(f"{path}:{waveform.header_line}: no vector {SUPPLY}")
+        supply = waveform.columns.pop(SUPPLY)
         for name in operating:
             if name not in waveform.columns:
                 raise MeasureError(f"{path}:{waveform.header_line}: no vector {name}")
@@ -323,7 +383,20 @@ def measure_powerup(folder: Path) -> dict[str, float]:
             if name not in operating:
                 raise MeasureError(f"{path}:{waveform.header_line}: vector {name} has no op_{name} in {log}")
         try:
-            result[figure] = powerup_error(waveform.times, waveform.columns, operating)
+            runs[figure] = (path, waveform, settle_start(waveform.times, supply))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+
+    finals = [{name: values[-1] for name, values in waveform.columns.items()} for _, waveform, _ in runs.values()]
+    try:
+        running = running_currents(operating, finals, least)
+    except MeasureError as error:
+        raise MeasureError(f"{log}: {error}") from None
+
+    result = {}
+    for figure, (path, waveform, start) in runs.items():
+        try:
+            result[figure] = powerup_error(waveform.times, waveform.columns, running, start)
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
     return result
@@ -344,7 +417,11 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     codes = commands.add_parser("codes", help="currents at every trim code and the outputs' ratios")
     codes.add_argument("--design", type=Path, required=True, help="the cell's design.toml")
-    powerup = commands.add_parser("powerup", help="how far every output is from its operating current at the end")
+    powerup = commands.add_parser("powerup", help="how far every output strays from its operating current "
+                                  f"from {SETTLE * 1e6:g} us after the supply first reaches "
+                                  f"{SUPPLY_REACHED * 100:g} %% of its last value")
+    powerup.add_argument("--least", type=float, default=0.0,
+                         help="the least current of an output that is taken as running, A")
     for command in (codes, powerup):
         command.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
@@ -354,7 +431,7 @@ def main(argv: list[str] | None = None) -> int:
         if arguments.command == "codes":
             figures = measure_codes(folder, arguments.design)
         else:
-            figures = measure_powerup(folder)
+            figures = measure_powerup(folder, arguments.least)
     except SimulationError as error:
         print(f"bias_measure: {error}", file=sys.stderr)
         return 1

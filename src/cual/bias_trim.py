@@ -434,7 +434,7 @@ def schematic(design: Design) -> str:
 
 # Layout
 
-ROW_WIDTH = 70.0
+ROW_WIDTH = 45.0
 MAX_TRACKS = 22
 DEVICE_GAP = 0.6
 RESISTOR_GAP = 1.5
