@@ -110,7 +110,7 @@ the output diode ``XMPO`` (W 2 / L 4). Each output is one ``XMPO`` finger per un
      - 186
      - 200
 
-The first cut sized each level so that every f0 step is 4.5 % ("Biquad first cut", section Trim). Whole
+The first cut sized each level so that every f0 step is 4.5 % ("Biquad first cut", section The three trims). Whole
 fingers cannot hold those levels exactly, so ``cual bias`` takes the fewest fingers at code 7 for which every
 step, read as ln(ratio) over the ln of its designed ratio, lies between 0.9 and 1.0535, that is an f0 step
 of at most 4.75 %. A smaller step costs no span, because the end levels set the span. The largest rounding
@@ -166,7 +166,7 @@ limits are the least and greatest prediction over tt, ss and ff, widened by 15 %
      - the gm cell's bias at the ss tuned code
    * - bias_ratio_max, bias_ratio_min
      - largest and smallest current ratio of adjacent codes
-     - at most 1.087, at least 1.054
+     - at most 1.087, at least 1.050
      - the first cut's largest and smallest step, raised to the power 1.109 and 0.891
    * - bias_step_high, bias_step_low
      - largest and smallest step against its designed one
@@ -200,25 +200,27 @@ the largest deviation of any output from its operating current from 1 us after t
 core that never starts, or starts late, reads about 100 %. The operating currents come from an operating
 point that the benches start near the running state with ``.nodeset``, because the solver can otherwise
 land in the zero-current state. An operating current under 100 nA is taken as that state, and the
-measurement fails rather than judge against it. The transients start with ``uic`` and ignore the
-``.nodeset``.
+largest final current of the two runs stands in for it. When both runs also end under 100 nA, nothing ran
+and the measurement fails. The transients start with ``uic`` and ignore the ``.nodeset``.
 
 The planted fault ``no_startup`` (``tests/faults/no_startup.patch``) deletes ``XCS``, ``XMSX`` and
-``XMST`` from the generator. The extracted cell still starts after a 1 us ramp, because the gate
-capacitance of the trim on ``VBP`` holds ``VBP`` low while VDD rises, but late. Its unit output reaches
-98 % of its operating current 3.1 us after the ramp starts at tt, 2.1 us at ss and 6.9 us at ff, against 1.0 us
-with the branch (``signoff sim signoff/biquad.toml bias_powerup`` on a copy with the patch applied, at
-commit 8d05324). After a 1 ms ramp it does not start at all at ss, and at ss its operating point
-falls into the zero-current state too. ``bias_powerup_fast`` catches the fault at tt and ff by the time
-alone.
+``XMST`` from the generator. The extracted cell still starts after a 1 us ramp, but late. We expect that
+the trim's gate capacitance on ``VBP`` holds ``VBP`` low while VDD rises and so turns the core mirror on,
+but no probe has shown it. Its unit output reaches
+98 % of its operating current 3.1 us after the ramp starts at tt, 2.1 us at ss and 6.5 us at ff, against
+1.0 us with the branch (the fault runs of ``signoff run signoff/biquad.toml`` at commit 11d50bf). After a
+1 ms ramp it does not start at all at ss, and at ss its operating point falls into the zero-current state
+too.
+``bias_powerup_fast`` catches the fault at every corner.
 
 Figures
 -------
 
-From ``bash .ci/run`` on a clean clone at commit a25fd7a, which runs ``signoff run signoff/biquad.toml``
+From ``bash .ci/run`` on a clean clone at commit 11d50bf, which runs ``signoff run signoff/biquad.toml``
 on the extracted layout. That run ended in SIGNOFF OPEN with every ``bias_trim`` and ``gm_ota`` item
 passing (DRC, LVS, PEX, the rows at tt, ss and ff, and the faults ``no_startup``, ``cm_first_cut`` and
-``cmfb_narrow`` caught).
+``cmfb_narrow`` caught). Under ``no_startup`` the fast power-up figure reads 100.6 % at tt, 5.1 % at ss and
+100.8 % at ff, and the slow one 99.98 % at ss.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +235,8 @@ passing (DRC, LVS, PEX, the rows at tt, ss and ff, and the faults ``no_startup``
      - 0.6320
    * - unit output at code 7 (uA)
      - 0.9541
-     - 1.0220
-     - 0.9593
+     - 1.0221
+     - 0.9591
    * - unit output at code 15 (uA)
      - 1.6330
      - 1.7424
@@ -259,32 +261,34 @@ passing (DRC, LVS, PEX, the rows at tt, ss and ff, and the faults ``no_startup``
      - 0.0000
      - 0.0011
      - 0.0000
-   * - power-up after 1 us (%)
-     - 0.0003
-     - 0.0033
-     - 0.0156
-   * - power-up after 1 ms (%)
-     - 0.0003
-     - 0.0032
-     - 0.0155
+   * - power-up after the 1 us ramp (%)
+     - 0.20
+     - 0.52
+     - 0.02
+   * - power-up after the 1 ms ramp (%)
+     - 0.05
+     - 0.14
+     - 0.06
    * - cell's VDD current at code 7 (uA)
      - 21.03
      - 22.69
      - 21.10
    * - D at -40 / 27 / 125 C
-     - 1.264 / 1.279 / 1.283
+     - 1.263 / 1.279 / 1.283
      - 1.249 / 1.266 / 1.280
      - 1.277 / 1.290 / 1.267
    * - unit output at code 7 at -40 / 27 / 125 C (uA)
-     - 0.798 / 0.954 / 1.141
+     - 0.798 / 0.954 / 1.140
      - 0.679 / 0.821 / 1.022
      - 0.959 / 1.135 / 1.221
 
-The tightest rows are the two reach rows. Code 0 at ff is 4.2 % below the 0.6594 uA it must reach, and
-code 15 at ss is 7.9 % above the 1.615 uA. Over 40 tt_mm samples the unit output at code 7 spreads by
-8.2 % (sigma over mean, limit 11.5 %), and D by 0.022 (sigma). The output error is nearly zero because every
-output finger drives an identical diode at the same voltage. The equations predict 0.904, 0.984 and
-0.890 uA at tt, ss and ff (``cual bias`` at commit 8d05324), 5 %, 4 % and 7 % below the extracted cell.
+The cell's area is 29,929 um\ :sup:`2` in that run, with 4.66 pF of wiring capacitance. The tightest rows
+are the two reach rows. Code 0 at ff is 4.2 % below the 0.6594 uA it must reach, and code 15 at ss is 7.9 %
+above the 1.615 uA. Over 40 tt_mm samples the unit output at code 7 spreads by 8.2 % (sigma over mean,
+limit 11.5 %, samples from 0.779 to 1.099 uA), and D by 0.023 (sigma). The output error is nearly zero
+because every output finger drives an identical diode at the same voltage. The equations predict 0.904,
+0.984 and 0.890 uA at tt, ss and ff (``cual bias`` at commit 8d05324), 5 %, 4 % and 7 % below the extracted
+cell, and D of 1.272, 1.275 and 1.267, within 0.02 of it.
 
 Not checked
 -----------

@@ -280,3 +280,10 @@ def test_core_current_refuses_a_resistor_outside_the_table(design):
 def test_step_limit_is_the_specifications_five_percent():
     assert 1.045 ** bias_trim.STEP_LIMIT == pytest.approx(1.05)
     assert 1.045 ** bias_trim.STEP_GROWTH == pytest.approx(1.0475)
+
+
+def test_pairs_degeneration_from_the_bench_against_the_equations_at_tt(design):
+    # gm Rs / 2 rather than D, so that a factor of 2 in gm cannot hide behind the 1
+    result = ngspice.run(BENCHES / "gmr.sp", "test_bias_trim_gmr", ngspice.CORNERS["tt"], includes=[SCHEMATIC])
+    predicted = bias_trim.predict(design, "tt").degeneration - 1
+    assert relative_error(predicted, result["d_fixed"] - 1) < TOLERANCE
