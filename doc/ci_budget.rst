@@ -3,9 +3,9 @@ CI budget
 
 CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent ("Cual
 architecture", section CI). The table holds the wall time of each stage of ``bash .ci/run`` on a fresh clone
-with an empty HOME, at commit b96fb23.
-The first column is this machine with its 8 cores. The second is the same run held to two of them with
-``taskset -c 0,1``, which stands in for a 2-core machine but shares its memory and disk with the other six.
+with an empty HOME. The first column is this machine with its 8 cores, at commit 11d50bf. The second is the
+same run at commit a35ac9b, which adds one test and documents, held to two of the cores with
+``taskset -c 0,1``. That stands in for a 2-core machine but shares its memory and disk with the other six.
 
 .. list-table::
    :header-rows: 1
@@ -16,37 +16,38 @@ The first column is this machine with its 8 cores. The second is the same run he
      - 2 cores (taskset)
    * - install (venv and pip)
      - 5 min
-     - 27 s
-     - 27 s
-   * - build (views, rows, tables, Magic layout)
+     - 22 s
+     - 22 s
+   * - build (views, rows, tables, Magic layout of both cells)
      - 3 min
-     - 3 s
+     - 4 s
      - 5 s
    * - pytest
      - 10 min
-     - 10 s
-     - 11 s
+     - 24 s
+     - 24 s
    * - sign-off: DRC, LVS, PEX
      - 10 min
-     - 8 s
-     - 7 s
-   * - sign-off: spec at 3 corners
+     - 16 s
+     - 12 s
+   * - sign-off: spec at 3 corners and 40 tt_mm samples
      - 15 min
-     - 9 s
-     - 18 s
-   * - sign-off: faults (two, ``cm_first_cut`` and ``cmfb_narrow``)
+     - 32 s
+     - 79 s
+   * - sign-off: faults (three, ``cm_first_cut``, ``cmfb_narrow`` and ``no_startup``)
      - 7 min
-     - 9 s
-     - 19 s
+     - 44 s
+     - 74 s
    * - whole run
      - 50 min
-     - 60 s
-     - 81 s
+     - 127 s
+     - 206 s
 
-Only the gm cell is built, so these are the times of its five benches at three corners, its layout and its
-tests. "Cual architecture", section CI, asks for the first number here to be one tt_mm trim run on the
-extracted biquad. That run cannot be made until the biquad exists, so the budget of the trim searches
-("Design review of the architecture", finding 9) is still unmeasured.
+Only the gm cell and the bias cell are built, so these are the times of their eight benches at three
+corners, the bias cell's 40 tt_mm samples and its temperatures, their layouts and their tests. "Cual
+architecture", section CI, asks for the first number here to be one tt_mm trim run on the extracted biquad.
+That run cannot be made until the biquad exists, so the budget of the trim searches ("Design review of the
+architecture", finding 9) is still unmeasured.
 
 The biquad's first cut, ``cual size targets/bpf_10mhz.toml --first-cut``, is not a CI stage. Its search of
 two grids of 10800 points took 25 min 22 s on 7 worker processes of this machine at commit 1e0adee, which we
