@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import bias_trim, cell, coils, gm_ota, gmid, ngspice, sizing, spirals, target
+from . import bias_trim, biquad, cell, check, coils, gm_ota, gmid, ngspice, sizing, spirals, target
 
 CORNERS = ["tt", "ss", "ff"]
 
@@ -42,6 +42,21 @@ def command_bias(arguments) -> int:
           f"trim: {design.fingers[0]} to {design.fingers[-1]} fingers, {design.fingers[design.tuned_code]} "
           f"at code {design.tuned_code}")
     print(bias_trim.prediction_table(design))
+    return 0
+
+
+def command_biquad(arguments) -> int:
+    for path in biquad.write_views(biquad.BLOCK):
+        print(f"wrote {path}")
+    return 0
+
+
+def command_check(arguments) -> int:
+    rows = check.read_rows()
+    corners = tuple(arguments.corners.split(","))
+    values = check.check(Path(arguments.schematic), rows, corners, arguments.jobs)
+    print(f"biquad schematic {arguments.schematic} against the limits of {check.LIMITS.name}:")
+    print(check.table(rows, values, corners))
     return 0
 
 
@@ -86,6 +101,8 @@ def command_build(arguments) -> int:
     print(f"wrote {rows}")
     gds = bias_trim.build_gds(bias, cell.BUILD / "gds")
     print(f"wrote {gds}")
+    for path in biquad.write_views(cell.BUILD / biquad.CELL):
+        print(f"wrote {path}")
     for path in gmid.generate_all(cell.BUILD / "data"):
         print(f"wrote {path}")
     return 0
@@ -227,6 +244,13 @@ def main(argv: list[str] | None = None) -> int:
     bias = commands.add_parser("bias", help="write the bias cell's design point, views and rows from the first cut")
     bias.add_argument("--first-cut", default=str(bias_trim.FIRST_CUT))
     bias.set_defaults(run=command_bias)
+    commands.add_parser("biquad", help="write the biquad's schematic from its first cut and its cells").set_defaults(
+        run=command_biquad)
+    checking = commands.add_parser("check", help="run the biquad's benches on its schematic against the limits")
+    checking.add_argument("--schematic", default=str(biquad.BLOCK / "biquad.spice"))
+    checking.add_argument("--corners", default="tt,ss,ff")
+    checking.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    checking.set_defaults(run=command_check)
     rows = commands.add_parser("rows", help="write the cell's sign-off rows from the equations")
     rows.add_argument("--out", default=str(cell.ROWS))
     rows.set_defaults(run=command_rows)

@@ -74,8 +74,10 @@ ERROR_PATTERNS = [
 ERROR_RE = re.compile("|".join(ERROR_PATTERNS), re.IGNORECASE)
 
 # Harmless lines that match the patterns above.
+# A failed dynamic gmin stepping hands over to true gmin stepping, whose own failure is an error.
 BENIGN_RE = re.compile(
     r"^Note: (No compatibility mode selected|Simulation executed)"
+    r"|^Warning: Dynamic gmin stepping failed\s*$"
     r"|^\s*$",
     re.IGNORECASE,
 )

@@ -1,0 +1,203 @@
+"""The biquad's schematic from its first cut, its benches against second simulations, and the design check."""
+
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cual import biquad, biquad_measure, check, gm_ota, ngspice
+from cual.gmid import capacitance
+
+from comparison import relative_error
+
+PROJECT = Path(__file__).resolve().parents[1]
+SCHEMATIC = biquad.BLOCK / "biquad.spice"
+BIAS = PROJECT / "blocks" / "bias_trim" / "bias_trim.spice"
+TRIM = PROJECT / "benches" / "biquad" / "trim.sp"
+NOISE = PROJECT / "benches" / "biquad" / "noise.sp"
+CODE = 7
+
+
+# schematic
+
+def test_committed_schematic_follows_the_first_cut():
+    assert SCHEMATIC.read_text() == biquad.schematic()
+
+
+def subcircuits(text: str) -> dict[str, list[str]]:
+    found, name = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            name = fields[1]
+            found[name] = []
+        elif fields[0].lower() == ".ends":
+            name = None
+        elif name:
+            found[name].append(line)
+    return found
+
+
+def test_no_ideal_element_inside_the_block():
+    cells = subcircuits(SCHEMATIC.read_text() + BIAS.read_text())
+    kit = re.compile(r"^sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po_0p35|res_xhigh_po_0p35|cap_mim_m3_1)$")
+    for cell, lines in cells.items():
+        for line in lines:
+            fields = [field for field in line.split() if "=" not in field]
+            assert fields[0][0] in "Xx", f"{cell}: {fields[0]} is not a subcircuit instance"
+            model = fields[-1]
+            assert kit.match(model) or model in cells, f"{cell}: {fields[0]} is a {model}"
+
+
+def test_ports_are_the_plans():
+    cells = subcircuits(SCHEMATIC.read_text())
+    header = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(".subckt biquad "))
+    assert header.split()[2:] == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+    assert "biquad" in cells
+
+
+def test_units_follow_the_first_cut():
+    units, _, _ = biquad.read_first_cut()
+    lines = subcircuits(SCHEMATIC.read_text())["biquad"]
+    cores = [line.split()[0] for line in lines if line.split()[-1] == "gm_core"]
+    for prefix, count in (("XIN", units.gm_in), ("XQ", units.gm_q), ("XG1_", units.gm_1), ("XFB", units.gm_fb)):
+        assert len([name for name in cores if re.fullmatch(rf"{prefix}\d+", name)]) == count
+
+
+def test_each_capacitor_is_its_first_cut_value_from_the_capacitor_table():
+    # a second reading: the two tabled plates give C = a s^2 + b s, solved by hand for a 3.06 pF node
+    _, c_a, c_b = biquad.read_first_cut()
+    small, large = capacitance("tt", 10.0), capacitance("tt", 24.5)
+    b = (large / 24.5 ** 2 - small / 10.0 ** 2) / (1 / 24.5 - 1 / 10.0)
+    a = (small - b * 10.0) / 10.0 ** 2
+    for total in (c_a, c_b):
+        side = biquad.plate_side(total)
+        assert biquad.CAPACITOR_UNITS * (a * side ** 2 + b * side) == pytest.approx(total, rel=0.002)
+
+
+def test_capacitor_units_sit_both_ways_round():
+    lines = [line.split() for line in subcircuits(SCHEMATIC.read_text())["biquad"] if "cap_mim_m3_1" in line]
+    for node, (plus, minus) in (("A", ("OUTP", "OUTN")), ("B", ("BP", "BN"))):
+        plates = [tuple(fields[1:3]) for fields in lines if fields[0].startswith(f"XC{node}")]
+        assert plates.count((plus, minus)) == plates.count((minus, plus)) == biquad.CAPACITOR_UNITS // 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("gm_q = 1", "gm_q = 0", "gm_q"),
+    ("gm_q = 1", "gm_q = 1.5", "gm_q"),
+    ("c_float_a = 3.06e-12", "c_float_a = 3.06", "c_float_a"),
+    ("[capacitors]", "[plates]", "capacitors"),
+])
+def test_first_cut_refuses_bad_fields(tmp_path, old, new, message):
+    text = biquad.FIRST_CUT.read_text()
+    assert old in text
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(biquad.DesignError, match=message):
+        biquad.read_first_cut(path)
+
+
+def test_first_cut_must_exist(tmp_path):
+    with pytest.raises(biquad.DesignError, match="missing"):
+        biquad.read_first_cut(tmp_path / "none.toml")
+
+
+def test_bias_outputs_must_match_the_units(tmp_path):
+    text = biquad.FIRST_CUT.read_text()
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace("gm_in = 2", "gm_in = 3", 1))
+    with pytest.raises(biquad.DesignError, match="IBIN"):
+        biquad.schematic(path)
+
+
+# benches against second simulations
+
+def run(deck: str, name: str) -> ngspice.Result:
+    return ngspice.run(deck, name, ngspice.CORNERS["tt"], includes=[BIAS, SCHEMATIC])
+
+
+def fine_sweep(code: int) -> str:
+    """The trim bench's circuit at one code, swept finely, with f0 at the peak of |H|."""
+    text = TRIM.read_text()
+    circuit = text[:text.index(".control")]
+    bits = "\n".join(f"alter vc{bit} dc = {code >> bit & 1}" for bit in range(4))
+    return circuit + "\n".join([
+        ".control", bits,
+        "ac lin 4001 5e6 15e6",
+        "let hmag = abs(v(outp) - v(outn))",
+        "meas ac peak max hmag",
+        "let edge = peak/sqrt(2)",
+        "meas ac flow when hmag=edge rise=1",
+        "meas ac fhigh when hmag=edge fall=1",
+        "let q_fine = sqrt(flow*fhigh)/(fhigh - flow)",
+        "print q_fine",
+        ".endc", ".end"])
+
+
+@pytest.fixture(scope="module")
+def trim_run():
+    return run(TRIM.read_text(), "test_biquad_trim")
+
+
+def test_trim_bench_f0_and_q_against_a_fine_sweep(trim_run):
+    fine = run(fine_sweep(CODE), "test_biquad_fine")
+    # the fine sweep's f0 is the peak of |H|, read from its meas line
+    match = re.search(r"^peak\s*=\s*\S+\s+at=\s*(\S+)", fine.log, re.M)
+    assert match, "the fine sweep printed no peak frequency"
+    assert relative_error(trim_run[f"f0_{CODE:02d}"], float(match.group(1))) < 0.01
+    assert relative_error(trim_run[f"q_{CODE:02d}"], fine["q_fine"]) < 0.05
+
+
+def test_noise_bench_bisection_finds_the_trim_benchs_code(trim_run, tmp_path):
+    folder = tmp_path / "trim"
+    shutil.copytree(trim_run.folder, folder)
+    shutil.copyfile(folder / "deck.log", folder / "run.log")
+    tuned = biquad_measure.measure_trim(folder, 1e7)["code"]
+    noise = run(NOISE.read_text(), "test_biquad_noise")
+    assert noise["code"] == tuned
+    assert noise["vin_nv"] > 0
+
+
+# design check
+
+def test_check_reads_the_binding_rows_without_the_sampled_ones():
+    rows = {row.name: row for row in check.read_rows()}
+    assert {"f0_tuned", "trim_step", "trim_low", "trim_high", "q_tuned", "supply_current", "noise", "thd"} <= set(rows)
+    assert "f0_mc" not in rows and "q_mc" not in rows
+    assert rows["supply_current"].vdd == 1.8
+
+
+@pytest.mark.parametrize("value, met", [(2.5, True), (2.5001, False), (-0.1, True), (math.nan, False)])
+def test_check_row_just_past_its_maximum(value, met):
+    assert check.Row("f0_tuned", "trim", "f0_err_pct", None, 2.5).met(value) is met
+
+
+@pytest.mark.parametrize("value, met", [(4.0, True), (3.9999, False), (6.0, True), (6.0001, False)])
+def test_check_row_just_past_both_limits(value, met):
+    assert check.Row("q_tuned", "trim", "q_tuned", 4.0, 6.0).met(value) is met
+
+
+def test_check_table_marks_the_failing_corner():
+    rows = [check.Row("noise", "noise", "vin_nv", None, 60.0)]
+    text = check.table(rows, {("noise", "tt"): 52.0, ("noise", "ss"): 61.0, ("noise", "ff"): 48.0})
+    assert text.splitlines()[1].endswith("NO")
+    text = check.table(rows, {("noise", "tt"): 52.0, ("noise", "ss"): 59.0, ("noise", "ff"): 48.0})
+    assert text.splitlines()[1].endswith("yes")
+
+
+def test_check_table_marks_a_missing_figure():
+    rows = [check.Row("noise", "noise", "vin_nv", None, 60.0)]
+    assert check.table(rows, {("noise", "tt"): 52.0}).splitlines()[1].endswith("NO")
+
+
+def test_check_refuses_a_missing_or_garbled_limits_file(tmp_path):
+    with pytest.raises(check.CheckError, match="missing"):
+        check.read_rows(tmp_path / "none.toml")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]]\nname = \"noise\"\nfigure = \"vin_nv\"\nmax = 60\n")
+    with pytest.raises(check.CheckError, match="bench.figure"):
+        check.read_rows(garbled)
