@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CUAL := $(VENV)/bin/cual
 
-.PHONY: run build test tables pytest signoff clean
+.PHONY: run build test tables pytest signoff check clean
 
 # Each stage prints its wall time for doc/ci_budget.rst.
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
@@ -24,6 +24,9 @@ pytest: $(VENV)/installed
 
 signoff: build
 	@$(STAGE) signoff run signoff/biquad.toml
+
+check: $(VENV)/installed
+	$(CUAL) check
 
 tables: $(VENV)/installed
 	$(CUAL) gmid
