@@ -5,15 +5,17 @@ The plan of the biquad ("Cual architecture") was reviewed before any design work
 architecture". Its thirteen findings are listed here with what covers each one in this project. A second
 review of the plan raised five more cases, which are listed between the first nine findings and the four
 that came out later. Where a finding concerns a part that is not built yet, the row of ``signoff/pending``
-that holds that part is named, and the rule goes with that part when it is built. Only the gm cell,
-``gm_ota``, is built so far.
+that holds that part is named, and the rule goes with that part when it is built. The gm cell ``gm_ota``
+and the bias cell ``bias_trim`` are built and signed off, and the biquad's schematic is drawn and held to
+its binding rows ("Biquad at transistor level"). Its layout is not drawn.
 
 Findings of the first review
 ----------------------------
 
 The failing cases are those that "Design review of the architecture" gives. The cell's figures in this
 table come from ``signoff run signoff/biquad.toml`` (after extraction) and from
-``cual benches`` (schematic), both at commit 045d8ed.
+``cual benches`` (schematic), both at commit 045d8ed. The biquad's figures come from
+``signoff run signoff/biquad.toml`` on its schematic at commit 55d500a.
 
 .. list-table::
    :header-rows: 1
@@ -40,21 +42,26 @@ table come from ``signoff run signoff/biquad.toml`` (after extraction) and from
      - major
      - model g at each code, hold g below a fifth of the damping, Gm_q from repeated units
      - row ``ota_gout`` (1.66 uS at tt after extraction) and the equations' g within 10 % of it; the
-       biquad's ``q_tuned`` at ss and ff is ``biquad:spec:q_tuned``.
+       biquad's ``q_tuned`` on the schematic is 4.182 at ss and 4.421 at ff (limit 4 to 6); after
+       extraction it is ``biquad:spec:q_tuned``.
    * - 3
      - trim leverage about 0.45
      - L = a/D, so L = 0.45 at D = 1.5; the ss tuned code needs about 2.2 times the tt current.
      - blocker
      - D near 1.5, DAC cells weighted from the leverage per code, current held at ss
      - row ``ota_leverage``: 0.48 at tt, falling from 0.55 to 0.42 across half to double bias. The weighted
-       DAC and the trim rows are ``cual:size:equations`` and ``biquad:spec:trim_step``.
+       DAC is the bias cell's thermometer trim, whose rows ``bias_step_high`` and ``bias_step_low`` hold each
+       current step against its design. On the biquad's schematic the largest f0 step is 4.80, 4.76 and
+       4.89 % at tt, ss and ff, and the ss supply current at 1.8 V is 380.4 uA; after extraction they are
+       ``biquad:spec:trim_step`` and ``biquad:spec:supply_current``.
    * - 4
      - THD fails, worst at ff
      - At H0 = 5 the pairs see 250 mV and clip; at ff the signal-to-bias ratio is 1.8 times tt's.
      - blocker
      - H0 about 2, node B scaled down, linear range sized at ff
      - rows ``ota_linear_p150`` and ``ota_linear_m150``: incremental Gm at 150 mV is 0.56 of Gm at 0 at ff
-       against 0.68 at tt, so ff binds as found. The THD bench is ``biquad:spec:thd``.
+       against 0.68 at tt, so ff binds as found. The biquad's THD bench gives 0.335, 0.184 and 0.462 % at
+       tt, ss and ff on the schematic, so ff binds there too; after extraction it is ``biquad:spec:thd``.
    * - 5
      - noise fails at ss
      - kT is 1.33 times tt's at 125 C and D rises with the code; flicker adds about 6 nV/rtHz per device.
@@ -62,7 +69,8 @@ table come from ``signoff run signoff/biquad.toml`` (after extraction) and from
      - noise held at ss and ff with tails, loads and flicker in the model
      - row ``ota_noise`` at every corner and ``tests/test_equations.py``: the equations, with tails, loads,
        flicker and body effect, against the cell's ``.noise`` within 10 % (28.2 against 28.0 nV/rtHz at
-       tt). The biquad's noise is ``biquad:spec:noise``.
+       tt). The biquad's noise on the schematic is 59.97 nV/rtHz at ss, 0.03 below the limit; after
+       extraction it is ``biquad:spec:noise``.
    * - 6
      - no step lays out or extracts a returned point
      - A patched optimiser that reports its estimate changes nothing.
@@ -87,8 +95,8 @@ table come from ``signoff run signoff/biquad.toml`` (after extraction) and from
      - 57 runs of 16 codes leave about 2.3 s a step on 2 cores.
      - major
      - ``alter`` on the trim sources, bisection elsewhere, stage times measured
-     - "CI budget" holds each stage's measured time. The tt_mm trim run it should start with does
-       not exist until the biquad does.
+     - "CI budget" holds each stage's measured time, beginning with one tt_mm trim run of the biquad's
+       schematic. The extracted biquad's is not measured until it is laid out.
 
 Cases of the second review
 --------------------------
@@ -232,8 +240,10 @@ the limits that the tests hold, not measured results.
      - ``tests/test_tuned_code.py``, ``test_tuned_code``: at the tt, ss and ff tuned codes, the equations'
        bias current, D and supply current against a DC sweep of the cell's bias within 10 %.
        ``test_degeneration_formula_on_the_simulated_pair`` holds 1 + (gm + gmb) Rs/2 from the simulated
-       pair against its gm/Gm. The schematic's trim bench is not built, and the biquad at its tuned codes
-       goes with the ``biquad:spec`` rows.
+       pair against its gm/Gm. The bias cell holds the pairs' D at a fixed code within 1.249 to 1.290 over
+       corners and temperature (row ``bias_degeneration``). The biquad's schematic tunes at codes 8, 14
+       and 2 at tt, ss and ff, and meets every binding row there; after extraction they are the
+       ``biquad:spec`` rows.
    * - 13
      - the budget's CMFB and bias line does not scale with the code
      - The fixed-load bias and CMFB tails of ``gm_ota`` follow the tail mirror, so at the ss tuned code
@@ -248,4 +258,6 @@ the limits that the tests hold, not measured results.
        10 %. The first cut's search budgets these branches at 0.5 or 5/12 of the pair current
        (``OVERHEADS`` in ``src/cual/sizing.py``), and the rebuilt ``gm_ota`` draws 5/12 with six-unit
        tails. Its common-mode loop is held again by rows ``ota_cm_overshoot`` and ``ota_cm_settle`` after
-       extraction. The trim bench's ``idd_ua`` is ``biquad:spec:supply_current``.
+       extraction. The node cells of the biquad repeat that budget per unit. The trim bench's ``idd_ua`` on
+       the schematic is 380.4 uA at the ss tuned code at 1.8 V, with the bias cell and the common-mode
+       divider, against 400; after extraction it is ``biquad:spec:supply_current``.
