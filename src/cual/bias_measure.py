@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
@@ -12,7 +11,7 @@ from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from .ngspice import FIGURE_RE, NUMBER_RE, SimulationError, parse_figures
+from .ngspice import FIGURE_RE, NUMBER_RE, SimulationError, parse_figures, print_figures, signoff_folder
 
 CODES = 16
 LOG = "run.log"
@@ -403,13 +402,7 @@ def measure_powerup(folder: Path, least: float = 0.0) -> dict[str, float]:
 
 
 def run_folder(folder: Path | None) -> Path:
-    if folder is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise MeasureError("no run folder: give --folder or set SIGNOFF_DIR")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    if not folder.is_dir():
-        raise MeasureError(f"run folder {folder} is missing")
-    return folder
+    return signoff_folder(folder, MeasureError)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -436,9 +429,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"bias_measure: {error}", file=sys.stderr)
         return 1
 
-    # full precision, so that rounding never carries a figure across its limit
-    for name, value in figures.items():
-        print(f"{name} = {value!r}")
+    print_figures(figures)
     return 0
 
 

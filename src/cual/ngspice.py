@@ -236,3 +236,22 @@ def run(
     if not log:
         raise SimulationError(f"{netlist}: ngspice wrote no log")
     return Result(folder, parse_figures(log, str(log_path)), log)
+
+
+# sign-off post steps
+
+def signoff_folder(folder: Path | None, error: type[SimulationError] = SimulationError) -> Path:
+    """The run folder a post step reads: the one given, else $SIGNOFF_DIR."""
+    if folder is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise error("no run folder: give --folder or set SIGNOFF_DIR")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise error(f"run folder {folder} is missing")
+    return folder
+
+
+def print_figures(figures: dict[str, float]) -> None:
+    # full precision, so that rounding never carries a figure across its limit
+    for name, value in figures.items():
+        print(f"{name} = {value!r}")

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import sys
 from collections.abc import Sequence
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from .ngspice import NUMBER_RE, SimulationError
+from .ngspice import NUMBER_RE, SimulationError, print_figures, signoff_folder
 
 LOG = "run.log"
 WAVEFORM = "thd_wave.txt"
@@ -226,13 +225,7 @@ def measure(folder: Path, cycles: int) -> dict[str, float]:
 
 
 def run_folder(folder: Path | None) -> Path:
-    if folder is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise ThdError("no run folder: give --folder or set SIGNOFF_DIR")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    if not folder.is_dir():
-        raise ThdError(f"run folder {folder} is missing")
-    return folder
+    return signoff_folder(folder, ThdError)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -248,9 +241,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"thd: {error}", file=sys.stderr)
         return 1
 
-    # full precision, so that rounding never carries a figure across its limit
-    for name, value in figures.items():
-        print(f"{name} = {value!r}")
+    print_figures(figures)
     return 0
 
 
