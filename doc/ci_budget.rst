@@ -2,10 +2,17 @@ CI budget
 =========
 
 CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent ("Cual
-architecture", section CI). The table holds the wall time of each stage of ``bash .ci/run`` on a fresh clone
-with an empty HOME. The first column is this machine with its 8 cores, at commit 11d50bf. The second is the
-same run at commit a35ac9b, which adds one test and documents, held to two of the cores with
-``taskset -c 0,1``. That stands in for a 2-core machine but shares its memory and disk with the other six.
+architecture", section CI). The first number the plan asks for is one tt_mm trim run of the biquad. The
+biquad has no layout yet, so it is the run on its schematic: 11.8 s on two cores, sample 1 of the
+``f0_mc`` and ``q_mc`` rows in the two-core run below (16 AC sweeps and one operating point). The
+tuned-code search of the noise bench took 9.5 s with its ``.noise``, and the THD bench 23.6 s with its
+transient. Sign-off runs the trim bench 46 times (40 samples, three corners, and three more at 1.8 V for
+the supply row), so the trim searches are about 9 of the 15 minutes of CPU that the spec stage takes.
+
+The table holds the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME. The
+first column is this machine with its 8 cores at commit 31fd05e. The second is the run at commit d2033b3,
+which changes only the design review table, held to two of the cores with ``taskset -c 0,1``. That stands
+in for a 2-core machine but shares its memory and disk with the other six.
 
 .. list-table::
    :header-rows: 1
@@ -16,38 +23,36 @@ same run at commit a35ac9b, which adds one test and documents, held to two of th
      - 2 cores (taskset)
    * - install (venv and pip)
      - 5 min
-     - 22 s
-     - 22 s
-   * - build (views, rows, tables, Magic layout of both cells)
+     - 20 s
+     - 20 s
+   * - build (views, rows, tables, Magic layout of both cells, the biquad's schematic)
      - 3 min
-     - 4 s
-     - 5 s
+     - 3 s
+     - 7 s
    * - pytest
      - 10 min
-     - 24 s
-     - 24 s
+     - 49 s
+     - 50 s
    * - sign-off: DRC, LVS, PEX
      - 10 min
      - 16 s
-     - 12 s
+     - 26 s
    * - sign-off: spec at 3 corners and 40 tt_mm samples
      - 15 min
-     - 32 s
-     - 79 s
+     - 159 s
+     - 418 s
    * - sign-off: faults (three, ``cm_first_cut``, ``cmfb_narrow`` and ``no_startup``)
      - 7 min
-     - 44 s
-     - 74 s
+     - 53 s
+     - 76 s
    * - whole run
      - 50 min
-     - 127 s
-     - 206 s
+     - 284 s
+     - 571 s
 
-Only the gm cell and the bias cell are built, so these are the times of their eight benches at three
-corners, the bias cell's 40 tt_mm samples and its temperatures, their layouts and their tests. "Cual
-architecture", section CI, asks for the first number here to be one tt_mm trim run on the extracted biquad.
-That run cannot be made until the biquad exists, so the budget of the trim searches ("Design review of the
-architecture", finding 9) is still unmeasured.
+These are the times of the gm cell's and the bias cell's benches, the biquad's trim, noise and THD benches
+on its schematic, both cells' layouts and every test. The extracted biquad will be slower: its netlist
+carries the wiring capacitance, and its layout adds DRC, LVS and PEX of the whole block.
 
 The biquad's first cut, ``cual size targets/bpf_10mhz.toml --first-cut``, is not a CI stage. Its search of
 two grids of 10800 points took 25 min 22 s on 7 worker processes of this machine at commit 1e0adee, which we
