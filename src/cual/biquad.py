@@ -4,10 +4,10 @@ from __future__ import annotations
 
 import math
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 from . import bias_trim, gm_ota
+from .sizing import Units
 from .gmid import CAPACITOR_SIDES, capacitance
 
 PROJECT = Path(__file__).resolve().parents[2]
@@ -25,14 +25,6 @@ DIVIDER_L = 2.0
 
 class DesignError(gm_ota.DesignError):
     """A first cut that the schematic cannot be drawn from."""
-
-
-@dataclass(frozen=True)
-class Units:
-    gm_in: int
-    gm_q: int
-    gm_1: int
-    gm_fb: int
 
 
 def read_first_cut(path: Path = FIRST_CUT) -> tuple[Units, float, float]:
