@@ -7,8 +7,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import gm_ota
-from .gmid import CORE, Resistor, Table
+from .gmid import CORE, PAIR, Resistor, Table
 
 PROJECT = Path(__file__).resolve().parents[2]
 BLOCK = PROJECT / "blocks" / "bias_trim"
@@ -132,7 +134,6 @@ def core_current(design_w: float, design_l: float, ratio: int, resistance: float
 
 
 def _interp_log(value: float, density, values) -> float:
-    import numpy as np
     return float(np.interp(math.log(value), np.log(density), values))
 
 
@@ -572,8 +573,6 @@ class Prediction:
 
 def predict(design: Design, corner: str, table: Table | None = None, resistor: Resistor | None = None,
             pair_fingers: int | None = None) -> Prediction:
-    from .gmid import PAIR
-
     table = table or Table()
     resistor = resistor or Resistor()
     unit_resistance = resistor.resistance(corner, design.resistor_l)
