@@ -96,8 +96,9 @@ state with ``.nodeset``.
   the device where it falls. Units of a group see the same voltages in the schematic, and once the layout
   is extracted the devices will need the names that ``cual.saturation`` matches.
 
-``cual check`` (also ``make check``) runs the three benches on the schematic at tt, ss and ff outside
-sign-off, with the supply current at 1.8 V as the row asks, and prints every binding row against its limit.
+``cual check`` (also ``make check``) runs ``signoff sim signoff/biquad.toml trim noise thd --schematic``
+once for each of tt, ss and ff, without mismatch samples, and prints what sign-off prints. Each corner's
+table is left in ``build/check/CORNER/spec/table.md``. The command judges nothing itself.
 
 Figures
 -------

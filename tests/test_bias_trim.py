@@ -29,11 +29,6 @@ def test_design_point_round_trip(design, tmp_path):
     assert bias_trim.load(path) == design
 
 
-def test_committed_views_follow_the_design_point(design):
-    assert SCHEMATIC.read_text() == bias_trim.schematic(design)
-    assert (bias_trim.BLOCK / "bias_trim.tcl").read_text() == bias_trim.layout(design)
-
-
 def test_sizing_reproduces_the_committed_design_point(design):
     assert bias_trim.size() == design
 

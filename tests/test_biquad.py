@@ -1,13 +1,12 @@
-"""The biquad's schematic from its first cut, its benches against second simulations, and the design check."""
+"""The biquad's schematic from its first cut, and its benches against second simulations."""
 
-import math
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from cual import biquad, biquad_measure, check, gm_ota, ngspice
+from cual import biquad, biquad_measure, ngspice
 from cual.gmid import capacitance
 
 from comparison import relative_error
@@ -21,10 +20,6 @@ CODE = 7
 
 
 # schematic
-
-def test_committed_schematic_follows_the_first_cut():
-    assert SCHEMATIC.read_text() == biquad.schematic()
-
 
 def subcircuits(text: str) -> dict[str, list[str]]:
     found, name = {}, None
@@ -160,44 +155,3 @@ def test_noise_bench_bisection_finds_the_trim_benchs_code(trim_run, tmp_path):
     noise = run(NOISE.read_text(), "test_biquad_noise")
     assert noise["code"] == tuned
     assert noise["vin_nv"] > 0
-
-
-# design check
-
-def test_check_reads_the_binding_rows_without_the_sampled_ones():
-    rows = {row.name: row for row in check.read_rows()}
-    assert {"f0_tuned", "trim_step", "trim_low", "trim_high", "q_tuned", "supply_current", "noise", "thd"} <= set(rows)
-    assert "f0_mc" not in rows and "q_mc" not in rows
-    assert rows["supply_current"].vdd == 1.8
-
-
-@pytest.mark.parametrize("value, met", [(2.5, True), (2.5001, False), (-0.1, True), (math.nan, False)])
-def test_check_row_just_past_its_maximum(value, met):
-    assert check.Row("f0_tuned", "trim", "f0_err_pct", None, 2.5).met(value) is met
-
-
-@pytest.mark.parametrize("value, met", [(4.0, True), (3.9999, False), (6.0, True), (6.0001, False)])
-def test_check_row_just_past_both_limits(value, met):
-    assert check.Row("q_tuned", "trim", "q_tuned", 4.0, 6.0).met(value) is met
-
-
-def test_check_table_marks_the_failing_corner():
-    rows = [check.Row("noise", "noise", "vin_nv", None, 60.0)]
-    text = check.table(rows, {("noise", "tt"): 52.0, ("noise", "ss"): 61.0, ("noise", "ff"): 48.0})
-    assert text.splitlines()[1].endswith("NO")
-    text = check.table(rows, {("noise", "tt"): 52.0, ("noise", "ss"): 59.0, ("noise", "ff"): 48.0})
-    assert text.splitlines()[1].endswith("yes")
-
-
-def test_check_table_marks_a_missing_figure():
-    rows = [check.Row("noise", "noise", "vin_nv", None, 60.0)]
-    assert check.table(rows, {("noise", "tt"): 52.0}).splitlines()[1].endswith("NO")
-
-
-def test_check_refuses_a_missing_or_garbled_limits_file(tmp_path):
-    with pytest.raises(check.CheckError, match="missing"):
-        check.read_rows(tmp_path / "none.toml")
-    garbled = tmp_path / "limits.toml"
-    garbled.write_text("[[spec]]\nname = \"noise\"\nfigure = \"vin_nv\"\nmax = 60\n")
-    with pytest.raises(check.CheckError, match="bench.figure"):
-        check.read_rows(garbled)

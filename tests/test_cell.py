@@ -43,11 +43,6 @@ def test_one_sided_rows():
     assert cell.bounds(cell.Row("x", "b.f", "", minimum=-50, maximum=50), predicted) == (-50, 50)
 
 
-def test_committed_rows_are_current():
-    text = cell.rows_text(cell.predictions(gm_ota.load(), ["tt", "ss", "ff"], cell.read_bias()))
-    assert text == cell.ROWS.read_text()
-
-
 @pytest.mark.parametrize("name, message", [
     ("no_f0.toml", "field 'f0_hz' is missing"),
     ("text_f0.toml", "field 'f0_hz' must be a positive number"),

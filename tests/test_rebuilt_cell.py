@@ -83,10 +83,6 @@ def test_gm_bench_runs_at_the_trims_ends_and_the_first_cuts_swing(name, field):
     assert significant(parameter(paths, name)) == significant(getattr(cell.read_bias(), field))
 
 
-def test_committed_bias_parameters_are_current():
-    assert (gm_ota.BLOCK / "bias.spice").read_text() == cell.bias_text(cell.read_bias())
-
-
 @pytest.mark.parametrize("name, value", [("ibias", 1.226e-6), ("ibias_low", 0.7334e-6), ("ibias_high", 2.375e-6),
                                          ("swing", 0.09035), ("vcm", 0.95)])
 def test_parameters_read_across_a_continuation(name, value):

@@ -4,12 +4,14 @@ from __future__ import annotations
 
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
-from . import bias_trim, biquad, cell, check, coils, gm_ota, gmid, ngspice, sizing, spirals, target
+from . import bias_trim, biquad, cell, coils, gm_ota, gmid, ngspice, sizing, spirals, target
 
 CORNERS = ["tt", "ss", "ff"]
+CHECK_BENCHES = ["trim", "noise", "thd"]
 
 
 def command_gmid(arguments) -> int:
@@ -52,11 +54,20 @@ def command_biquad(arguments) -> int:
 
 
 def command_check(arguments) -> int:
-    rows = check.read_rows()
-    corners = tuple(arguments.corners.split(","))
-    values = check.check(Path(arguments.schematic), rows, corners, arguments.jobs)
-    print(f"biquad schematic {arguments.schematic} against the limits of {check.LIMITS.name}:")
-    print(check.table(rows, values, corners))
+    # sign-off judges the rows; this only runs its benches on the schematic, one corner at a time
+    failed = []
+    for corner in arguments.corners.split(","):
+        out = cell.BUILD / "check" / corner
+        command = ["signoff", "sim", "signoff/biquad.toml", *CHECK_BENCHES, "--schematic", "--corner", corner,
+                   "--samples", "0", "--out", str(out)]
+        print("$ " + " ".join(command), flush=True)
+        if subprocess.run(command, cwd=cell.PROJECT).returncode != 0:
+            failed.append(corner)
+        else:
+            print(f"table: {out / 'spec' / 'table.md'}", flush=True)
+    if failed:
+        print(f"cual check: signoff sim failed at {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -246,10 +257,9 @@ def main(argv: list[str] | None = None) -> int:
     bias.set_defaults(run=command_bias)
     commands.add_parser("biquad", help="write the biquad's schematic from its first cut and its cells").set_defaults(
         run=command_biquad)
-    checking = commands.add_parser("check", help="run the biquad's benches on its schematic against the limits")
-    checking.add_argument("--schematic", default=str(biquad.BLOCK / "biquad.spice"))
+    checking = commands.add_parser("check", help="print the biquad's trim, noise and THD figures on its schematic "
+                                   "through signoff sim, one corner at a time")
     checking.add_argument("--corners", default="tt,ss,ff")
-    checking.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     checking.set_defaults(run=command_check)
     rows = commands.add_parser("rows", help="write the cell's sign-off rows from the equations")
     rows.add_argument("--out", default=str(cell.ROWS))

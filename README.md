@@ -19,7 +19,7 @@ On a fresh machine, from the repository's root:
     make run     # size the gm cell from the biquad's first cut, write its views, build its GDS, print its table
     .venv/bin/cual bias      # size the bias cell from the first cut, write its views and rows, print its equations
     .venv/bin/cual biquad    # write the biquad's schematic from the first cut and the two cells
-    make check   # the biquad's trim, noise and THD benches on its schematic at tt, ss and ff, against the limits
+    make check   # the biquad's trim, noise and THD figures on its schematic at tt, ss and ff, from signoff sim
     make test    # build every view, run the tests and the sign-off, print signoff/pending
     .venv/bin/cual spirals   # the kit's three spiral inductors, and the best of them at the target
     .venv/bin/cual size targets/bpf_10mhz.toml --first-cut   # the biquad's first cut, about 25 minutes on 7 cores
