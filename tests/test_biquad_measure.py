@@ -163,32 +163,64 @@ def test_the_largest_step_is_picked_in_either_order(first, second):
     assert figures["step_max_pct"] == pytest.approx(3.1, rel=1e-9)
 
 
-@pytest.mark.parametrize("fall, rise, largest", [
-    (0.965, 1.031, 3.5), (0.975, 1.031, 3.1)], ids=["falling step larger", "rising step larger"])
-@pytest.mark.parametrize("falling_first", [True, False], ids=["falling first", "rising first"])
-def test_a_falling_step_counts(fall, rise, largest, falling_first):
-    changes = {4: fall, 10: rise} if falling_first else {4: rise, 10: fall}
-    figures = trim_figures(with_steps(changes), QS, TARGET)
-    assert figures["step_max_pct"] == pytest.approx(largest, rel=1e-9)
+# Rising f0
+
+def swapped(f0s, code):
+    f0s = list(f0s)
+    f0s[code], f0s[code + 1] = f0s[code + 1], f0s[code]
+    return f0s
 
 
-def test_a_falling_sweep_has_positive_steps():
-    figures = trim_figures(sweep(1.2e7, 1 / STEP), QS, TARGET)
-    assert figures["step_max_pct"] == pytest.approx((1 - 1 / STEP) * 100, rel=1e-9)
+def with_f0(f0s, code, value):
+    f0s = list(f0s)
+    f0s[code] = value
+    return f0s
+
+
+PLAIN = sweep(8.6e6)
+
+
+@pytest.mark.parametrize("f0s, code", [
+    (swapped(PLAIN, 9), 9),
+    (swapped(PLAIN, 1), 1),
+    (with_f0(PLAIN, 10, PLAIN[9]), 9),
+    (with_f0(PLAIN, 3, PLAIN[2] * (1 - 1e-12)), 2),
+    (with_f0(PLAIN, 1, 8.5e6), 0),
+    (with_f0(PLAIN, 15, 1.16e7), 14),
+], ids=["codes 9 and 10 swapped", "codes 1 and 2 swapped", "flat step", "falling by a hair",
+        "fall at the first step", "fall at the last step"])
+def test_f0_that_does_not_rise_fails(f0s, code):
+    # codes 9 and 10 swapped fall 2.2 %, and the step from code 8 over them is 4.45 %
+    with pytest.raises(MeasureError) as raised:
+        trim_figures(f0s, QS, TARGET)
+    message = str(raised.value)
+    assert "f0 does not rise strictly with the code" in message
+    assert f"from code {code} ({f0s[code]!r} Hz) to code {code + 1} ({f0s[code + 1]!r} Hz)" in message
+    assert message.count("from code") == 1
+
+
+@pytest.mark.parametrize("f0s", [
+    with_f0(PLAIN, 10, PLAIN[9] * (1 + 1e-12)),
+    with_f0(PLAIN, 1, PLAIN[0] * (1 + 1e-12)),
+    with_f0(PLAIN, 15, PLAIN[14] * (1 + 1e-12)),
+], ids=["code 10", "first step", "last step"])
+def test_f0_rising_by_a_hair_passes(f0s):
+    assert trim_figures(f0s, QS, TARGET)["code"] == 7
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["as given", "reversed"])
-def test_lowest_and_highest_of_a_sweep_that_is_not_monotonic(reverse):
-    # the sweep folds back: least f0 at code 5, greatest at code 11, neither at an end
+def test_a_folded_sweep_names_every_step_that_does_not_rise(reverse):
+    # least f0 at code 5, greatest at code 11, neither at an end
     f0s = [9.2e6, 9.0e6, 8.9e6, 8.8e6, 8.7e6, 8.65e6, 8.9e6, 9.4e6, 9.9e6, 1.04e7, 1.09e7, 1.11e7,
            1.10e7, 1.08e7, 1.06e7, 1.05e7]
     if reverse:
         f0s = f0s[::-1]
-    figures = trim_figures(f0s, QS, TARGET)
+    with pytest.raises(MeasureError) as raised:
+        trim_figures(f0s, QS, TARGET)
 
-    assert figures["f0_lowest_hz"] == 8.65e6
-    assert figures["f0_highest_hz"] == 1.11e7
-    assert figures["code"] == f0s.index(9.9e6)
+    falls = [code for code in range(15) if f0s[code + 1] < f0s[code]]
+    assert falls == ([4, 5, 6, 7, 8, 9] if reverse else [0, 1, 2, 3, 4, 11, 12, 13, 14])
+    assert re.findall(r"from code (\d+) ", str(raised.value)) == [str(code) for code in falls]
 
 
 @pytest.mark.parametrize("qs", [
@@ -282,7 +314,7 @@ def test_trim_of_the_committed_case(tmp_path, capsys, monkeypatch):
     figures = printed(captured.out)
 
     f0s = log_values(folder / "run.log", "f0")
-    steps = [abs(later / earlier - 1) * 100 for earlier, later in zip(f0s, f0s[1:])]
+    steps = [(later / earlier - 1) * 100 for earlier, later in zip(f0s, f0s[1:])]
     assert len(f0s) == 16
     assert list(figures) == PRINTED
     assert captured.err == ""
@@ -390,6 +422,13 @@ def test_a_whole_idd_code_in_another_layout_is_read(tmp_path, capsys):
     assert printed(capsys.readouterr().out)["code"] == 7
 
 
+def swap_f0(folder, code):
+    log = folder / "run.log"
+    first, second = (re.search(rf"^f0_{c:02d} = (\S+)$", log.read_text(), re.M).group(1) for c in (code, code + 1))
+    edit(log, f"f0_{code:02d} = {first}", f"f0_{code:02d} = {second}")
+    edit(log, f"f0_{code + 1:02d} = {second}", f"f0_{code + 1:02d} = {first}")
+
+
 TRIM_FAULTS = {
     "log missing": (lambda f: (f / "run.log").unlink(), "run.log is missing"),
     "log empty": (lambda f: (f / "run.log").write_text(""), "no figure f0_00"),
@@ -402,6 +441,16 @@ TRIM_FAULTS = {
     "q twice": (lambda f: append(f / "run.log", "q_15 = 5.1\n"), "printed again"),
     "f0 missing": (lambda f: delete_line(f / "run.log", "f0_12"), "no figure f0_12"),
     "q missing": (lambda f: delete_line(f / "run.log", "q_00"), "no figure q_00"),
+    "codes 9 and 10 swapped": (lambda f: swap_f0(f, 9),
+                               "f0 does not rise strictly with the code from code 9 (10759800.0 Hz) "
+                               "to code 10 (10493100.0 Hz)"),
+    "codes 1 and 2 swapped": (lambda f: swap_f0(f, 1), "from code 1 (8998650.0 Hz) to code 2 (8803120.0 Hz)"),
+    "flat step": (lambda f: edit(f / "run.log", "f0_10 = 1.07598E+07", "f0_10 = 1.04931E+07"),
+                  "from code 9 (10493100.0 Hz) to code 10 (10493100.0 Hz)"),
+    "fall at the first step": (lambda f: edit(f / "run.log", "f0_01 = 8.80312E+06", "f0_01 = 8.6E+06"),
+                               "from code 0 (8612400.0 Hz) to code 1 (8600000.0 Hz)"),
+    "fall at the last step": (lambda f: edit(f / "run.log", "f0_15 = 1.20036E+07", "f0_15 = 1.17E+07"),
+                              "from code 14 (11743900.0 Hz) to code 15 (11700000.0 Hz)"),
     "code 16": (lambda f: append(f / "run.log", "f0_16 = 1.22E+07\n"), "f0_16 is not a code"),
     "code in one digit": (lambda f: append(f / "run.log", "q_5 = 5.0\n"), "q_5 is not a code"),
     "f0 zero": (lambda f: edit(f / "run.log", "f0_05 = 9.61187E+06", "f0_05 = 0"), "f0_05 = 0.0 is not a positive"),

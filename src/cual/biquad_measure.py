@@ -80,12 +80,25 @@ def tuned_code(f0s: Sequence[float], target: float) -> int:
     return min(range(CODES), key=lambda code: abs(f0s[code] / target - 1))
 
 
+def check_rising(f0s: Sequence[float]) -> None:
+    """Fail unless f0 rises strictly from each code to the next.
+
+    The noise and THD benches find their code by a bisection that assumes
+    this, so a fold or a flat step could tune them at another code than ours.
+    """
+    faults = [f"from code {code} ({f0s[code]!r} Hz) to code {code + 1} ({f0s[code + 1]!r} Hz)"
+              for code in range(CODES - 1) if not f0s[code + 1] > f0s[code]]
+    if faults:
+        raise MeasureError(f"f0 does not rise strictly with the code {'; '.join(faults)}")
+
+
 def trim_figures(f0s: Sequence[float], qs: Sequence[float], target: float) -> dict[str, float]:
     f0s = check_sweep(f0s, "f0")
     qs = check_sweep(qs, "q")
     code = tuned_code(f0s, target)
+    check_rising(f0s)
 
-    steps = [abs(f0s[c + 1] / f0s[c] - 1) for c in range(CODES - 1)]
+    steps = [f0s[c + 1] / f0s[c] - 1 for c in range(CODES - 1)]
     return {
         "code": code,
         "f0_err_pct": abs(f0s[code] / target - 1) * 100,
