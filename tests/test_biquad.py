@@ -1,12 +1,11 @@
 """The biquad's schematic from its first cut, and its benches against second simulations."""
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
-from cual import biquad, biquad_measure, ngspice
+from cual import biquad, ngspice
 from cual.gmid import capacitance
 
 from comparison import relative_error
@@ -15,8 +14,6 @@ PROJECT = Path(__file__).resolve().parents[1]
 SCHEMATIC = biquad.BLOCK / "biquad.spice"
 BIAS = PROJECT / "blocks" / "bias_trim" / "bias_trim.spice"
 TRIM = PROJECT / "benches" / "biquad" / "trim.sp"
-NOISE = PROJECT / "benches" / "biquad" / "noise.sp"
-CODE = 7
 
 
 # schematic
@@ -133,25 +130,25 @@ def fine_sweep(code: int) -> str:
         ".endc", ".end"])
 
 
-@pytest.fixture(scope="module")
-def trim_run():
-    return run(TRIM.read_text(), "test_biquad_trim")
-
-
-def test_trim_bench_f0_and_q_against_a_fine_sweep(trim_run):
-    fine = run(fine_sweep(CODE), "test_biquad_fine")
+def test_trim_bench_f0_and_q_against_a_fine_sweep(schematic_runs):
+    trim, figures = schematic_runs["trim", "tt"]
+    code = figures["code"]
+    fine = run(fine_sweep(code), "test_biquad_fine")
     # the fine sweep's f0 is the peak of |H|, read from its meas line
     match = re.search(r"^peak\s*=\s*\S+\s+at=\s*(\S+)", fine.log, re.M)
     assert match, "the fine sweep printed no peak frequency"
-    assert relative_error(trim_run[f"f0_{CODE:02d}"], float(match.group(1))) < 0.01
-    assert relative_error(trim_run[f"q_{CODE:02d}"], fine["q_fine"]) < 0.05
+    assert relative_error(trim[f"f0_{code:02d}"], float(match.group(1))) < 0.01
+    assert relative_error(trim[f"q_{code:02d}"], fine["q_fine"]) < 0.05
 
 
-def test_noise_bench_bisection_finds_the_trim_benchs_code(trim_run, tmp_path):
-    folder = tmp_path / "trim"
-    shutil.copytree(trim_run.folder, folder)
-    shutil.copyfile(folder / "deck.log", folder / "run.log")
-    tuned = biquad_measure.measure_trim(folder, 1e7)["code"]
-    noise = run(NOISE.read_text(), "test_biquad_noise")
-    assert noise["code"] == tuned
-    assert noise["vin_nv"] > 0
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("bench", ["noise", "thd"])
+def test_bisection_finds_the_trim_benchs_code(schematic_runs, bench, corner):
+    # the bisection assumes f0 rises with the code, which the trim's post step holds it to
+    result, _ = schematic_runs[bench, corner]
+    assert result["code"] == schematic_runs["trim", corner][1]["code"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_noise_bench_prints_a_density(schematic_runs, corner):
+    assert schematic_runs["noise", corner][0]["vin_nv"] > 0
