@@ -85,7 +85,8 @@ state with ``.nodeset``.
   over the -3 dB bandwidth. An op at the code nearest 10 MHz gives the supply current.
   ``cual.biquad_measure trim`` then prints ``code``, ``f0_err_pct``, ``step_max_pct``, ``f0_lowest_hz``,
   ``f0_highest_hz``, ``q_tuned`` and ``idd_ua``, and fails if the deck measured the current at another code
-  or if the sweep never crosses 10 MHz.
+  or if the sweep never crosses 10 MHz. It also fails when f0 does not rise strictly from each code to the
+  next, because the noise and THD benches find their code by a bisection that assumes it does.
 - ``noise`` (``benches/biquad/noise.sp``) finds the tuned code by bisection (the end codes and then
   halving, six AC runs), and prints ``vin_nv``, the input-referred density at that code's f0. The input
   comes from one source through a balun, so ``.noise`` refers to the differential input.
@@ -157,9 +158,12 @@ with the error of the prediction against the schematic.
      - 61.4 mV (80.1, +30 %), ``xfb1.xmta``
      - 169.5 mV, ``xin1.xmtb``
 
+The supply current at ss is measured at 1.8 V, where the ss tuned code is 13. At 1.62 V the ss tuned code
+is 14 and draws 389.2 uA.
+
 Over 40 tt_mm samples (rows ``f0_mc`` and ``q_mc``) every sample tunes to within 2.01 % of 10 MHz and Q
-lies between 4.209 and 4.597. The supply current at ss is measured at 1.8 V, where the ss tuned code is 13.
-At 1.62 V the ss tuned code is 14 and draws 389.2 uA.
+lies between 4.191 and 4.597. These two figures come from ``signoff run signoff/biquad.toml`` at commit
+04cfcdf, in the CI run on a clean clone.
 
 The first cut predicts noise to 1 % and the trim's span to 2 to 6 %, high throughout, because the
 schematic's f0 at each code is a little lower. It underestimates the supply current by 11 to 16 %, because
