@@ -1,6 +1,7 @@
 """The bias cell: its sizing and design point, its decoder, its layout rows and its equations against the schematic."""
 
 import math
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -258,11 +259,73 @@ def test_reach_rows_hold_the_gm_cells_tuned_bias(design):
     assert f"min = {ss_tuned * 1e6:.4g}" in text.split('name = "bias_reach_high"')[1].split("[[spec]]")[0]
 
 
-def test_row_window_refuses_a_missing_prediction():
-    with pytest.raises(bias_trim.DesignError):
-        bias_trim._window([1.0, float("nan")])
-    with pytest.raises(bias_trim.DesignError):
-        bias_trim._window([])
+CURRENTS = {"tt": 0.90e-6, "ss": 0.60e-6, "ff": 1.20e-6}
+DEGENERATIONS = {"tt": 1.27, "ss": 1.10, "ff": 1.45}
+
+
+def bias_rows(design, order, currents=CURRENTS):
+    predicted = [bias_trim.Prediction(corner, currents[corner], DEGENERATIONS.get(corner, 1.2)) for corner in order]
+    text = bias_trim.rows_text(design, predicted, 1.6e-6, 0.66e-6)
+    return text, {row["name"]: row for row in tomllib.loads(text)["spec"]}
+
+
+def holds(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+@pytest.mark.parametrize("corner", bias_trim.CORNERS)
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_value_two_times_off_fails_its_own_corners_row(design, corner, factor):
+    _, rows = bias_rows(design, bias_trim.CORNERS)
+    for name, value in [(f"bias_i_tuned_{corner}", CURRENTS[corner] * 1e6),
+                        (f"bias_degeneration_{corner}", DEGENERATIONS[corner])]:
+        assert rows[name]["corners"] == [corner] and rows[name]["reason"]
+        assert holds(rows[name], value)
+        assert not holds(rows[name], factor * value), name
+
+
+def test_corner_bands_do_not_depend_on_the_order_of_the_corners(design):
+    forward, rows = bias_rows(design, ("tt", "ss", "ff"))
+    backward, _ = bias_rows(design, ("ff", "ss", "tt"))
+    assert forward == backward
+    for corner in bias_trim.CORNERS:
+        current = rows[f"bias_i_tuned_{corner}"]
+        assert current["min"] == pytest.approx(CURRENTS[corner] * 1e6 * (1 - bias_trim.TOLERANCE), rel=1e-3)
+        assert current["max"] == pytest.approx(CURRENTS[corner] * 1e6 * (1 + bias_trim.TOLERANCE), rel=1e-3)
+        degeneration = rows[f"bias_degeneration_{corner}"]
+        assert degeneration["min"] == pytest.approx(DEGENERATIONS[corner] * (1 - bias_trim.TOLERANCE), rel=1e-3)
+        assert degeneration["max"] == pytest.approx(DEGENERATIONS[corner] * (1 + bias_trim.TOLERANCE), rel=1e-3)
+        assert degeneration["at"] == {"temp": [-40, 27, 125]}
+
+
+def test_rows_without_a_prediction_keep_their_names_and_sense(design):
+    _, rows = bias_rows(design, bias_trim.CORNERS)
+    assert "bias_i_tuned" not in rows and "bias_degeneration" not in rows
+    assert set(rows["bias_powerup_fast"]) & {"min", "max", "corners"} == {"max"}
+    assert set(rows["bias_ratio_min"]) & {"min", "max", "corners"} == {"min"}
+    assert rows["bias_reach_low"]["corners"] == ["ff"] and "min" not in rows["bias_reach_low"]
+    assert rows["bias_reach_high"]["corners"] == ["ss"] and "max" not in rows["bias_reach_high"]
+    assert rows["bias_spread"]["corners"] == ["tt"]
+
+
+def test_a_negative_prediction_is_widened_by_its_magnitude():
+    assert bias_trim._band(-2.0, "a test") == (pytest.approx(-2.3), pytest.approx(-1.7))
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, None, "0.9"])
+def test_a_prediction_that_is_not_a_finite_number_fails(design, value):
+    with pytest.raises(bias_trim.DesignError, match="bias_i_tuned at ss: the prediction is .* not a finite number"):
+        bias_rows(design, bias_trim.CORNERS, {**CURRENTS, "ss": value})
+
+
+@pytest.mark.parametrize("order, message", [
+    ((), "no corner predicted"),
+    (("tt", "ss", "ss"), "at most once"),
+    (("tt", "sf"), "at most once"),
+])
+def test_missing_or_unknown_corners_fail(design, order, message):
+    with pytest.raises(bias_trim.DesignError, match=message):
+        bias_rows(design, order, {**CURRENTS, "sf": 1e-6})
 
 
 def test_core_current_refuses_a_resistor_outside_the_table(design):

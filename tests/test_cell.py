@@ -1,3 +1,5 @@
+import math
+import tomllib
 from dataclasses import asdict
 
 import pytest
@@ -20,27 +22,113 @@ def test_reduce_refuses_what_it_cannot_decide():
         cell.reduce([1.0], "median", "gm_us")
 
 
-def prediction(corner, gm_us):
-    return equations.Prediction(corner, gm_us, 1.5, 0.45, 1.5, 10.0, 0.97, 0.7, 100.0, 30.0, 47.0, 120.0)
+GM = {"tt": 100.0, "ss": 60.0, "ff": 150.0}
 
 
-@pytest.mark.parametrize("order", [("ss", "ff"), ("ff", "ss")])
-def test_bounds_take_least_and_greatest_over_corners_in_any_order(order):
-    values = {"ss": 120.0, "ff": 180.0}
-    predicted = {corner: prediction(corner, values[corner]) for corner in order}
-    row = cell.Row("ota_gm", "ota_gm.gm_us", "uS", "gm_us")
-    low, high = cell.bounds(row, predicted)
-    assert low == pytest.approx(120.0 * (1 - cell.TOLERANCE))
-    assert high == pytest.approx(180.0 * (1 + cell.TOLERANCE))
+def prediction(corner, gm_us, leverage_low=0.75):
+    return equations.Prediction(corner, gm_us, 1.4, 0.6, 0.9, 6.0, 0.9, 0.4, 50.0, 30.0, 17.0, 60.0,
+                                leverage_low, 0.5, 0.6)
 
 
-def test_one_sided_rows():
-    predicted = {"tt": prediction("tt", 150.0)}
-    assert cell.bounds(cell.Row("x", "b.f", "", "leverage", "min"), predicted) == (
-        pytest.approx(0.45 * 0.85), None)
-    assert cell.bounds(cell.Row("x", "b.f", "", "noise_nv", "max"), predicted) == (
-        None, pytest.approx(30.0 * 1.15))
-    assert cell.bounds(cell.Row("x", "b.f", "", minimum=-50, maximum=50), predicted) == (-50, 50)
+def predictions(order, gm=GM):
+    return {corner: prediction(corner, gm[corner]) for corner in order}
+
+
+def spec_rows(predicted):
+    return {row["name"]: row for row in tomllib.loads(cell.rows_text(predicted))["spec"]}
+
+
+def holds(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_value_two_times_off_fails_its_own_corners_row(corner, factor):
+    rows = spec_rows(predictions(("tt", "ss", "ff")))
+    row = rows[f"ota_gm_{corner}"]
+    assert row["corners"] == [corner] and row["reason"]
+    assert holds(row, GM[corner])
+    assert not holds(row, factor * GM[corner])
+
+
+def test_ss_at_twice_its_prediction_would_have_passed_a_band_over_all_corners():
+    # 120 uS lies between the tt and ff predictions, the case that the pooled band let through
+    rows = spec_rows(predictions(("tt", "ss", "ff")))
+    assert GM["tt"] < 2 * GM["ss"] < GM["ff"]
+    assert not holds(rows["ota_gm_ss"], 2 * GM["ss"])
+
+
+@pytest.mark.parametrize("sense", ["both", "min", "max"])
+def test_a_value_just_past_the_band_fails(sense):
+    low, high = cell.widen(60.0, sense, "a test")
+    if sense != "max":
+        assert low == pytest.approx(60.0 * (1 - cell.TOLERANCE))
+    if sense != "min":
+        assert high == pytest.approx(60.0 * (1 + cell.TOLERANCE))
+    row = {key: bound for key, bound in (("min", low), ("max", high)) if bound is not None}
+    assert holds(row, 60.0 * (1 - cell.TOLERANCE) * 1.001) and holds(row, 60.0 * (1 + cell.TOLERANCE) * 0.999)
+    assert holds(row, 60.0 * (1 - cell.TOLERANCE) * 0.999) is (sense == "max")
+    assert holds(row, 60.0 * (1 + cell.TOLERANCE) * 1.001) is (sense == "min")
+
+
+def test_corner_bands_do_not_depend_on_the_order_of_the_corners():
+    forward, backward = predictions(("tt", "ss", "ff")), predictions(("ff", "ss", "tt"))
+    assert list(backward) == ["ff", "ss", "tt"]
+    assert cell.rows_text(forward) == cell.rows_text(backward)
+    rows = spec_rows(backward)
+    for corner, gm_us in GM.items():
+        assert rows[f"ota_gm_{corner}"]["min"] == pytest.approx(gm_us * (1 - cell.TOLERANCE), rel=1e-3)
+        assert rows[f"ota_gm_{corner}"]["max"] == pytest.approx(gm_us * (1 + cell.TOLERANCE), rel=1e-3)
+
+
+def test_one_sided_rows_keep_their_sense():
+    rows = spec_rows(predictions(("tt", "ss", "ff")))
+    for corner in GM:
+        assert "max" not in rows[f"ota_leverage_{corner}"]
+        assert rows[f"ota_leverage_{corner}"]["min"] == pytest.approx(0.6 * 0.85)
+        assert "min" not in rows[f"ota_noise_{corner}"]
+        assert rows[f"ota_noise_{corner}"]["max"] == pytest.approx(30.0 * 1.15)
+        assert {"min", "max"} <= set(rows[f"ota_leverage_low_{corner}"])
+
+
+def test_rows_without_a_prediction_keep_their_names_and_limits():
+    rows = spec_rows(predictions(("tt", "ss", "ff")))
+    fixed = [row for row in cell.CELL_ROWS if row.predicted is None]
+    assert {"ota_cm_settle", "ota_sat_margin", "ota_ocm"} <= {row.name for row in fixed}
+    for row in fixed:
+        assert "corners" not in rows[row.name]
+        assert (rows[row.name].get("min"), rows[row.name].get("max")) == (row.minimum, row.maximum)
+    assert "ota_gm" not in rows
+    assert len(rows) == len(fixed) + 3 * (len(cell.CELL_ROWS) - len(fixed))
+
+
+@pytest.mark.parametrize("sense, low, high", [("both", -11.5, -8.5), ("min", -11.5, None), ("max", None, -8.5)])
+def test_a_negative_prediction_is_widened_by_its_magnitude(sense, low, high):
+    assert cell.widen(-10.0, sense, "a test") == (
+        pytest.approx(low) if low is not None else None, pytest.approx(high) if high is not None else None)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, None, "90", True])
+def test_a_prediction_that_is_not_a_finite_number_fails(value):
+    with pytest.raises(ValueError, match="not a finite number"):
+        cell.widen(value, "both", "a test")
+
+
+def test_a_missing_prediction_fails():
+    with pytest.raises(ValueError, match="no corner predicted"):
+        cell.rows_text({})
+    predicted = predictions(("tt", "ss", "ff"))
+    predicted["ss"] = prediction("ss", 60.0, leverage_low=math.nan)
+    with pytest.raises(ValueError, match="ota_leverage_low at ss: the prediction is nan"):
+        cell.rows_text(predicted)
+    row = next(item for item in cell.CELL_ROWS if item.name == "ota_gm")
+    with pytest.raises(ValueError, match="no prediction of gm_us"):
+        cell.bounds(row)
+    with pytest.raises(ValueError, match="unknown sense"):
+        cell.widen(1.0, "above", "a test")
+    with pytest.raises(ValueError, match="unknown corners"):
+        cell.rows_text({"sf": prediction("sf", 90.0)})
 
 
 @pytest.mark.parametrize("name, message", [
@@ -137,38 +225,37 @@ def test_datasheet_refuses_garbled_or_missing_values(tmp_path):
     with pytest.raises(ValueError, match=":2: cannot read the value 'lots'"):
         cell.read_signoff_values(garbled)
     short = tmp_path / "short.csv"
-    short.write_text("row,where,value,unit,netlist\nota_gm,tt,141.9,uS,layout\n")
-    with pytest.raises(ValueError, match="no value of row ota_gm at ss"):
+    short.write_text("row,where,value,unit,netlist\nota_gm_tt,tt,90.36,uS,layout\n")
+    with pytest.raises(ValueError, match="no value of row ota_gm_ss at ss"):
         cell.figures_text(cell.read_signoff_values(short), "a test")
 
 
-NEW_ROWS = ["ota_leverage_low", "ota_leverage_high", "ota_swing_p", "ota_swing_m"]
+def datasheet_lines(cases, rows="rows.toml"):
+    values = cell.read_signoff_values(cases / "datasheet" / "values.csv")
+    text = cell.figures_text(values, "a test", cases / "datasheet" / rows)
+    lines = {}
+    for block in text.split("   * - ")[2:]:
+        name, *cells = [line.strip().removeprefix("-").strip() for line in block.strip().splitlines()]
+        lines[name] = cells
+    return text, lines
 
 
-def trim_predictions(order):
-    figures = {"tt": (0.70, 0.45, 0.62), "ss": (0.74, 0.50, 0.75)}
-    return {corner: equations.Prediction(corner, 90.0, 1.4, 0.6, 0.9, 6.0, 0.9, 0.4, 50.0, 30.0, 17.0, 60.0,
-                                         *figures[corner]) for corner in order}
+def test_datasheet_gives_each_corner_its_own_limit_and_value(cases):
+    text, lines = datasheet_lines(cases)
+    assert text.startswith(".. Generated by `cual datasheet` (cual.cell) from a test; do not edit.")
+    assert "tt limit" in text.split("   * - ota_gm")[0]
+    assert list(lines) == ["ota_gm", "ota_linear_p150", "ota_cm_settle"]
+    assert lines["ota_gm"] == ["uS", "76.37 to 103.3", "90.36", "62.15 to 84.08", "74.65", "88.62 to 119.9", "103.9"]
+    assert lines["ota_linear_p150"] == ["", "at least 0.26", "0.3203", "at least 0.3906", "0.4712",
+                                        "at least 0.1738", "0.2108"]
+    # a fixed row: one limit at every corner, and the value nearest it in either order
+    assert lines["ota_cm_settle"] == ["ns", "at most 100", "81.8", "at most 100", "99.61", "at most 100", "69.62"]
 
 
-@pytest.mark.parametrize("name", NEW_ROWS)
-@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
-def test_rows_over_the_trim_take_the_least_and_greatest_prediction(name, order):
-    row = next(item for item in cell.CELL_ROWS if item.name == name)
-    predicted = trim_predictions(order)
-    low, high = cell.bounds(row, predicted)
-    values = [getattr(prediction, row.predicted) for prediction in predicted.values()]
-    assert low == pytest.approx(min(values) * (1 - cell.TOLERANCE))
-    if row.sense == "min":
-        assert high is None
-    else:
-        assert high == pytest.approx(max(values) * (1 + cell.TOLERANCE))
-
-
-def test_a_row_over_the_trim_without_its_prediction_fails():
-    row = next(item for item in cell.CELL_ROWS if item.name == "ota_leverage_low")
-    with pytest.raises(ValueError, match="no corner predicted"):
-        cell.bounds(row, {})
-    unfilled = {"tt": equations.Prediction("tt", 90.0, 1.4, 0.6, 0.9, 6.0, 0.9, 0.4, 50.0, 30.0, 17.0, 60.0)}
-    with pytest.raises(ValueError, match="not a number at every corner"):
-        cell.bounds(row, unfilled)
+@pytest.mark.parametrize("rows, message", [
+    ("no_ff.toml", "no row of ota_gm at ff"),
+    ("twice_ss.toml", "two rows of ota_gm at ss"),
+])
+def test_datasheet_refuses_rows_that_miss_or_repeat_a_corner(cases, rows, message):
+    with pytest.raises(ValueError, match=message):
+        datasheet_lines(cases, rows)
