@@ -142,8 +142,10 @@ end of its first track, and VSS on the ring.
 Rows
 ----
 
-``cual bias`` writes the rows from the equations and the first cut. Where a row holds a prediction, its
-limits are the least and greatest prediction over tt, ss and ff, widened by 15 %, as for the gm cell.
+``cual bias`` writes the rows from the equations and the first cut. A row that holds a prediction is
+written once per corner (``bias_i_tuned_tt``, ``bias_i_tuned_ss`` and ``bias_i_tuned_ff``) and is measured
+only at its own corner. Its limits are that corner's own prediction, widened by 15 % of its magnitude, as
+for the gm cell. The other rows hold at every corner unless they name theirs.
 
 .. list-table::
    :header-rows: 1
@@ -152,10 +154,18 @@ limits are the least and greatest prediction over tt, ss and ff, widened by 15 %
      - figure
      - limit
      - why
-   * - bias_i_tuned
-     - a unit output at code 7
-     - 0.7564 to 1.132 uA
-     - predicted, 0.890 to 0.984 uA
+   * - bias_i_tuned_tt
+     - a unit output at code 7, at tt
+     - 0.7684 to 1.040 uA
+     - predicted, 0.904 uA
+   * - bias_i_tuned_ss
+     - a unit output at code 7, at ss
+     - 0.8364 to 1.132 uA
+     - predicted, 0.984 uA
+   * - bias_i_tuned_ff
+     - a unit output at code 7, at ff
+     - 0.7564 to 1.023 uA
+     - predicted, 0.890 uA
    * - bias_reach_low
      - a unit output at code 0, at ff
      - at most 0.6594 uA
@@ -180,14 +190,26 @@ limits are the least and greatest prediction over tt, ss and ff, widened by 15 %
      - every output from 1 us after the end of a 1 us and of a 1 ms supply ramp from 0 V
      - within 2 % of its operating current
      - second review, case 2, with a time for the start-up
-   * - bias_degeneration
-     - the pairs' D from a replica pair finger at code 7, at -40, 27 and 125 C
-     - 1.077 to 1.467
-     - predicted, 1.267 to 1.275
+   * - bias_degeneration_tt
+     - the pairs' D from a replica pair finger at code 7, at tt and -40, 27 and 125 C
+     - 1.081 to 1.462
+     - predicted, 1.272
+   * - bias_degeneration_ss
+     - the same at ss
+     - 1.084 to 1.467
+     - predicted, 1.275
+   * - bias_degeneration_ff
+     - the same at ff
+     - 1.077 to 1.457
+     - predicted, 1.267
    * - bias_spread
      - sigma over mean of a unit output at code 7, 40 tt_mm samples
      - at most 0.1148
      - three sigma within the trim's reach below the tt tuned code, (1 - 0.6556) / 3
+
+Every ``bias_trim`` row passed in ``signoff run signoff/biquad.toml`` at commit dc43026, in the CI run on
+a clean clone. The predicted row nearest its limit is ``bias_i_tuned_ff`` at 0.9591 uA against 1.023, and
+D reads 1.249 to 1.290 over the three corners and temperatures, at least 11 % inside each corner's band.
 
 The benches are ``benches/bias_trim/codes.sp`` (``bias_codes``, an operating point at each of the sixteen
 codes with ``alter`` on the TRIM sources), ``powerup.sp`` (``bias_powerup``, from 0 V with every node
