@@ -166,8 +166,9 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
        -40 C.
      - Built in ``bias_trim``: its core fingers are the pair's own, so the pairs' D = 1 + gm Rs / 2 at the
        tt tuned code stays between 1.249 and 1.290 from -40 to 125 C at tt, ss and ff after extraction,
-       while the current rises 43 % over that range at tt (row ``bias_degeneration``). The biquad's f0
-       drift is measured with the biquad (the drift row is a stretch row, with ``cual:cell:biquad``).
+       while the current rises 43 % over that range at tt (rows ``bias_degeneration_tt``, ``_ss`` and
+       ``_ff``). The biquad's f0 drift is measured with the biquad (the drift row is a stretch row, with
+       ``cual:cell:biquad``).
 
 Two further points came out of these runs. ngspice draws the kit's mismatch while it parses the deck, before
 ``.spiceinit`` sets its seed, so fixed seeds did not fix the draws. The runner now writes the seed as a
@@ -241,9 +242,9 @@ the limits that the tests hold, not measured results.
        bias current, D and supply current against a DC sweep of the cell's bias within 10 %.
        ``test_degeneration_formula_on_the_simulated_pair`` holds 1 + (gm + gmb) Rs/2 from the simulated
        pair against its gm/Gm. The bias cell holds the pairs' D at a fixed code within 1.249 to 1.290 over
-       corners and temperature (row ``bias_degeneration``). The biquad's schematic tunes at codes 8, 14
-       and 2 at tt, ss and ff, and meets every binding row there; after extraction they are the
-       ``biquad:spec`` rows.
+       corners and temperature (rows ``bias_degeneration_tt``, ``_ss`` and ``_ff``). The biquad's
+       schematic tunes at codes 8, 14 and 2 at tt, ss and ff, and meets every binding row there; after
+       extraction they are the ``biquad:spec`` rows.
    * - 13
      - the budget's CMFB and bias line does not scale with the code
      - The fixed-load bias and CMFB tails of ``gm_ota`` follow the tail mirror, so at the ss tuned code
