@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import gm_ota
+from .cell import spec_lines
 from .gmid import CORE, PAIR, Resistor, Table
 
 PROJECT = Path(__file__).resolve().parents[2]
@@ -662,15 +663,8 @@ def rows_text(design: Design, predictions: list[Prediction], ss_tuned: float, ff
              f"# prediction widened by {TOLERANCE:.0%} of its magnitude. The other rows hold at every corner"
              " unless they name theirs."]
     for name, figure, low, high, unit, extra, about in rows:
-        lines += ["", "[[spec]]", f'name = "{name}"', f'figure = "{figure}"']
-        if low is not None:
-            lines.append(f"min = {low:.4g}")
-        if high is not None:
-            lines.append(f"max = {high:.4g}")
-        if unit:
-            lines.append(f'unit = "{unit}"')
-        lines += [f"{key} = {value}" for key, value in extra.items()]
-        lines += [f'cell = "{CELL}"', f'about = "{about}"']
+        lines += spec_lines(name, figure, low, high, unit, [f"{key} = {value}" for key, value in extra.items()],
+                            about, CELL)
     return "\n".join(lines) + "\n"
 
 

@@ -331,7 +331,7 @@ def corner_order(corners) -> list[str]:
 
 
 def spec_lines(name: str, figure: str, low: float | None, high: float | None, unit: str,
-               extra: list[str], about: str) -> list[str]:
+               extra: list[str], about: str, cell: str = "gm_ota") -> list[str]:
     lines = ["", "[[spec]]", f'name = "{name}"', f'figure = "{figure}"']
     if low is not None:
         lines.append(f"min = {low:.4g}")
@@ -339,7 +339,7 @@ def spec_lines(name: str, figure: str, low: float | None, high: float | None, un
         lines.append(f"max = {high:.4g}")
     if unit:
         lines.append(f'unit = "{unit}"')
-    return lines + extra + ['cell = "gm_ota"', f'about = "{about}"']
+    return lines + extra + [f'cell = "{cell}"', f'about = "{about}"']
 
 
 def rows_text(predicted: dict[str, equations.Prediction]) -> str:
