@@ -8,7 +8,8 @@ import pytest
 from cual import cli, equations, sizing
 from cual.sizing import Choice, SizingError, TrimChoice, Units
 
-GOOD = Path(__file__).resolve().parents[1] / "targets" / "bpf_10mhz.toml"
+PROJECT = Path(__file__).resolve().parents[1]
+GOOD = PROJECT / "targets" / "bpf_10mhz.toml"
 
 
 @pytest.fixture
@@ -82,6 +83,58 @@ def test_recorded_choice_refuses_a_bad_design(folder, name, wording):
     message = str(error.value)
     assert message.startswith(f"{path}: not a design point written by cual size")
     assert wording in message
+
+
+def test_recorded_attempt_reads_the_attempt_table(folder):
+    assert sizing.recorded_attempt(folder / "design_attempt.toml") == Choice(
+        "pair bias", 1.3, 21.0, 3.4e-12, Units(gm_in=2, gm_q=1, gm_1=5, gm_fb=5), node_b=0.9, overhead=5 / 12)
+
+
+@pytest.mark.parametrize("name, wording", [
+    ("absent.toml", "FileNotFoundError"),
+    ("design_garbled.toml", "TOMLDecodeError"),
+    ("design_small.toml", "KeyError: 'attempt'"),
+    ("design_attempt_three_units.toml", "3 unit counts, not 4"),
+    ("design_attempt_misspelt.toml", "attempt.arrangement = 'pair-bias' is not one of"),
+])
+def test_recorded_attempt_refuses_a_bad_design(folder, name, wording):
+    path = folder / name
+    with pytest.raises(SizingError) as error:
+        sizing.recorded_attempt(path)
+    message = str(error.value)
+    assert message.startswith(f"{path}: not a design point written by cual size")
+    assert wording in message
+
+
+# re-evaluating a recorded design point
+
+@pytest.mark.parametrize("name, wording", [
+    ("absent.toml", "FileNotFoundError"),
+    ("design_garbled.toml", "TOMLDecodeError"),
+    ("design_small.toml", "KeyError: 'attempt'"),
+])
+def test_choice_from_a_bad_file_exits_2_and_writes_nothing(folder, tmp_path, capsys, name, wording):
+    path = folder / name
+    assert size(tmp_path, GOOD, "--first-cut", "--choice", path) == 2
+    printed = capsys.readouterr()
+    assert f"{path}: not a design point written by cual size" in printed.err
+    assert wording in printed.err
+    assert printed.out == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_choice_rewrites_the_committed_design(tmp_path, capsys, monkeypatch):
+    # the proving block misses its area row, so cual size exits 1 and says so
+    monkeypatch.chdir(PROJECT)
+    out = tmp_path / "design.toml"
+    committed = sizing.BLOCK / "design.toml"
+    assert cli.main(["size", "targets/bpf_10mhz.toml", "--first-cut", "--choice", "blocks/biquad/design.toml",
+                     "--out", str(out)]) == 1
+    assert out.read_text() == committed.read_text()
+    printed = capsys.readouterr().out
+    assert printed.startswith("no search: the choice and the attempt recorded in blocks/biquad/design.toml")
+    assert "1 of 26 rows miss, so cual size exits 1:" in printed
+    assert printed.rstrip().endswith("area at all: 80246 um2 against <= 25000 um2")
 
 
 # the printed trims

@@ -75,6 +75,56 @@ def test_worst_of_no_rows_fails():
         sizing.worst_row([])
 
 
+# ranking of choices
+
+def area(value: float) -> Row:
+    return Row("area", "all", value, None, 25000, "um2")
+
+
+def choice_rows(noise: float, thd: float, area_um2: float) -> list[Row]:
+    return [row(noise, maximum=60, name="noise"), row(thd, maximum=1.0, name="thd"), area(area_um2)]
+
+
+def ranked(*sets: list[Row]) -> list[list[Row]]:
+    return sorted(sets, key=sizing.ranking)
+
+
+def test_worst_electrical_row_leaves_the_area_out():
+    rows = choice_rows(57.0, 0.5, 80000)
+    assert sizing.worst_row(rows).name == "area"
+    assert sizing.worst_electrical(rows).name == "noise"
+
+
+def test_better_worst_electrical_row_ranks_first_in_either_order():
+    # noise 5 % inside its limit against THD 2 %
+    wide = choice_rows(57.0, 0.5, 80000)
+    narrow = choice_rows(50.0, 0.98, 80000)
+    assert ranked(wide, narrow) == [wide, narrow]
+    assert ranked(narrow, wide) == [wide, narrow]
+
+
+def test_worse_area_does_not_outrank_a_better_electrical_margin():
+    # the wide choice misses the area by far more, and still comes first
+    wide = choice_rows(57.0, 0.5, 90000)
+    narrow = choice_rows(50.0, 0.98, 20000)
+    assert ranked(wide, narrow) == [wide, narrow]
+    assert ranked(narrow, wide) == [wide, narrow]
+
+
+def test_equal_worst_electrical_rows_are_split_by_area():
+    small = choice_rows(57.0, 0.5, 70000)
+    large = choice_rows(57.0, 0.5, 70001)
+    assert ranked(small, large) == [small, large]
+    assert ranked(large, small) == [small, large]
+
+
+@pytest.mark.parametrize("areas", [[], [70000, 70000]])
+def test_ranking_needs_exactly_one_area_row(areas):
+    rows = [row(57.0, maximum=60, name="noise")] + [area(value) for value in areas]
+    with pytest.raises(SizingError, match="area rows"):
+        sizing.ranking(rows)
+
+
 # limits file
 
 def test_signoff_limits_load():
@@ -134,14 +184,6 @@ def test_levels_rise_and_tt_tunes_mid_range(first_cut):
     assert all(upper > lower for lower, upper in zip(levels, levels[1:]))
     tt = next(item for item in first_cut.trim if item.corner == "tt")
     assert tt.tuned_code in (7, 8)
-
-
-def test_supply_current_by_hand(first_cut):
-    point = first_cut.corners["tt"].here.point
-    # 3 + 1 + 5 + 5 units, each with its load bias and CMFB at half the pair current
-    by_hand = 14 * point.pair_current * 1.5 + 6 * point.i_bias
-    supply = next(item for item in first_cut.rows if item.name == "supply_current" and item.corner == "tt")
-    assert supply.value * 1e-6 == pytest.approx(by_hand, rel=1e-9)
 
 
 def test_noise_groups_add_up(first_cut):

@@ -194,19 +194,36 @@ def command_size(arguments) -> int:
     except target.TargetError as error:
         print(f"cual size: {error}", file=sys.stderr)
         return 2
+    if arguments.choice is not None:
+        try:
+            picked = sizing.recorded_choice(arguments.choice)
+            attempted = sizing.recorded_attempt(arguments.choice)
+        except sizing.SizingError as error:
+            print(f"cual size: {error}", file=sys.stderr)
+            return 2
     limits = sizing.read_limits()
-    best = {}
-    for arrangement in sizing.ARRANGEMENTS:
-        scored, failed = sizing.search(wanted, arrangement, arguments.jobs, limits)
-        best[arrangement] = scored[0]
-        worst = sizing.worst_row(scored[0][1])
-        print(f"{arrangement}: {len(scored)} points sized, {len(failed)} could not be; best worst row "
-              f"{worst.name} at {worst.corner}, {worst.value:.4g} {worst.unit} ({worst.relative:+.1%} of its limit)")
-    chosen = max(sizing.ARRANGEMENTS, key=lambda name: sizing.worst_row(best[name][1]).relative)
-    other = next(name for name in sizing.ARRANGEMENTS if name != chosen)
-    found = sizing.first_cut(best[chosen][0], wanted, limits)
+
+    # the search, or the choices a design point records
+    if arguments.choice is None:
+        best = {}
+        for arrangement in sizing.ARRANGEMENTS:
+            scored, failed = sizing.search(wanted, arrangement, arguments.jobs, limits)
+            best[arrangement] = scored[0]
+            worst = sizing.worst_electrical(scored[0][1])
+            print(f"{arrangement}: {len(scored)} points sized, {len(failed)} could not be; best worst row other "
+                  f"than area {worst.name} at {worst.corner}, {worst.value:.4g} {worst.unit} "
+                  f"({worst.relative:+.1%} of its limit)")
+        chosen = min(sizing.ARRANGEMENTS, key=lambda name: sizing.ranking(best[name][1]))
+        other = next(name for name in sizing.ARRANGEMENTS if name != chosen)
+        found = sizing.first_cut(best[chosen][0], wanted, limits)
+        attempt = sizing.first_cut(best[other][0], wanted, limits)
+    else:
+        print(f"no search: the choice and the attempt recorded in {arguments.choice}")
+        found = sizing.first_cut(picked, wanted, limits)
+        attempt = sizing.first_cut(attempted, wanted, limits)
+
     print()
-    print(f"Chosen: {chosen}, {found.choice}")
+    print(f"Chosen: {found.choice.arrangement}, {found.choice}")
     print()
     print("Predicted rows at each corner's tuned code (margin in brackets, in the row's unit):")
     print(sizing.table_text(found))
@@ -220,23 +237,26 @@ def command_size(arguments) -> int:
     print("The three trims at the chosen point, each sized for 4.5 % steps:")
     print(trim_text(sizing.trim_choices(found.model, wanted.f0_hz)))
     print()
-    attempt = sizing.first_cut(best[other][0], wanted, limits)
-    print(f"The best point of the other arrangement, {other}, {attempt.choice}:")
+    print(f"The best point of the other arrangement, {attempt.choice.arrangement}, {attempt.choice}:")
     print(sizing.table_text(attempt))
     print()
     print(sizing.operating_text(attempt))
     print()
     print(sizing.noise_text(attempt))
     command = f"cual size {arguments.target} --first-cut"
+    if arguments.choice is not None:
+        command += f" --choice {arguments.choice}"
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(sizing.design_text(found, best[other], command))
+    out.write_text(sizing.design_text(found, (attempt.choice, attempt.rows), command))
     print()
     print(f"wrote {out}")
     misses = [row for row in found.rows if not row.met]
     if misses:
-        print(f"{len(misses)} of {len(found.rows)} rows miss: "
-              + ", ".join(f"{row.name} at {row.corner}" for row in misses))
+        print(f"{len(misses)} of {len(found.rows)} rows miss, so cual size exits 1:")
+        for row in misses:
+            print(f"  {row.name} at {row.corner}: {row.value:.5g} {row.unit} against "
+                  f"{sizing.limit_text(row)} {row.unit}".rstrip())
         return 1
     return 0
 
@@ -298,6 +318,8 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--first-cut", dest="first_cut", action="store_true",
                       help="from the design equations and the tables alone")
     size.add_argument("--jobs", type=int, default=jobs)
+    size.add_argument("--choice", type=Path, default=None,
+                      help="re-evaluate the choice and the attempt that this design point records, without the search")
     size.add_argument("--out", default=str(sizing.BLOCK / "design.toml"))
     size.set_defaults(run=command_size)
 

@@ -21,9 +21,10 @@ BLOCK = PROJECT / "blocks" / "biquad"
 
 BENCH_LOAD = 0.2e-12
 ELECTRON = 1.602176634e-19
-# The landed gm_ota (commit 61196aa): 1699 um2 drawn for 213.455 um2 of gate
-CELL_AREA = 1699.0
-CELL_GATE_AREA = 213.455
+# The drawn cells' boxes (width, height) in um, from the GDS of a clean-clone CI run at commit 04cfcdf
+# (`signoff run signoff/biquad.toml`, whose gm_ota.area_um2 and bias_trim.area_um2 are their products)
+GM_OTA_BOX = (90.71, 39.77)
+BIAS_TRIM_BOX = (89.1, 335.9)
 TRANSCONDUCTORS = ("in", "q", "1", "fb")
 
 
@@ -404,6 +405,23 @@ def worst_row(rows: list[Row]) -> Row:
     return min(rows, key=lambda row: (row.relative, row.name, row.corner))
 
 
+def worst_electrical(rows: list[Row]) -> Row:
+    """The worst row other than the area."""
+    return worst_row([row for row in rows if row.name != "area"])
+
+
+def ranking(rows: list[Row]) -> tuple[float, float]:
+    """Sort key of a choice's rows, best first: the worst electrical row's relative margin, then the area.
+
+    The area is kept out of the first key because with the cells as drawn every grid point misses it by
+    about three times, so it would be every point's worst row and pick the point on its own.
+    """
+    areas = [row.value for row in rows if row.name == "area"]
+    if len(areas) != 1:
+        raise SizingError(f"{len(areas)} area rows; ranking needs exactly one")
+    return -worst_electrical(rows).relative, areas[0]
+
+
 # the first cut
 
 @dataclass(frozen=True)
@@ -470,11 +488,15 @@ def plan_of(choice: Choice, design: gm_ota.Design) -> Plan:
 
 
 def area_estimate(plan: Plan, density: float) -> float:
-    """MIM plate, units scaled from the landed cell's area per gate area, and one cell's area for bias and trim."""
-    per_gate = CELL_AREA / CELL_GATE_AREA
-    units = plan.units.total * unit_gate_area(plan.cell) * per_gate
+    """MIM plates, the units scaled by gate area from the drawn gm_ota, and the drawn bias_trim once."""
+    drawn = gm_ota.load()
+    # The first cut carries the CMFB pair at its first width only, and the nodes draw it as gm_ota does,
+    # so each unit is counted with gm_ota's own CMFB devices.
+    unit = replace(plan.cell, cmfb=drawn.cmfb)
+    per_gate = math.prod(GM_OTA_BOX) / unit_gate_area(drawn)
+    units = plan.units.total * unit_gate_area(unit) * per_gate
     mim = (plan.c_float_a + plan.c_float_b) / (density * 1e-12) * 1e-12
-    return mim + units + CELL_AREA
+    return mim + units + math.prod(BIAS_TRIM_BOX)
 
 
 def trim_for(model: Model, f0_hz: float, kind: str, step: float = TRIM_STEP) -> tuple[list[float], list]:
@@ -529,40 +551,67 @@ def first_cut(choice: Choice, target: Target, limits: dict[str, Limit] | None = 
     return candidate(choice, target, limits or read_limits(), Table(), Resistor(), kit.mim_density())
 
 
+def _count(value, name: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"{name} = {value!r} is not a positive whole number")
+    return value
+
+
+def _number(value, name: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} = {value!r} is not a positive number")
+    return float(value)
+
+
+def _checked_choice(arrangement: tuple[str, object], picked: dict, prefix: str, counts: list,
+                    unit_names: list[str]) -> Choice:
+    """A choice from its arrangement (key and value), its figures under `prefix` and its four unit counts."""
+    if picked["overhead"] not in OVERHEADS:
+        raise ValueError(f"{prefix}overhead = {picked['overhead']!r} is not one of "
+                         f"{', '.join(map(str, OVERHEADS))}")
+    key, arrangement = arrangement
+    if arrangement not in ARRANGEMENTS:
+        raise ValueError(f"{key} = {arrangement!r} is not one of {', '.join(ARRANGEMENTS)}")
+    if len(counts) != 4:
+        raise ValueError(f"{len(counts)} unit counts, not 4")
+    units = Units(*(_count(value, name) for value, name in zip(counts, unit_names)))
+    figures = {key: _number(picked[key], prefix + key)
+               for key in ("degeneration", "gm_over_id", "c_float", "node_b", "overhead")}
+    return Choice(arrangement, figures["degeneration"], figures["gm_over_id"], figures["c_float"], units,
+                  figures["node_b"], figures["overhead"])
+
+
+def _refused(path: Path, error: Exception) -> SizingError:
+    return SizingError(f"{path}: not a design point written by cual size ({type(error).__name__}: {error})")
+
+
 def recorded_choice(path: Path) -> Choice:
     """The choice a design.toml written by design_text records.
 
     The arrangement must be one that cual sizes, each unit count a positive whole number and every
     other figure a positive finite number; anything else is refused with the file and the key named.
     """
-    def count(units: dict, key: str) -> int:
-        value = units[key]
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise ValueError(f"units.{key} = {value!r} is not a positive whole number")
-        return value
-
-    def number(picked: dict, key: str) -> float:
-        value = picked[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or value <= 0:
-            raise ValueError(f"choice.{key} = {value!r} is not a positive number")
-        return float(value)
-
+    names = ["gm_in", "gm_q", "gm_1", "gm_fb"]
     try:
         data = tomllib.loads(Path(path).read_text())
-        picked, units = data["choice"], data["units"]
-        if picked["overhead"] not in OVERHEADS:
-            raise ValueError(f"choice.overhead = {picked['overhead']!r} is not one of "
-                             f"{', '.join(map(str, OVERHEADS))}")
-        if data["arrangement"] not in ARRANGEMENTS:
-            raise ValueError(f"arrangement = {data['arrangement']!r} is not one of {', '.join(ARRANGEMENTS)}")
-        return Choice(data["arrangement"], number(picked, "degeneration"), number(picked, "gm_over_id"),
-                      number(picked, "c_float"),
-                      Units(count(units, "gm_in"), count(units, "gm_q"), count(units, "gm_1"),
-                            count(units, "gm_fb")),
-                      number(picked, "node_b"), number(picked, "overhead"))
+        units = data["units"]
+        return _checked_choice(("arrangement", data["arrangement"]), data["choice"], "choice.",
+                               [units[name] for name in names], [f"units.{name}" for name in names])
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"{path}: not a design point written by cual size ({type(error).__name__}: {error})") from None
+        raise _refused(path, error) from None
+
+
+def recorded_attempt(path: Path) -> Choice:
+    """The other arrangement's choice that the [attempt] table of such a design.toml records, checked alike."""
+    try:
+        attempt = tomllib.loads(Path(path).read_text())["attempt"]
+        counts = attempt["units"]
+        if not isinstance(counts, list):
+            raise TypeError(f"attempt.units = {counts!r} is not a list")
+        return _checked_choice(("attempt.arrangement", attempt["arrangement"]), attempt, "attempt.", counts,
+                               [f"attempt.units[{index}]" for index in range(len(counts))])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise _refused(path, error) from None
 
 
 def rows_of(corners: dict[str, CornerFigures], trim: list, area: float, target: Target,
@@ -637,8 +686,8 @@ def _evaluate(job) -> tuple[Choice, list[Row] | str]:
 
 def search(target: Target, arrangement: str, workers: int, limits: dict[str, Limit] | None = None,
            grid: list[Choice] | None = None) -> tuple[list[tuple[Choice, list[Row]]], list[tuple[Choice, str]]]:
-    """Every choice that could be sized with its rows, the one whose worst row is furthest inside first,
-    and the choices that could not be sized."""
+    """Every choice that could be sized with its rows, best first by `ranking`, and the choices that could
+    not be sized."""
     from concurrent.futures import ProcessPoolExecutor
 
     limits = limits or read_limits()
@@ -653,7 +702,7 @@ def search(target: Target, arrangement: str, workers: int, limits: dict[str, Lim
                 scored.append((choice, outcome))
     if not scored:
         raise SizingError(f"no choice of {len(grid)} could be sized; the first said: {failed[0][1]}")
-    scored.sort(key=lambda item: (worst_row(item[1]).relative, -item[0].c_float), reverse=True)
+    scored.sort(key=lambda item: ranking(item[1]))
     return scored, failed
 
 
@@ -690,7 +739,7 @@ def trim_choices(model: Model, f0_hz: float, step: float = TRIM_STEP, limit: flo
 
 # the record and the printed table
 
-def _limit_text(row: Row) -> str:
+def limit_text(row: Row) -> str:
     if row.minimum is not None and row.maximum is not None:
         return f"{row.minimum:g} to {row.maximum:g}"
     if row.minimum is not None:
@@ -706,19 +755,16 @@ def table_text(found: Candidate) -> str:
     """Every row at every corner, with its margin in brackets and MISS past its limit."""
     order = list(dict.fromkeys(row.name for row in found.rows))
     places = list(dict.fromkeys(row.corner for row in found.rows))
-    lines = [f"{'row':16}{'unit':9}{'limit':16}" + "".join(f"{place:22}" for place in places)]
+    table = {}
+    for row in found.rows:
+        flag = "" if row.met else " MISS"
+        table.setdefault((row.name, row.corner), f"{_figure(row.value)} ({row.margin:+.3g}){flag}")
+    width = max(22, max(len(cell) for cell in table.values()) + 2)
+    lines = [f"{'row':16}{'unit':9}{'limit':16}" + "".join(f"{place:{width}}" for place in places)]
     for name in order:
-        cells = []
-        for place in places:
-            matches = [row for row in found.rows if row.name == name and row.corner == place]
-            if matches:
-                row = matches[0]
-                flag = "" if row.met else " MISS"
-                cells.append(f"{_figure(row.value)} ({row.margin:+.3g}){flag}")
-            else:
-                cells.append("")
         first = next(row for row in found.rows if row.name == name)
-        lines.append(f"{name:16}{first.unit:9}{_limit_text(first):16}" + "".join(f"{cell:22}" for cell in cells))
+        lines.append(f"{name:16}{first.unit:9}{limit_text(first):16}"
+                     + "".join(f"{table.get((name, place), ''):{width}}" for place in places))
     return "\n".join(line.rstrip() for line in lines)
 
 
@@ -794,13 +840,14 @@ def design_text(found: Candidate, other: tuple[Choice, list[Row]] | None, comman
         lines += [f"margin = {row.margin:.4g}", f"met = {str(row.met).lower()}"]
     if other is not None:
         other_choice, other_rows = other
-        worst = worst_row(other_rows)
+        worst = worst_electrical(other_rows)
         lines += ["", "[attempt]", f'arrangement = "{other_choice.arrangement}"',
                   f"degeneration = {other_choice.degeneration}", f"gm_over_id = {other_choice.gm_over_id}",
                   f"c_float = {other_choice.c_float:.4g}", f"node_b = {other_choice.node_b}",
                   f"overhead = {other_choice.overhead}",
                   f"units = [{other_choice.units.gm_in}, {other_choice.units.gm_q}, {other_choice.units.gm_1}, "
                   f"{other_choice.units.gm_fb}]",
+                  "# the worst row other than the area, which ranks the search",
                   f'worst_row = "{worst.name} at {worst.corner}"', f"worst_value = {worst.value:.5g}",
                   f"worst_margin = {worst.margin:.4g}",
                   "misses = [" + ", ".join(f'"{_miss_text(row)}"' for row in other_rows if not row.met) + "]"]
