@@ -5,12 +5,18 @@ The proving block is a two-integrator loop of four transconductors (Gm_in, Gm_q,
 floating MIM capacitor on each of its two nodes. Its first cut is the design point that the equations alone
 give, before any transistor-level biquad exists. It fixes the unit transconductor that the cell is built to,
 how many units each transconductor takes, the capacitors, the trim and its levels, and the predicted figure
-of every binding row at tt, ss and ff. The point is written to ``blocks/biquad/design.toml`` by
+of every binding row at tt, ss and ff. The point was found by the search of
 
     cual size targets/bpf_10mhz.toml --first-cut
 
-Every figure on this page comes from that command at commit 1e0adee (25 minutes on 7 worker processes),
-unless another run is named. The limits are those of the specification in ``signoff/biquad.limits.toml``.
+and every figure on this page comes from that command at commit 1e0adee (25 minutes on 7 worker
+processes), unless another run is named. ``blocks/biquad/design.toml`` holds the same point re-evaluated
+without the search, with the area estimate of commit 0e60091, which counts the cells as drawn:
+
+    cual size targets/bpf_10mhz.toml --first-cut --choice blocks/biquad/design.toml
+
+The area figures come from that run, and each of its other figures is the same as the search's. The limits
+are those of the specification in ``signoff/biquad.limits.toml``.
 
 How the point is found
 ----------------------
@@ -23,14 +29,18 @@ input-referred noise at f0 from the cell's noise model by device group at the co
 supply current with every branch that scales with the code, the saturation margin of every signal-path
 device at the ss tuned code with full swing, and an area estimate. The tests hold f0, Q, H0, noise and HD3
 against a behavioural biquad in ngspice, the cell's noise, kappa, Gm, D, leverage and current against
-simulations of the landed and of the rebuilt cell, and the supply current and the area against hand counts.
+simulations of the landed and of the rebuilt cell, the supply current and the noise against the biquad's
+schematic benches at tt, and the area against a count of the schematic's units and plates with the drawn
+cells' boxes.
 The design review table names the tests of findings 10 to 13.
 
 The free variables are the degeneration factor D at tt, the pair's gm/Id, the floating capacitor, the unit
 counts of the four transconductors, the scaling of node B, and the share of the pair current that the load
 bias and CMFB branches draw (the overhead). ``cual size`` evaluates every combination of the grid in
-``cual.sizing`` for each arrangement and keeps the point whose worst row lies furthest inside its limit,
-measured as a fraction of the limit.
+``cual.sizing`` for each arrangement and ranks the points by their worst row other than the area, measured
+as a fraction of its limit, and then by the area. The area is kept out of the first key because with the
+cells as drawn every point misses it about three times over, so it would be every point's worst row and
+would choose the point on its own.
 
 ===========================  ==============================================================================
 variable                     grid
@@ -52,8 +62,8 @@ translinear current-gain stage after it takes the trim.
 The chosen point
 ----------------
 
-The trim in the pairs' own bias meets every row, and the schematic will use it. Of its 10800 grid points,
-9360 could be sized and 1440 could not (see Points that could not be sized).
+The trim in the pairs' own bias meets every row but the area, and the schematic uses it. Of its 10800
+grid points, 9360 could be sized and 1440 could not (see Points that could not be sized).
 
 ====================================  ===========================================
 quantity                              value
@@ -83,17 +93,33 @@ supply_current    uA         <= 400        211 (+189)      339 (+61)       146 (
 noise             nV/rtHz    <= 60         53.1 (+6.9)     59.98 (+0.02)   48.4 (+11.6)
 thd               %          <= 1          0.531 (+0.47)   0.226 (+0.77)   0.884 (+0.12)
 headroom          mV         >= 50                         80.1 (+30.1)
-area (block)      um2        <= 25000      24800 (+204)
+area (block)      um2        <= 25000      80250 (MISS)
 ================  =========  ============  ==============  ==============  ==============
 
-Every row is met, and three have almost nothing to spare. Noise at ss, where kT is 1.33 times its tt value
-and D is highest, has 0.02 nV/rtHz (0.03 %). Q at ss has 0.007 (0.2 %), because each node's output
-conductance, which rises with the ss tuned current, adds to the damping. The area estimate has 204 um2
-(0.8 %). THD binds at ff as "Cual architecture" (Trim coverage) expects, with 0.12 % to spare: the ff tuned
-code runs the pairs at 0.69 of their tt current with the least degeneration. These margins are far smaller
-than the 10 % to which the tests hold the equations against simulation, so the transistor-level biquad can
-miss noise or Q at ss, and the area estimate is itself a coarse one (see What the first cut leaves out).
-No point of the grid does better: the one chosen is the only one of the 9360 that meets every row.
+Every row but the area is met, and two have almost nothing to spare. Noise at ss, where kT is 1.33 times
+its tt value and D is highest, has 0.02 nV/rtHz (0.03 %). Q at ss has 0.007 (0.2 %), because each node's
+output conductance, which rises with the ss tuned current, adds to the damping. THD binds at ff as
+"Cual architecture" (Trim coverage) expects, with 0.12 % to spare, because the ff tuned code runs the pairs
+at 0.69 of their tt current with the least degeneration. These margins are far smaller than the 10 % to
+which the tests hold the equations against simulation, so the transistor-level biquad can miss noise or Q
+at ss.
+
+The area estimate is 80,250 um2, 3.2 times the row's limit. It counts thirteen units, each the drawn
+``gm_ota`` (90.71 by 39.77 um, 3,607.5 um2) scaled by gate area, one drawn ``bias_trim`` (89.1 by 335.9 um,
+29,929 um2) and 3,420 um2 of MIM plate. The boxes are those of ``signoff run signoff/biquad.toml`` at commit
+04cfcdf, and a test builds both cells and holds the recorded boxes to the drawn ones. Until that commit the
+estimate scaled each unit from the 1,699 um2 of the landed cell of commit 61196aa and counted that cell once
+more for the bias and trim. It read 24,800 um2 and a met row, and the search chose its point by that figure.
+The block can meet the row only with the layout tiles of "Cual architecture" (Layout).
+
+With the drawn area, no point of either grid meets every row, and the search ranks the points by their
+worst row other than the area. Run again that way at commit 0e60091 (``cual.sizing.search`` of both grids on
+5 worker processes), it finds 11 points of the pair-bias grid that meet every row but the area, and the
+committed point is not the first of them. The best has 3.6 pF with node B scaled by 0.8, units 5, 2, 12
+and 12 and an overhead of 5/12. Its worst row is the ff trim's lowest f0, 2.9 % inside its limit, against
+the committed point's 0.03 % on noise at ss, and its area estimate is 117,900 um2. The eight best points all
+keep more than 0.1 %. The committed point stays, because both cells are drawn and signed off from it, and
+the area optimiser of the next release chooses the block's point afresh.
 
 The transconductor it asks for
 ------------------------------
@@ -162,7 +188,8 @@ The other arrangement
 
 The fixed degenerated pair with a translinear current-gain stage was searched over the same grid, and every
 one of its 10800 points could be sized. Its best point (D 1.5, gm/Id 21, 2.8 pF, units 3, 1, 5, 5, node B
-scaled by 0.9, overhead 5/12) misses four rows, and it is kept as the attempt in ``design.toml``.
+scaled by 0.9, overhead 5/12) misses four rows besides the area, and it is kept as the attempt in
+``design.toml``.
 
 ================  =========  ============  ===============  ===============  ===============
 row               unit       limit         tt               ss               ff
@@ -172,7 +199,7 @@ supply_current    uA         <= 400        342              433 (MISS)       296
 noise             nV/rtHz    <= 60         59.6             69.7 (MISS)      53.1
 thd               %          <= 1          0.907            0.579            1.17 (MISS)
 headroom          mV         >= 50                          118
-area (block)      um2        <= 25000      20090
+area (block)      um2        <= 25000      72820 (MISS)
 ================  =========  ============  ===============  ===============  ===============
 
 It does what it was meant to do for the trim. D stays at 1.50 at every tuned code and the leverage is 1, so
@@ -250,28 +277,31 @@ Attempts
 With D, gm/Id and the unit counts fixed, noise falls and supply current and area rise with the capacitor,
 because Gm = 2·ω0·C at the tuned code. The overhead moves only the supply current. The table gives
 ``cual.sizing.first_cut`` of each choice (D 1.3, gm/Id 21, units 2, 1, 5, 5, node B scaled by 0.9) at commit
-1e0adee.
+1e0adee, and its area at 5/12 at commit 0e60091.
 
 =========  ===========  =======  =====================  ======================  ========  ===========
 capacitor  noise at ss  Q at ss  supply at ss, 0.5 uA   supply at ss, 5/12 uA   THD ff    area um2
 =========  ===========  =======  =====================  ======================  ========  ===========
-2.8 pF     66.5         4.020    303                    280                     0.894 %   21710
-3.0 pF     64.1         4.015    324                    299                     0.891 %   22510
-3.2 pF     62.0         4.011    346                    319                     0.886 %   23910
-3.4 pF     59.98        4.007    367                    339                     0.884 %   24800
-3.6 pF     58.2         4.003    388                    359                     0.881 %   25750
-3.8 pF     56.5         4.000    410                    378                     0.879 %   26700
+2.8 pF     66.5         4.020    303                    280                     0.894 %   75030
+3.0 pF     64.1         4.015    324                    299                     0.891 %   76350
+3.2 pF     62.0         4.011    346                    319                     0.886 %   78780
+3.4 pF     59.98        4.007    367                    339                     0.884 %   80250
+3.6 pF     58.2         4.003    388                    359                     0.881 %   81840
+3.8 pF     56.5         4.000    410                    378                     0.879 %   83440
 =========  ===========  =======  =====================  ======================  ========  ===========
 
-Noise (nV/rtHz) falls below 60 only from 3.4 pF, and the area estimate passes 25000 um2 above it, so 3.4 pF
-is the only capacitor at which both are met. At the same capacitor a pair gm/Id of 20 gives 63.4 nV/rtHz and
+Noise (nV/rtHz) falls below 60 only from 3.4 pF, and every capacitor misses the area row about three times
+over. 3.4 pF was chosen when the area estimate read 24,800 um2 there and 25,750 um2 at 3.6 pF, so it
+seemed the only capacitor at which both rows are met. Ranked by the worst row other than the area, 3.6 pF
+comes ahead of it, with Q at ss 0.003 (0.08 %) inside its limit against the 0.02 nV/rtHz (0.03 %) of noise
+at 3.4 pF. At the same capacitor a pair gm/Id of 20 gives 63.4 nV/rtHz and
 19 gives 66.6, with Q at ss below 4, which is why the point sits at the top of the gm/Id range. The grid stops
 at 21 because the pairs' linear range shrinks with gm/Id and THD at ff rises with it (0.74, 0.81 and 0.88 %
 at 19, 20 and 21).
 
 Q sits near 4.1 rather than 5. At the chosen capacitor, the unit sets that centre it cost another row:
 (3, 1, 6, 6) gives Q of 4.80 at tt but THD of 1.61 % at ff, and (5, 2, 12, 12) gives 4.81 but THD of 1.22 %
-and an area of 37280 um2. A longer or cascoded load, which lowers the nodes' output conductance, would raise
+and an area of 117,800 um2. A longer or cascoded load, which lowers the nodes' output conductance, would raise
 Q without more units.
 
 The search itself went through three grids. The first stopped at 3 pF and gm/Id 20 with mirror units at
@@ -295,10 +325,13 @@ Of the pair-bias grid's 10800 points, 1440 could not be sized, for the following
 116   no trim level from 0.25 to 4 times the tt current tunes f0 to 10 MHz at ss
 ====  ===========================================================================================
 
-Of the 9360 points that could be sized, exactly one meets every row, the chosen point. The worst row of the
-others is the area for 6488 of them, THD at ff for 1037, supply current at ss for 949, noise at ss for 774,
-the headroom at ss for 93 and Q at ss for 19. The gain-stage grid sized all of its 10800 points, and none
-meets every row.
+With the area estimate of commit 1e0adee, exactly one of the 9360 points that could be sized met every
+row, the chosen point, and the area was the worst row of 6488 of the others. With the drawn area (the
+search at commit 0e60091 named above), none meets every row and 11 meet every row but the area. The worst
+row other than the area of the remaining 9349 is the supply current at ss for 4893 of them, noise at ss
+for 2341, THD at ff for 1870, Q at ss for 129 and the headroom at ss for 116. The gain-stage grid sized all
+of its 10800 points, none meets every row but the area, and its best point is the attempt given under The
+other arrangement, as before.
 
 What the first cut leaves out
 -----------------------------
@@ -307,14 +340,11 @@ The first cut is the equations' prediction, not a measurement of a biquad. Each 
 the issue that builds the part, and the biquad's rows stay on ``signoff/pending`` until its benches hold
 them.
 
-- The margins on noise and Q at ss and on the area are far smaller than the equations' tolerance against
-  simulation.
-- The area counts the MIM plates, the units scaled by gate area from the landed cell's 1699 um2 for
-  213.5 um2 of gate, and one landed cell for the bias and trim. The rebuilt cell, laid out on its own with
-  its loads and common-mode loop, is 3608 um2 for 244 um2 of gate (``signoff run signoff/biquad.toml`` at
-  commit 1e0adee), where the same rule gives 1943 um2, so the rule reads a unit laid out alone at about half
-  its size. In the biquad the units of one node share its
-  loads and loop, which is not yet drawn.
+- The margins on noise and Q at ss are far smaller than the equations' tolerance against simulation.
+- The area counts every unit as a ``gm_ota`` laid out alone with its own loads and common-mode loop, and
+  the bias and trim as the ``bias_trim`` that the row placer draws. In the biquad the units of one node
+  share its loads and loop, and the tiles are to be placed densely, so the estimate is that of the present
+  generator and not of the block the tiles will draw.
 - Each node's common-mode loop is sized with the node. The first cut carries the CMFB pair's first width
   only, and leaves the CMFB devices out of the unit's headroom.
 - THD comes from the first-order theory of the pairs' cubic term. It over-predicts HD3 at larger signals
