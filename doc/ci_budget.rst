@@ -4,15 +4,16 @@ CI budget
 CI must end within 60 minutes on a 2-core machine, with at least 10 minutes of that unspent ("Cual
 architecture", section CI). The first number the plan asks for is one tt_mm trim run of the biquad. The
 biquad has no layout yet, so it is the run on its schematic: 11.8 s on two cores, sample 1 of the
-``f0_mc`` and ``q_mc`` rows in the two-core run below (16 AC sweeps and one operating point). The
+``f0_mc`` and ``q_mc`` rows in the two-core run at commit d2033b3 (16 AC sweeps and one operating point). The
 tuned-code search of the noise bench took 9.5 s with its ``.noise``, and the THD bench 23.6 s with its
 transient. Sign-off runs the trim bench 46 times (40 samples, three corners, and three more at 1.8 V for
 the supply row), so the trim searches are about 9 of the 15 minutes of CPU that the spec stage takes.
 
 The table holds the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME. The
-first column is this machine with its 8 cores at commit 31fd05e. The second is the run at commit d2033b3,
-which changes only the design review table, held to two of the cores with ``taskset -c 0,1``. That stands
-in for a 2-core machine but shares its memory and disk with the other six.
+first column is this machine with its 8 cores at commit cc2cbbf. The second is the run at commit d8f2640,
+which changes only a sentence of the spiral study, held to two of the cores with ``taskset -c 0,1``. That
+stands in for a 2-core machine but shares its memory and disk with the other six. The sign-off checks are
+the seconds that the report gives each of them.
 
 .. list-table::
    :header-rows: 1
@@ -23,36 +24,41 @@ in for a 2-core machine but shares its memory and disk with the other six.
      - 2 cores (taskset)
    * - install (venv and pip)
      - 5 min
-     - 20 s
-     - 20 s
+     - 26 s
+     - 25 s
    * - build (views, rows, tables, Magic layout of both cells, the biquad's schematic)
      - 3 min
-     - 3 s
-     - 7 s
+     - 8 s
+     - 8 s
    * - pytest
      - 10 min
-     - 49 s
-     - 50 s
+     - 99 s
+     - 237 s
    * - sign-off: DRC, LVS, PEX
      - 10 min
-     - 16 s
-     - 26 s
+     - 19 s
+     - 27 s
    * - sign-off: spec at 3 corners and 40 tt_mm samples
      - 15 min
-     - 159 s
-     - 418 s
+     - 184 s
+     - 668 s
    * - sign-off: faults (three, ``cm_first_cut``, ``cmfb_narrow`` and ``no_startup``)
      - 7 min
-     - 53 s
-     - 76 s
+     - 60 s
+     - 102 s
    * - whole run
      - 50 min
-     - 284 s
-     - 571 s
+     - 377 s
+     - 1041 s
 
 These are the times of the gm cell's and the bias cell's benches, the biquad's trim, noise and THD benches
-on its schematic, both cells' layouts and every test. The extracted biquad will be slower: its netlist
-carries the wiring capacitance, and its layout adds DRC, LVS and PEX of the whole block.
+on its schematic, both cells' layouts and every test. The pytest stage now also runs the biquad's trim,
+noise and THD benches on its schematic at tt, ss and ff once a session, nine ngspice runs started together
+up to the count that ``os.cpu_count()`` gives, which is 8 under ``taskset`` too. At commit d2033b3, before
+those runs were added, it took 50 s on two cores. The spec stage took 668 s on two cores against 418 s at
+that commit, and 184 s on eight cores against 159 s at commit 31fd05e. We have not traced where the time
+went. The extracted biquad will be slower: its netlist carries the wiring capacitance, and its layout adds
+DRC, LVS and PEX of the whole block.
 
 The biquad's first cut, ``cual size targets/bpf_10mhz.toml --first-cut``, is not a CI stage. Its search of
 two grids of 10800 points took 25 min 22 s on 7 worker processes of this machine at commit 1e0adee, which we
