@@ -67,40 +67,30 @@ def test_recorded_choice_reads_the_small_design(folder):
         "gain stage", 1.7, 16.0, 3e-12, Units(gm_in=4, gm_q=2, gm_1=11, gm_fb=10), node_b=0.8, overhead=0.5)
 
 
-@pytest.mark.parametrize("name, wording", [
-    ("absent.toml", "FileNotFoundError"),
-    ("design_garbled.toml", "TOMLDecodeError"),
-    ("design_no_units.toml", "KeyError: 'units'"),
-    ("design_half_unit.toml", "units.gm_in = 2.5 is not a positive whole number"),
-    ("design_misspelt_arrangement.toml", "arrangement = 'gain-stage' is not one of"),
-    ("design_negative_c.toml", "choice.c_float = -3e-12 is not a positive number"),
-    ("design_quarter_overhead.toml", "choice.overhead = 0.25 is not one of 0.5, 0.4166666666666667"),
-])
-def test_recorded_choice_refuses_a_bad_design(folder, name, wording):
-    path = folder / name
-    with pytest.raises(SizingError) as error:
-        sizing.recorded_choice(path)
-    message = str(error.value)
-    assert message.startswith(f"{path}: not a design point written by cual size")
-    assert wording in message
-
-
 def test_recorded_attempt_reads_the_attempt_table(folder):
     assert sizing.recorded_attempt(folder / "design_attempt.toml") == Choice(
         "pair bias", 1.3, 21.0, 3.4e-12, Units(gm_in=2, gm_q=1, gm_1=5, gm_fb=5), node_b=0.9, overhead=5 / 12)
 
 
-@pytest.mark.parametrize("name, wording", [
-    ("absent.toml", "FileNotFoundError"),
-    ("design_garbled.toml", "TOMLDecodeError"),
-    ("design_small.toml", "KeyError: 'attempt'"),
-    ("design_attempt_three_units.toml", "3 unit counts, not 4"),
-    ("design_attempt_misspelt.toml", "attempt.arrangement = 'pair-bias' is not one of"),
+@pytest.mark.parametrize("reader, name, wording", [
+    (sizing.recorded_choice, "absent.toml", "FileNotFoundError"),
+    (sizing.recorded_choice, "design_garbled.toml", "TOMLDecodeError"),
+    (sizing.recorded_choice, "design_no_units.toml", "KeyError: 'units'"),
+    (sizing.recorded_choice, "design_half_unit.toml", "units.gm_in = 2.5 is not a positive whole number"),
+    (sizing.recorded_choice, "design_misspelt_arrangement.toml", "arrangement = 'gain-stage' is not one of"),
+    (sizing.recorded_choice, "design_negative_c.toml", "choice.c_float = -3e-12 is not a positive number"),
+    (sizing.recorded_choice, "design_quarter_overhead.toml",
+     "choice.overhead = 0.25 is not one of 0.5, 0.4166666666666667"),
+    (sizing.recorded_attempt, "absent.toml", "FileNotFoundError"),
+    (sizing.recorded_attempt, "design_garbled.toml", "TOMLDecodeError"),
+    (sizing.recorded_attempt, "design_small.toml", "KeyError: 'attempt'"),
+    (sizing.recorded_attempt, "design_attempt_three_units.toml", "3 unit counts, not 4"),
+    (sizing.recorded_attempt, "design_attempt_misspelt.toml", "attempt.arrangement = 'pair-bias' is not one of"),
 ])
-def test_recorded_attempt_refuses_a_bad_design(folder, name, wording):
+def test_recorded_point_refuses_a_bad_design(folder, reader, name, wording):
     path = folder / name
     with pytest.raises(SizingError) as error:
-        sizing.recorded_attempt(path)
+        reader(path)
     message = str(error.value)
     assert message.startswith(f"{path}: not a design point written by cual size")
     assert wording in message
