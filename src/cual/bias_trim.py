@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import gm_ota
-from .cell import spec_lines
+from .cell import TOLERANCE, spec_lines, widen
 from .gmid import CORE, PAIR, Resistor, Table
 
 PROJECT = Path(__file__).resolve().parents[2]
@@ -552,7 +552,6 @@ def build_gds(design: Design, out_dir: Path, library: Path = gm_ota.LIBRARY) -> 
 
 # Sign-off rows
 
-TOLERANCE = 0.15
 ROWS = PROJECT / "signoff" / "bias_trim.rows.toml"
 CORNERS = ("tt", "ss", "ff")
 # the specification's largest f0 step over the first cut's designed one, as a power of a current step
@@ -590,11 +589,12 @@ def predict(design: Design, corner: str, table: Table | None = None, resistor: R
 
 
 def _band(value, where: str, scale: float = 1.0) -> tuple[float, float]:
-    """One corner's prediction widened by the tolerance of its magnitude, in the row's unit."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DesignError(f"{where}: the prediction is {value!r}, not a finite number")
-    margin = abs(value) * TOLERANCE
-    return (value - margin) * scale, (value + margin) * scale
+    """One corner's prediction widened as the gm cell's rows are, in the row's unit."""
+    try:
+        low, high = widen(value, "both", where)
+    except ValueError as error:
+        raise DesignError(str(error)) from None
+    return low * scale, high * scale
 
 
 def _in_order(predictions: list[Prediction]) -> list[Prediction]:
