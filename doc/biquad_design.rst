@@ -301,8 +301,8 @@ at 19, 20 and 21).
 
 Q sits near 4.1 rather than 5. At the chosen capacitor, the unit sets that centre it cost another row:
 (3, 1, 6, 6) gives Q of 4.80 at tt but THD of 1.61 % at ff, and (5, 2, 12, 12) gives 4.81 but THD of 1.22 %
-and an area of 117,800 um2. A longer or cascoded load, which lowers the nodes' output conductance, would raise
-Q without more units.
+and an area of 117,800 um2 (the estimate of commit 0e60091). A longer or cascoded load, which lowers the
+nodes' output conductance, would raise Q without more units.
 
 The search itself went through three grids. The first stopped at 3 pF and gm/Id 20 with mirror units at
 L 1, and its best point missed noise at ss by 5.5 nV/rtHz. Widening it to 4.2 pF and a quarter overhead
