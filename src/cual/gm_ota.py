@@ -2,13 +2,13 @@
 
 from __future__ import annotations
 
-import os
-import subprocess
 import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
+
+from cual.layout import magic
 
 PROJECT = Path(__file__).resolve().parents[2]
 BLOCK = PROJECT / "blocks" / "gm_ota"
@@ -132,39 +132,16 @@ def schematic(design: Design) -> str:
 
 # Layout
 
-class LayoutError(RuntimeError):
-    """The schematic has no layout rule, or Magic did not write the GDS file."""
-
-
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
-RESISTOR = "sky130_fd_pr__res_high_po_0p35"
+NFET, PFET, RESISTOR = magic.NFET, magic.PFET, magic.RESISTOR
 MIN_FINGERED_L = 0.26
-
-# Magic procedures that every cell's script sources, found through this variable
-LIBRARY = Path(__file__).resolve().parent / "magic" / "layout.tcl"
-LIBRARY_VARIABLE = "CUAL_MAGIC_LIBRARY"
+LIBRARY = magic.ROWS_LIBRARY
+LIBRARY_VARIABLE = magic.LIBRARY_VARIABLE
+LayoutError = magic.LayoutError
+netlist_devices = magic.netlist_devices
 
 
 def _schematic_devices(design: Design) -> tuple[list[str], list[tuple[str, str, list[str], dict]]]:
     return netlist_devices(schematic(design))
-
-
-def netlist_devices(text: str) -> tuple[list[str], list[tuple[str, str, list[str], dict]]]:
-    """The subcircuit's ports and its devices as (name, model, nodes, parameters)."""
-    ports: list[str] = []
-    devices = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            ports = fields[2:]
-        elif fields[0][0] in "Xx":
-            nodes = [field for field in fields[1:] if "=" not in field]
-            parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-            devices.append((fields[0], nodes.pop(), nodes, parameters))
-    return ports, devices
 
 
 def _tcl_list(*items) -> str:
@@ -245,31 +222,4 @@ def build_gds(design: Design, out_dir: Path, library: Path = LIBRARY) -> Path:
 
 
 def magic_gds(cell: str, script_text: str, out_dir: Path, library: Path = LIBRARY) -> Path:
-    """Run one generated layout script in Magic and return the GDS it wrote."""
-    out_dir = Path(out_dir).resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    script = out_dir / f"{cell}.tcl"
-    script.write_text(script_text)
-    gds = out_dir / f"{cell}.gds"
-    log = out_dir / f"{cell}.magic.log"
-    gds.unlink(missing_ok=True)
-
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not rcfile.is_file():
-        raise LayoutError(f"Magic start-up file {rcfile} is missing; is PDK_ROOT set?")
-
-    # Magic reads its console once the script ends, so it gets an empty one and stops.
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name]
-    environment = {**os.environ, LIBRARY_VARIABLE: str(Path(library).resolve())}
-    try:
-        result = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError as error:
-        raise LayoutError("magic is not on PATH") from error
-    log.write_text(result.stdout)
-
-    if result.returncode != 0 or not gds.is_file():
-        last_lines = "\n".join(result.stdout.splitlines()[-20:])
-        reason = f"exit status {result.returncode}" if result.returncode else "no GDS written"
-        raise LayoutError(f"Magic failed on {script} ({reason}), log in {log}:\n{last_lines}")
-    return gds
+    return magic.magic_gds(cell, script_text, out_dir, library)
