@@ -546,7 +546,7 @@ def layout(design: Design) -> str:
     return gm_ota.layout_script(CELL, HEADER, layout_rows(design))
 
 
-def build_gds(design: Design, out_dir: Path, library: Path = gm_ota.LIBRARY) -> Path:
+def build_gds(design: Design, out_dir: Path, library: Path = gm_ota.ROWS_LIBRARY) -> Path:
     return gm_ota.magic_gds(CELL, layout(design), out_dir, library)
 
 

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import bias_trim, biquad, cell, coils, gm_ota, gmid, ngspice, sizing, spirals, target
+from .layout import tiles
 
 CORNERS = ["tt", "ss", "ff"]
 CHECK_BENCHES = ["trim", "noise", "thd"]
@@ -113,6 +114,8 @@ def command_build(arguments) -> int:
     gds = bias_trim.build_gds(bias, cell.BUILD / "gds")
     print(f"wrote {gds}")
     for path in biquad.write_views(cell.BUILD / biquad.CELL):
+        print(f"wrote {path}")
+    for path in tiles.write_tiles(biquad.schematic(), cell.BUILD / biquad.CELL, cell.BUILD / "gds"):
         print(f"wrote {path}")
     for path in gmid.generate_all(cell.BUILD / "data"):
         print(f"wrote {path}")

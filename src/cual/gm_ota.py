@@ -8,7 +8,7 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from cual.layout import magic
+from cual.layout import magic, tiles
 
 PROJECT = Path(__file__).resolve().parents[2]
 BLOCK = PROJECT / "blocks" / "gm_ota"
@@ -134,83 +134,22 @@ def schematic(design: Design) -> str:
 
 NFET, PFET, RESISTOR = magic.NFET, magic.PFET, magic.RESISTOR
 MIN_FINGERED_L = 0.26
-LIBRARY = magic.ROWS_LIBRARY
+# gm_ota is drawn from the block's tiles; bias_trim still uses the row placer.
+LIBRARY = magic.TILES_LIBRARY
+ROWS_LIBRARY = magic.ROWS_LIBRARY
 LIBRARY_VARIABLE = magic.LIBRARY_VARIABLE
 LayoutError = magic.LayoutError
 netlist_devices = magic.netlist_devices
-
-
-def _schematic_devices(design: Design) -> tuple[list[str], list[tuple[str, str, list[str], dict]]]:
-    return netlist_devices(schematic(design))
 
 
 def _tcl_list(*items) -> str:
     return "{" + " ".join(str(item) for item in items) + "}"
 
 
-def _layout_rows(design: Design) -> dict:
-    """Sort the schematic's devices into the rows that the layout script places."""
-    ports, devices = _schematic_devices(design)
-    ground, supply = "VSS", "VDD"
-    tail, resistors, inp, inn, middle, loads = [], [], [], [], [], []
-
-    for name, model, nodes, parameters in devices:
-        if model == RESISTOR:
-            left, right, body = nodes
-            if body != ground:
-                raise LayoutError(f"{name}: resistor body on {body}, the layout puts it on {ground}")
-            resistors.append((name, "resistor", parameters["l"], left, right))
-            continue
-        if model not in (NFET, PFET):
-            raise LayoutError(f"{name}: no layout rule for {model}")
-
-        drain, gate, source, body = nodes
-        well_net = ground if model == NFET else supply
-        if body != well_net:
-            raise LayoutError(f"{name}: body on {body}, the layout puts it on {well_net}")
-        nf = int(parameters.get("nf", 1))
-        if nf > 1 and float(parameters["l"]) < MIN_FINGERED_L:
-            # The generator then alternates gate contacts top and bottom, where the source
-            # and drain stubs run.
-            raise LayoutError(f"{name}: l = {parameters['l']} with nf = {nf}, fingered devices "
-                              f"need l >= {MIN_FINGERED_L} um")
-        entry = (name, "nfet" if model == NFET else "pfet", fmt(float(parameters["w"]) / nf),
-                 parameters["l"], nf, source, drain, gate)
-        if model == PFET:
-            loads.append(entry)
-        elif gate == "INP":
-            inp.append(entry)
-        elif gate == "INN":
-            inn.append(entry)
-        elif gate == "IB":
-            tail.append(entry)
-        else:
-            middle.append(entry)
-
-    # ABBA in groups of four, a dummy at each end
-    if not inp or len(inp) != len(inn) or len(inp) % 2:
-        raise LayoutError(f"input pair has {len(inp)} INP and {len(inn)} INN devices, "
-                          "an equal and even number is needed")
-    pair = []
-    for group in range(0, len(inp), 2):
-        pair += [inp[group], inn[group], inn[group + 1], inp[group + 1]]
-    dummy = inp[0][1:4] + (1, ground, ground, ground)
-    pair = [("XDUMMYL",) + dummy] + pair + [("XDUMMYR",) + dummy]
-
-    # The degeneration sits at the end of the short middle row, clear of the pair's dummies.
-    rows = [("tail", "psub", tail), ("pair", "psub", pair), ("cmfb", "psub", middle + resistors),
-            ("load", "nwell", loads)]
-    return {
-        "rows": [{"name": row, "well": well, "devices": [_tcl_list(*entry) for entry in entries]}
-                 for row, well, entries in rows if entries],
-        "ports": _tcl_list(*ports),
-        "ground": ground,
-        "supply": supply,
-    }
-
-
 def layout(design: Design) -> str:
-    return layout_script("gm_ota", HEADER, _layout_rows(design))
+    """gm_ota's Magic script: one gm_core tile and one unit's loads, as the block draws them."""
+    _, devices = netlist_devices(schematic(design))
+    return tiles.gm_ota(devices, HEADER).script
 
 
 def layout_script(cell: str, header: str, rows: dict) -> str:
@@ -221,5 +160,5 @@ def build_gds(design: Design, out_dir: Path, library: Path = LIBRARY) -> Path:
     return magic_gds("gm_ota", layout(design), out_dir, library)
 
 
-def magic_gds(cell: str, script_text: str, out_dir: Path, library: Path = LIBRARY) -> Path:
+def magic_gds(cell: str, script_text: str, out_dir: Path, library: Path = ROWS_LIBRARY) -> Path:
     return magic.magic_gds(cell, script_text, out_dir, library)
