@@ -224,44 +224,37 @@ def interleave(groups: list[list[Finger]], unit: int = 2) -> list[Finger]:
     return out
 
 
-def even(fingers: list[Finger]) -> bool:
-    counts: dict[str, int] = {}
-    for finger in fingers:
-        counts[finger.device] = counts.get(finger.device, 0) + 1
-    return all(count % 2 == 0 for count in counts.values())
-
-
-def halves(fingers: list[Finger]) -> list[Finger]:
-    """Half of each device's fingers, for the first half of a 180-degree symmetric array."""
+def halves(fingers: list[Finger]) -> tuple[dict[str, list[Finger]], list[Finger]]:
+    """Half of each device's fingers, by device, for the first half of a 180-degree symmetric
+    array, and the odd finger that each device of odd count leaves for the middle row."""
     by_device: dict[str, list[Finger]] = {}
     for finger in fingers:
         by_device.setdefault(finger.device, []).append(finger)
-    out = []
+    half, middle = {}, []
     for device, items in by_device.items():
+        half[device] = items[:len(items) // 2]
         if len(items) % 2:
-            raise magic.LayoutError(f"{device}: {len(items)} fingers cannot be split over a symmetric array")
-        out += items[:len(items) // 2]
-    return out
+            middle.append(items[-1])
+    return half, middle
 
 
-MIN_W = 420   # the narrowest finger the kit's nfet_01v8 and pfet_01v8 models take
-
-
-def split(device: str, left: str, gate: str, right: str, w_total: float, l: float, nf: int,
-          even: bool = True) -> list[Finger]:
-    """A schematic device as fingers; an odd count is doubled at half width where even is asked
-    and the half is no narrower than the models allow."""
-    count = nf * 2 if even and nf % 2 and nm(w_total / nf / 2) >= MIN_W else nf
-    w = nm(w_total / count)
-    return [Finger(left, gate, right, nm(l), w, device) for _ in range(count)]
+def split(device: str, left: str, gate: str, right: str, w_total: float, l: float, nf: int) -> list[Finger]:
+    """A schematic device as its fingers. Fingers keep the schematic's width: the kit's models are
+    binned by width, so a mirror drawn at other widths would change its ratio."""
+    w = nm(w_total / nf)
+    return [Finger(left, gate, right, nm(l), w, device) for _ in range(nf)]
 
 
 # Arrays: rows stacked with 180-degree symmetry
 
 @dataclass
 class Array:
-    rows: list[Row]
+    groups: list[list[Row]]      # rows placed together: a double shares its gate bar
     bar: bool
+
+    @property
+    def rows(self) -> list[Row]:
+        return [row for group in self.groups for row in group]
 
     def width(self) -> int:
         return max(row.width() for row in self.rows)
@@ -280,31 +273,59 @@ def with_dummies(row: list[Strip]) -> list[Strip]:
     return row
 
 
-def symmetric_array(first_half: list[Finger], kind: str, limit: int, bar: bool,
-                    dummies: bool = False, symmetric: bool = True) -> Array:
-    """Rows of the first half, then the same rows turned by 180 degrees, so that every device's
-    centroid falls on the array's centre. Rows of gate contacts keep one set of gate tracks, so
-    that every row has the same height. Without symmetry the rows hold every finger once."""
-    spare = 2 * (COLUMN + first_half[0].l) if dummies else 0
-    per_row = per_row_for(first_half, limit - spare)
-    lower = [strips(chunk) for chunk in fold(first_half, per_row)]
+def symmetric_array(first_half: list[Finger], middle: list[Finger], kind: str, limit: int, bar: bool,
+                    dummies: bool = False) -> Array:
+    """Rows of the first half, a middle row of the odd fingers, then the first half's rows turned
+    by 180 degrees, so that each device with an even count has its centroid on the array's
+    centre. Rows of gate contacts keep one set of gate tracks, so every row has the same height."""
+    sample = (first_half or middle)[0]
+    spare = 2 * (COLUMN + sample.l) if dummies else 0
+    lower = []
+    if first_half:
+        per_row = per_row_for(first_half, limit - spare)
+        lower = [strips(chunk) for chunk in fold(first_half, per_row)]
+    # the odd fingers in one middle row, or folded where they do not fit
+    centre = [strips(chunk) for chunk in fold(middle, per_row_for(middle, limit - spare))] if middle else []
     if dummies:
         lower = [with_dummies(row) for row in lower]
-    upper = [[strip.mirrored() for strip in row[::-1]] for row in lower[::-1]] if symmetric else []
-    w = first_half[0].w
-    rows = []
-    for index, row in enumerate(lower + upper):
-        up = index % 2 == 0 if bar else True
-        rows.append(Row(row, w, kind, up, bar=bar))
-    if not bar:
+        centre = [with_dummies(row) for row in centre]
+    for row in lower + centre:
+        if row_width(row) > limit:
+            raise magic.LayoutError(f"a row of {sum(len(s.fingers) for s in row)} fingers is wider than {limit} nm")
+    upper = [[strip.mirrored() for strip in row[::-1]] for row in lower[::-1]]
+
+    def rows_of(items: list[list[Strip]]) -> list[Row]:
+        return [Row(row, sample.w, kind, True, bar=bar) for row in items]
+
+    lower_rows, centre_rows, upper_rows = rows_of(lower), rows_of(centre), rows_of(upper)
+    if bar:
+        groups = [lower_rows[i:i + 2] for i in range(0, len(lower_rows), 2)]
+        groups += [[row] for row in centre_rows]
+        groups += _mirror_groups(upper_rows, len(lower_rows))
+    else:
+        groups = [[row] for row in lower_rows + centre_rows + upper_rows]
         order: list[str] = []
-        for row in rows:
-            for net in row.gate_nets:
+        for group in groups:
+            for net in group[0].gate_nets:
                 if net not in order:
                     order.append(net)
-        for row in rows:
-            row.gate_order = order
-    return Array(rows, bar)
+        for group in groups:
+            group[0].gate_order = order
+    return Array(groups, bar)
+
+
+def _mirror_groups(rows: list[Row], count: int) -> list[list[Row]]:
+    """The upper half's rows grouped as the lower half's, turned over: a lower single row at the
+    end becomes the upper half's first."""
+    groups = []
+    index = 0
+    if count % 2:
+        groups.append(rows[:1])
+        index = 1
+    while index < len(rows):
+        groups.append(rows[index:index + 2])
+        index += 2
+    return groups
 
 
 # Tiles
@@ -435,15 +456,11 @@ class Builder:
         self.cursor = upper.y + upper.w + upper.far_extent()
 
     def add_array(self, array: Array) -> None:
-        rows = array.rows
-        index = 0
-        while index < len(rows):
-            if array.bar and index + 1 < len(rows):
-                self.add_double(rows[index], rows[index + 1])
-                index += 2
+        for group in array.groups:
+            if len(group) == 2:
+                self.add_double(*group)
             else:
-                self.add_single(rows[index])
-                index += 1
+                self.add_single(group[0])
 
     def add_resistor(self, resistor: Resistor, x: int, row: Row) -> None:
         """The resistor beside a row, on the row's diffusion centre line."""
@@ -636,11 +653,11 @@ class Builder:
 Device = tuple[str, str, list[str], dict]
 
 
-def _fingers(device: Device, even: bool = True) -> list[Finger]:
+def _fingers(device: Device) -> list[Finger]:
     name, model, nodes, parameters = device
     drain, gate, source, _ = nodes
     nf = int(parameters.get("nf", 1))
-    return split(name, source, gate, drain, float(parameters["w"]), float(parameters["l"]), nf, even)
+    return split(name, source, gate, drain, float(parameters["w"]), float(parameters["l"]), nf)
 
 
 def _kind(device: Device) -> str:
@@ -676,8 +693,8 @@ def _bodies(devices: list[Device], tile: str) -> None:
 def pair_row(inp: list[Device], inn: list[Device]) -> Row:
     """ABBA in groups of four, with a dummy at each end that shares the end finger's source and has
     its gate on that source too, so that every terminal of the dummy is one net."""
-    a = [finger for device in inp for finger in _fingers(device, even=False)]
-    b = [finger for device in inn for finger in _fingers(device, even=False)]
+    a = [finger for device in inp for finger in _fingers(device)]
+    b = [finger for device in inn for finger in _fingers(device)]
     if not a or len(a) != len(b) or len(a) % 2:
         raise magic.LayoutError(f"the input pair has {len(a)} INP and {len(b)} INN fingers, "
                                 "an equal and even number is needed")
@@ -704,6 +721,17 @@ def cmfb_sequence(devices: dict[str, list[Finger]]) -> list[Finger]:
     return out
 
 
+def cmfb_middle(fingers: list[Finger]) -> list[Finger]:
+    """The odd fingers of the four CMFB devices as MC2 MC1 MC3 MC4: CMD, CA, VDD, CB, CMD, all
+    shared, with MC1 and MC3 (the sensing gates) either side of the row's centre."""
+    by_device = {finger.device: finger for finger in fingers}
+    if not by_device:
+        return []
+    if sorted(by_device) != ["XMC1", "XMC2", "XMC3", "XMC4"]:
+        raise magic.LayoutError(f"the common-mode pairs' odd fingers are {sorted(by_device)}, all four or none")
+    return [by_device[name] for name in ("XMC2", "XMC1", "XMC3", "XMC4")]
+
+
 def gm_core(devices: list[Device], header: str, outer_width: int | None = None, labels: bool = True) -> Tile:
     named = _by_name(devices)
     _bodies(devices, "gm_core")
@@ -717,7 +745,7 @@ def gm_core(devices: list[Device], header: str, outer_width: int | None = None, 
 
     pair = pair_row(inp, inn)
     tails = _fingers(tail_a) + _fingers(tail_b)
-    diode_row = Row(strips(_fingers(diode, even=False)), nm(float(diode[3]["w"])), "n", True, bar=True)
+    diode_row = Row(strips(_fingers(diode)), nm(float(diode[3]["w"])), "n", True, bar=True)
     resistor = Resistor(nm(float(resistor_device[3]["l"])), resistor_device[2][0], resistor_device[2][1])
 
     content = max(pair.width(), diode_row.width() + RES_GAP + resistor.length() + RES_EDGE)
@@ -726,8 +754,9 @@ def gm_core(devices: list[Device], header: str, outer_width: int | None = None, 
                       ["INP", "INN", "OUTP", "OUTN", "IB"])
     if builder.content_width < content:
         raise magic.LayoutError(f"gm_core: {width} nm is narrower than its pair row")
-    first_half = interleave([halves(tails)[:len(tails) // 4], halves(tails)[len(tails) // 4:]])
-    builder.add_array(symmetric_array(first_half, "n", builder.content_width, bar=True))
+    half, middle = halves(tails)
+    builder.add_array(symmetric_array(interleave(list(half.values())), middle, "n", builder.content_width,
+                                      bar=True))
     # the diode, and the resistor beside it on the same centre line
     left = builder.left + snap((builder.content_width - content) / 2) if content > pair.width() else builder.left
     builder.add_single(diode_row, x=left)
@@ -764,24 +793,18 @@ def node(name: str, devices: list[Device], header: str, outer_width: int,
         for finger in fingers:
             widths.setdefault((finger.w, finger.l), []).append(finger)
         for key in sorted(widths, reverse=True):
-            group = widths[key]
-            symmetric = even(group)
-            by_device: dict[str, list[Finger]] = {}
-            for finger in halves(group) if symmetric else group:
-                by_device.setdefault(finger.device, []).append(finger)
-            builder.add_array(symmetric_array(interleave(list(by_device.values())), kind,
-                                              builder.content_width, bar=True, symmetric=symmetric))
+            half, middle = halves(widths[key])
+            builder.add_array(symmetric_array(interleave(list(half.values())), middle, kind,
+                                              builder.content_width, bar=True))
 
     if tails:
         arrays(tails, "n")
     if cmfb:
         if len({(f.w, f.l) for fingers in cmfb.values() for f in fingers}) != 1:
             raise magic.LayoutError(f"{name}: the common-mode pairs' fingers differ in size")
-        symmetric = even([f for fingers in cmfb.values() for f in fingers])
-        half_cmfb = {device: fingers[:len(fingers) // 2] if symmetric else fingers
-                     for device, fingers in cmfb.items()}
-        builder.add_array(symmetric_array(cmfb_sequence(half_cmfb), "n", builder.content_width, bar=False,
-                                          dummies=True, symmetric=symmetric))
+        half, middle = halves([f for fingers in cmfb.values() for f in fingers])
+        builder.add_array(symmetric_array(cmfb_sequence(half), cmfb_middle(middle), "n", builder.content_width,
+                                          bar=False, dummies=True))
     builder.begin_well()
     for gate in pfets:
         arrays(pfets[gate], "p")
