@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CUAL := $(VENV)/bin/cual
 
-.PHONY: run build test tables pytest signoff check clean
+.PHONY: run build rules test tables pytest signoff check clean
 
 # Each stage prints its wall time for doc/ci_budget.rst.
 STAGE = start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
@@ -15,9 +15,16 @@ run: $(VENV)/installed
 build: $(VENV)/installed
 	@$(STAGE) $(CUAL) build
 
-test: build pytest signoff
+test: build rules pytest signoff
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
+
+# the project's layout rule deck on every built tile and on gm_ota: each input pair (and each node's
+# common-mode sensing pair) common-centroid, a dummy at each end of its rows, a closed substrate ring
+rules: build
+	@$(STAGE) for cell in gm_core:INP,INN gm_ota:INP,INN node_a:OUTP,OUTN node_b:OUTP,OUTN; do \
+		$(PYTHON) -m cual.layout.deck build/gds/$${cell%%:*}.gds --cell $${cell%%:*} --pair $${cell#*:} || exit 1; \
+	done
 
 pytest: $(VENV)/installed
 	@$(STAGE) $(PYTHON) -m pytest -q

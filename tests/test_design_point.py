@@ -8,6 +8,7 @@ import pytest
 
 from comparison import relative_error
 from cual import bias_trim, gm_ota, sizing, target
+from cual.layout import tiles
 
 DESIGN = sizing.BLOCK / "design.toml"
 SCHEMATIC = sizing.BLOCK / "biquad.spice"
@@ -40,7 +41,7 @@ def test_committed_design_meets_every_row_but_the_area(found):
     assert [row.name + " " + row.corner for row in found.rows if not row.met and row.name != "area"] == []
 
 
-@pytest.mark.xfail(strict=True, reason="the cells drawn by the row placer; the tiles are not drawn yet")
+@pytest.mark.xfail(strict=True, reason="bias_trim is still the row placer's (29,929 um2); its redraw is a later issue")
 def test_committed_design_meets_the_area_row(found):
     area = next(row for row in found.rows if row.name == "area")
     assert area.met
@@ -119,8 +120,9 @@ def instances(text: str, subcircuit: str) -> list[dict]:
 def drawn(tmp_path_factory):
     """Width and height of each cell's built GDS, um."""
     folder = tmp_path_factory.mktemp("gds")
-    paths = {"gm_ota": gm_ota.build_gds(gm_ota.load(), folder),
-             "bias_trim": bias_trim.build_gds(bias_trim.load(), folder)}
+    paths = {"bias_trim": bias_trim.build_gds(bias_trim.load(), folder)}
+    paths.update({path.stem: path for path in tiles.write_tiles(SCHEMATIC.read_text(), folder, folder)
+                  if path.suffix == ".gds"})
     boxes = {}
     for name, path in paths.items():
         layout = db.Layout()
@@ -130,19 +132,21 @@ def drawn(tmp_path_factory):
     return boxes
 
 
-@pytest.mark.parametrize("name, recorded", [("gm_ota", sizing.GM_OTA_BOX), ("bias_trim", sizing.BIAS_TRIM_BOX)])
+@pytest.mark.parametrize("name, recorded", [("gm_core", sizing.GM_CORE_BOX), ("node_a", sizing.NODE_A_BOX),
+                                            ("node_b", sizing.NODE_B_BOX), ("bias_trim", sizing.BIAS_TRIM_BOX)])
 def test_recorded_boxes_are_the_drawn_ones(drawn, name, recorded):
     assert drawn[name] == pytest.approx(recorded, abs=0.001)
 
 
 def test_area_against_the_schematic_and_the_drawn_cells(found, drawn):
-    # the schematic's units and plates, each unit a drawn gm_ota and one drawn bias_trim
+    # the schematic's units and plates, each unit a drawn gm_core, the two drawn node tiles and one drawn bias_trim
     text = SCHEMATIC.read_text()
     units = len(instances(text, "gm_core"))
     plates = sum(float(plate["w"]) * float(plate["l"]) for plate in instances(text, "sky130_fd_pr__cap_mim_m3_1"))
     assert units == 13
     assert plates == pytest.approx(4 * 19.41 ** 2 + 4 * 21.58 ** 2)
-    count = plates + units * math.prod(drawn["gm_ota"]) + math.prod(drawn["bias_trim"])
+    count = (plates + units * math.prod(drawn["gm_core"]) + math.prod(drawn["node_a"]) + math.prod(drawn["node_b"])
+             + math.prod(drawn["bias_trim"]))
     assert relative_error(found.area, count) < 0.02
 
 

@@ -40,14 +40,16 @@ def test_script_sources_the_library_and_defines_no_procedures(design):
     assert str(gm_ota.LIBRARY) not in script
 
 
-def test_library_ships_as_package_data():
+@pytest.mark.parametrize("library, procedures", [
+    (gm_ota.LIBRARY, ("proc column {", "proc tap_ring {")),
+    (gm_ota.ROWS_LIBRARY, ("proc place_rows {", "proc draw_ports {"))])
+def test_libraries_ship_as_package_data(library, procedures):
     config = tomllib.loads((gm_ota.PROJECT / "pyproject.toml").read_text())
     patterns = config["tool"]["setuptools"]["package-data"]["cual"]
-    relative = gm_ota.LIBRARY.relative_to(gm_ota.PROJECT / "src" / "cual")
+    relative = library.relative_to(gm_ota.PROJECT / "src" / "cual")
     assert any(relative.match(pattern) for pattern in patterns)
-
-    library = gm_ota.LIBRARY.read_text()
-    assert "proc place_rows {" in library and "proc draw_ports {" in library
+    text = library.read_text()
+    assert all(procedure in text for procedure in procedures)
 
 
 def test_build_raises_on_a_missing_library(design, tmp_path):
@@ -61,7 +63,7 @@ def test_build_raises_on_a_missing_library(design, tmp_path):
 
 def test_build_raises_on_a_garbled_library(design, tmp_path):
     library = gm_ota.LIBRARY.read_text()
-    unbalanced = library.replace("proc place_rows {planname rows} {", "proc place_rows {planname rows {")
+    unbalanced = library.replace("proc column {diffusion x y1 y2} {", "proc column {diffusion x y1 y2 {")
     assert unbalanced != library
     garbled = tmp_path / "layout.tcl"
     garbled.write_text(unbalanced)

@@ -259,7 +259,7 @@ via2 14230 7895
 via2 14230 10765
 via2 14230 13705
 # wells and rings
-tap_ring 500 500 16010 16455 500 psd psc {}
+tap_ring 500 500 16010 16455 500 psd psc {top bottom}
 # ports
 port_label VSS 1 m1 0 0 500 500
 port_label INP 2 m3 1050 16555 1450 16955

@@ -142,6 +142,10 @@ LayoutError = magic.LayoutError
 netlist_devices = magic.netlist_devices
 
 
+def _schematic_devices(design: Design) -> tuple[list[str], list[tuple[str, str, list[str], dict]]]:
+    return netlist_devices(schematic(design))
+
+
 def _tcl_list(*items) -> str:
     return "{" + " ".join(str(item) for item in items) + "}"
 

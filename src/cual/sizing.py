@@ -21,10 +21,15 @@ BLOCK = PROJECT / "blocks" / "biquad"
 
 BENCH_LOAD = 0.2e-12
 ELECTRON = 1.602176634e-19
-# The drawn cells' boxes (width, height) in um, from the GDS of a clean-clone CI run at commit 04cfcdf
-# (`signoff run signoff/biquad.toml`, whose gm_ota.area_um2 and bias_trim.area_um2 are their products)
-GM_OTA_BOX = (90.71, 39.77)
+# The drawn boxes (width, height) in um: the block's tiles at the committed point, as cual.layout.tiles
+# places them and as `signoff run signoff/biquad.toml` measured them at commit eff865b (gm_core.area_um2,
+# node_a.area_um2 and node_b.area_um2 are their products), and bias_trim from the run at commit 04cfcdf
+GM_CORE_BOX = (16.76, 17.205)
+NODE_A_BOX = (25.25, 110.71)
+NODE_B_BOX = (23.25, 85.51)
 BIAS_TRIM_BOX = (89.1, 335.9)
+# the units that those tiles serve at the committed point, 13 gm_core and their two nodes
+DRAWN_UNITS = 13
 TRANSCONDUCTORS = ("in", "q", "1", "fb")
 
 
@@ -488,12 +493,14 @@ def plan_of(choice: Choice, design: gm_ota.Design) -> Plan:
 
 
 def area_estimate(plan: Plan, density: float) -> float:
-    """MIM plates, the units scaled by gate area from the drawn gm_ota, and the drawn bias_trim once."""
+    """MIM plates, the units scaled by gate area from the drawn tiles (a gm_core each and their share of
+    the two node tiles), and the drawn bias_trim once."""
     drawn = gm_ota.load()
     # The first cut carries the CMFB pair at its first width only, and the nodes draw it as gm_ota does,
     # so each unit is counted with gm_ota's own CMFB devices.
     unit = replace(plan.cell, cmfb=drawn.cmfb)
-    per_gate = math.prod(GM_OTA_BOX) / unit_gate_area(drawn)
+    tiles = DRAWN_UNITS * math.prod(GM_CORE_BOX) + math.prod(NODE_A_BOX) + math.prod(NODE_B_BOX)
+    per_gate = tiles / (DRAWN_UNITS * unit_gate_area(drawn))
     units = plan.units.total * unit_gate_area(unit) * per_gate
     mim = (plan.c_float_a + plan.c_float_b) / (density * 1e-12) * 1e-12
     return mim + units + math.prod(BIAS_TRIM_BOX)

@@ -12,7 +12,7 @@ run on metal2 tracks over the diffusion, and nets that join rows run on vertical
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from cual.layout import magic
@@ -42,6 +42,7 @@ RING_MARGIN = 400     # ring to the nearest device
 WELL_ENCLOSURE = 180  # nwell beyond its tap ring
 WELL_GAP = 340        # nwell to the nearest nfet diffusion or substrate tap (difftap.9)
 RES_GAP = 1500        # resistor body to the nearest diffusion
+MIN_W = 420           # the narrowest finger the kit's nfet_01v8 and pfet_01v8 models take
 RES_EDGE = 300        # the resistor's drawn end to the ring, beyond the ring margin
 RES_HEADS = 4160      # the generator's res_high_po_0p35: drawn length l plus this
 RES_MARGIN = 640      # the resistor's implant beyond its centre line, across it
@@ -121,6 +122,7 @@ class Row:
     contacts: bool = True
     shared: bool = False     # its gate bar is shared with the row above
     gate_order: list[str] | None = None   # the array's gate tracks, the same in every row
+    sd_depth: int = 0                     # the most source and drain tracks of the array's rows
 
     @property
     def gate_nets(self) -> list[str]:
@@ -188,8 +190,10 @@ class Row:
         self.sd_tracks = {net: self.toward_far(FIRST_TRACK + i * TRACK) for i, net in enumerate(self.sd_nets)}
 
     def far_extent(self) -> int:
-        """How far the row's poly and metal reach beyond its far diffusion edge."""
-        deepest = FIRST_TRACK + (len(self.sd_nets) - 1) * TRACK + LAST_TRACK
+        """How far the row's poly and metal reach beyond its far diffusion edge; an array's rows
+        all reach as far as its deepest, so that they stand on one pitch."""
+        tracks = max(len(self.sd_nets), self.sd_depth)
+        deepest = FIRST_TRACK + (tracks - 1) * TRACK + LAST_TRACK
         return max(POLY_EXT, deepest - self.w + TRACK_HALF - LAST_TRACK)
 
     def band(self) -> int:
@@ -274,30 +278,45 @@ def with_dummies(row: list[Strip]) -> list[Strip]:
 
 
 def symmetric_array(first_half: list[Finger], middle: list[Finger], kind: str, limit: int, bar: bool,
-                    dummies: bool = False) -> Array:
+                    dummies: bool = False, inner: list[Finger] | None = None) -> Array:
     """Rows of the first half, a middle row of the odd fingers, then the first half's rows turned
     by 180 degrees, so that each device with an even count has its centroid on the array's
-    centre. Rows of gate contacts keep one set of gate tracks, so every row has the same height."""
-    sample = (first_half or middle)[0]
+    centre. Fingers of another width in inner stand at the centre as rows and their turned copies.
+    Rows of gate contacts keep one set of gate tracks, so every row has the same height."""
+    inner = inner or []
+    if bar and inner:
+        raise magic.LayoutError("a gate bar array takes no inner rows")
+    sample = (first_half or middle or inner)[0]
     spare = 2 * (COLUMN + sample.l) if dummies else 0
-    lower = []
-    if first_half:
-        per_row = per_row_for(first_half, limit - spare)
-        lower = [strips(chunk) for chunk in fold(first_half, per_row)]
+
+    def rows_for(fingers: list[Finger]) -> list[list[Strip]]:
+        if not fingers:
+            return []
+        rows = [strips(chunk) for chunk in fold(fingers, per_row_for(fingers, limit - spare))]
+        rows = [with_dummies(row) for row in rows] if dummies else rows
+        for row in rows:
+            if row_width(row) > limit:
+                raise magic.LayoutError(f"a row of {sum(len(s.fingers) for s in row)} fingers is wider "
+                                        f"than {limit} nm")
+        return rows
+
+    def turned(rows: list[list[Strip]]) -> list[list[Strip]]:
+        return [[strip.mirrored() for strip in row[::-1]] for row in rows[::-1]]
+
+    lower, inside = rows_for(first_half), rows_for(inner)
     # the odd fingers in one middle row, or folded where they do not fit
-    centre = [strips(chunk) for chunk in fold(middle, per_row_for(middle, limit - spare))] if middle else []
-    if dummies:
-        lower = [with_dummies(row) for row in lower]
-        centre = [with_dummies(row) for row in centre]
-    for row in lower + centre:
-        if row_width(row) > limit:
-            raise magic.LayoutError(f"a row of {sum(len(s.fingers) for s in row)} fingers is wider than {limit} nm")
-    upper = [[strip.mirrored() for strip in row[::-1]] for row in lower[::-1]]
+    centre = rows_for(middle)
+    upper = turned(lower)
 
     def rows_of(items: list[list[Strip]]) -> list[Row]:
-        return [Row(row, sample.w, kind, True, bar=bar) for row in items]
+        return [Row(row, row[0].fingers[0].w, kind, True, bar=bar) for row in items]
 
-    lower_rows, centre_rows, upper_rows = rows_of(lower), rows_of(centre), rows_of(upper)
+    lower_rows = rows_of(lower) + rows_of(inside)
+    centre_rows = rows_of(centre)
+    upper_rows = rows_of(turned(inside)) + rows_of(upper)
+    depth = max(len(row.sd_nets) for row in lower_rows + centre_rows + upper_rows)
+    for row in lower_rows + centre_rows + upper_rows:
+        row.sd_depth = depth
     if bar:
         groups = [lower_rows[i:i + 2] for i in range(0, len(lower_rows), 2)]
         groups += [[row] for row in centre_rows]
@@ -764,7 +783,9 @@ def gm_core(devices: list[Device], header: str, outer_width: int | None = None, 
     for net, x, _ in resistor.pads():
         builder.bus_x[net] = x
     builder.add_single(pair)
-    return builder.build(header, labels)
+    # Units of one transconductor stack in a column on shared ring sides, so the ring's contacts run
+    # only up its left and right sides and stop short of the tile's top and bottom.
+    return builder.build(header, labels, bare="top bottom")
 
 
 def node(name: str, devices: list[Device], header: str, outer_width: int,
@@ -772,6 +793,9 @@ def node(name: str, devices: list[Device], header: str, outer_width: int,
          bare: str = "") -> Tile:
     """A node's loads and common-mode loop: the nfets mirrored from IB, then the CMFB pairs, then
     the pfets in one nwell, an array for each gate net."""
+    other = [d[0] for d in devices if d[1] not in (magic.NFET, magic.PFET)]
+    if other:
+        raise magic.LayoutError(f"{name}: no tile rule for {', '.join(other)}")
     _bodies(devices, name)
     nfets = [d for d in devices if d[1] == magic.NFET]
     tails = [f for d in nfets if d[2][1] == "IB" for f in _fingers(d)]
@@ -780,15 +804,12 @@ def node(name: str, devices: list[Device], header: str, outer_width: int,
     for device in devices:
         if device[1] == magic.PFET:
             pfets.setdefault(device[2][1], []).extend(_fingers(device))
-    other = [d[0] for d in devices if d[1] not in (magic.NFET, magic.PFET)]
-    if other:
-        raise magic.LayoutError(f"{name}: no tile rule for {', '.join(other)}")
 
     builder = Builder(name, ["VDD", "VSS", "OUTP", "OUTN", "VCM", "IB"], outer_width,
                       ["VDD", "OUTP", "OUTN", "VCM", "IB"], bus_x=bus_x, well=True, reserved=reserved)
     def arrays(fingers: list[Finger], kind: str) -> None:
-        """One symmetric array for each finger width; a device of odd count is drawn at twice
-        its fingers and half their width, so it has an array of its own."""
+        """One symmetric array for each finger size. A mirror's odd fingers keep their width, since
+        the models are binned by width, and stand in the array's middle row."""
         widths: dict[tuple[int, int], list[Finger]] = {}
         for finger in fingers:
             widths.setdefault((finger.w, finger.l), []).append(finger)
@@ -803,8 +824,16 @@ def node(name: str, devices: list[Device], header: str, outer_width: int,
         if len({(f.w, f.l) for fingers in cmfb.values() for f in fingers}) != 1:
             raise magic.LayoutError(f"{name}: the common-mode pairs' fingers differ in size")
         half, middle = halves([f for fingers in cmfb.values() for f in fingers])
-        builder.add_array(symmetric_array(cmfb_sequence(half), cmfb_middle(middle), "n", builder.content_width,
-                                          bar=False, dummies=True))
+        odd = cmfb_middle(middle)
+        inner = [replace(f, w=snap(f.w / 2)) for f in odd]
+        if odd and inner[0].w >= MIN_W:
+            # Each device's odd finger becomes two of half width in a turned pair of rows at the array's
+            # centre, the same for all four devices, so that the sensing pair's centroids coincide.
+            builder.add_array(symmetric_array(cmfb_sequence(half), [], "n", builder.content_width, bar=False,
+                                              dummies=True, inner=inner))
+        else:
+            builder.add_array(symmetric_array(cmfb_sequence(half), odd, "n", builder.content_width,
+                                              bar=False, dummies=True))
     builder.begin_well()
     for gate in pfets:
         arrays(pfets[gate], "p")
