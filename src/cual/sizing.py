@@ -26,7 +26,7 @@ ELECTRON = 1.602176634e-19
 # node_a.area_um2 and node_b.area_um2 are their products), and bias_trim from the run at commit 04cfcdf
 GM_CORE_BOX = (16.76, 17.205)
 NODE_A_BOX = (25.25, 110.71)
-NODE_B_BOX = (23.25, 85.51)
+NODE_B_BOX = (23.25, 88.035)
 BIAS_TRIM_BOX = (89.1, 335.9)
 # the units that those tiles serve at the committed point, 13 gm_core and their two nodes
 DRAWN_UNITS = 13
