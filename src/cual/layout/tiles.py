@@ -32,7 +32,6 @@ TRACK_HALF = 150
 TRACK_END = 190       # a track beyond its last via
 FIRST_TRACK = 165     # the nearest source or drain track to the gate side, inside the diffusion
 LAST_TRACK = 130      # the farthest track inside the diffusion, from its far edge
-FAR_GAP = 480         # between the far sides of two rows
 BAND_GAP = 210        # from a gate band's poly to the next row's poly
 BUS = 700             # metal3 bus pitch
 BUS_HALF = 200
@@ -45,7 +44,6 @@ RES_GAP = 1500        # resistor body to the nearest diffusion
 MIN_W = 420           # the narrowest finger the kit's nfet_01v8 and pfet_01v8 models take
 RES_EDGE = 300        # the resistor's drawn end to the ring, beyond the ring margin
 RES_HEADS = 4160      # the generator's res_high_po_0p35: drawn length l plus this
-RES_MARGIN = 640      # the resistor's implant beyond its centre line, across it
 
 
 def snap(nm: float) -> int:
@@ -260,9 +258,6 @@ class Array:
     def rows(self) -> list[Row]:
         return [row for group in self.groups for row in group]
 
-    def width(self) -> int:
-        return max(row.width() for row in self.rows)
-
 
 def with_dummies(row: list[Strip]) -> list[Strip]:
     """A dummy finger at each end, every terminal on the row's end net, so it is shorted."""
@@ -409,14 +404,14 @@ class Resistor:
 class Builder:
     """Stacks rows from the bottom up inside a ring, then draws them with their tracks and buses.
 
-    Coordinates start at the outer corner of the substrate ring, so a tile's box is (0, 0, W, H)."""
+    Coordinates start at the outer corner of the substrate ring, so a tile's box is that of the ring
+    and its implant, (-IMPLANT, -IMPLANT, W + IMPLANT, H + IMPLANT)."""
 
     def __init__(self, name: str, ports: list[str], outer_width: int, port_buses: list[str],
                  bus_x: dict[str, int] | None = None, well: bool = False, reserved: tuple[int, ...] = ()):
         self.name = name
         self.ports = ports
         self.outer_width = outer_width
-        # an nwell inside the ring keeps its own tap ring and distance on both sides
         # nfet rows keep the ring margin; pfet rows sit inside an nwell with its own tap ring
         self.nfet_side = TAP + RING_MARGIN
         self.well_side = TAP + WELL_GAP + WELL_ENCLOSURE + TAP + RING_MARGIN
@@ -426,7 +421,7 @@ class Builder:
             raise magic.LayoutError(f"{name}: {outer_width} nm leaves no room inside the nwell")
         self.rows: list[Row] = []
         self.cursor = TAP + RING_MARGIN
-        self.wells: list[tuple[int, int, int]] = []   # first row, last row, well bottom
+        self.wells: list[tuple[int, int, int, int]] = []   # first row, last row, well bottom and top
         self.port_buses = port_buses
         self.bus_x = dict(bus_x or {})
         self.reserved = set(reserved)
@@ -437,8 +432,8 @@ class Builder:
     def content_width(self) -> int:
         return self.right - self.left
 
-    def _centre(self, row: Row, width: int | None = None) -> None:
-        row.x = self.left + snap((self.content_width - (width or row.width())) / 2)
+    def _centre(self, row: Row) -> None:
+        row.x = self.left + snap((self.content_width - row.width()) / 2)
 
     def _space(self) -> int:
         return BAND_GAP if self.rows or self.resistors else 0
@@ -508,8 +503,7 @@ class Builder:
         height = snap(self.cursor + RING_MARGIN + TAP)
         box = (-IMPLANT, -IMPLANT, self.outer_width + IMPLANT, height + IMPLANT)
         lines = []
-        m2: dict[str, list[tuple[int, int]]] = {}        # net -> (x, y) of each via1 on its tracks
-        tracks: list[tuple[str, int, list[int]]] = []     # net, y, xs
+        tracks: list[tuple[str, int, list[int]]] = []     # net, y, and the x of each via on it
 
         well_x = (self.well_side - RING_MARGIN - TAP, self.outer_width - self.well_side + RING_MARGIN + TAP)
         rail_x = {"VSS": TAP // 2, "VDD": well_x[0] + TAP // 2}
@@ -568,8 +562,8 @@ class Builder:
         return Tile(self.name, self.ports, box, buses, lines, header)
 
     def _buses(self, tracks) -> dict[str, int]:
-        """Ports get buses in their given order from the left, then every other net that joins
-        tracks of more than one row, except the rails."""
+        """Ports get buses in their given order from the left, then every other net with more than
+        one track, except VSS, whose tracks end on the ring."""
         rows_of: dict[str, set[int]] = {}
         for net, y, _ in tracks:
             rows_of.setdefault(net, set()).add(y)
