@@ -22,9 +22,11 @@ test: build rules pytest signoff
 # the project's layout rule deck on every built tile and on gm_ota: each input pair (and each node's
 # common-mode sensing pair) common-centroid, a dummy at each end of its rows, a closed substrate ring
 rules: build
-	@$(STAGE) for cell in gm_core:INP,INN gm_ota:INP,INN node_a:OUTP,OUTN node_b:OUTP,OUTN; do \
-		$(PYTHON) -m cual.layout.deck build/gds/$${cell%%:*}.gds --cell $${cell%%:*} --pair $${cell#*:} || exit 1; \
-	done
+	@$(STAGE) set -e; \
+	$(PYTHON) -m cual.layout.deck build/gds/gm_core.gds --cell gm_core --pair INP,INN; \
+	$(PYTHON) -m cual.layout.deck build/gds/gm_ota.gds --cell gm_ota --pair INP,INN --pair OUTP,OUTN; \
+	$(PYTHON) -m cual.layout.deck build/gds/node_a.gds --cell node_a --pair OUTP,OUTN; \
+	$(PYTHON) -m cual.layout.deck build/gds/node_b.gds --cell node_b --pair OUTP,OUTN
 
 pytest: $(VENV)/installed
 	@$(STAGE) $(PYTHON) -m pytest -q

@@ -11,7 +11,7 @@ from cual.layout import deck, magic, tiles
 
 SCHEMATIC = biquad.BLOCK / "biquad.spice"
 # the input pair of each tile, and the sensing pair of the node tiles' common-mode loops
-PAIRS = {"gm_core": [("INP", "INN")], "gm_ota": [("INP", "INN")],
+PAIRS = {"gm_core": [("INP", "INN")], "gm_ota": [("INP", "INN"), ("OUTP", "OUTN")],
          "node_a": [("OUTP", "OUTN")], "node_b": [("OUTP", "OUTN")]}
 
 
