@@ -11,12 +11,13 @@ of every binding row at tt, ss and ff. The point was found by the search of
 
 and every figure on this page comes from that command at commit 1e0adee (25 minutes on 7 worker
 processes), unless another run is named. ``blocks/biquad/design.toml`` holds the same point re-evaluated
-without the search, with the area estimate of commit 0e60091, which counts the cells as drawn:
+without the search, with the area estimate of commit 353defb, which counts the layout tiles as drawn:
 
     cual size targets/bpf_10mhz.toml --first-cut --choice blocks/biquad/design.toml
 
-The area figures come from that run, and each of its other figures is the same as the search's. The limits
-are those of the specification in ``signoff/biquad.limits.toml``.
+The area figures of the chosen point and of the other arrangement come from that run at commit 353defb,
+and each of its other figures is the same as the search's. The limits are those of the specification in
+``signoff/biquad.limits.toml``.
 
 How the point is found
 ----------------------
@@ -38,9 +39,9 @@ The free variables are the degeneration factor D at tt, the pair's gm/Id, the fl
 counts of the four transconductors, the scaling of node B, and the share of the pair current that the load
 bias and CMFB branches draw (the overhead). ``cual size`` evaluates every combination of the grid in
 ``cual.sizing`` for each arrangement and ranks the points by their worst row other than the area, measured
-as a fraction of its limit, and then by the area. The area is kept out of the first key because with the
-cells as drawn every point misses it about three times over, so it would be every point's worst row and
-would choose the point on its own.
+as a fraction of its limit, and then by the area. The area is kept out of the first key because every
+point misses it while ``bias_trim`` alone is larger than the row's limit, so it would be every point's
+worst row and would choose the point on its own.
 
 ===========================  ==============================================================================
 variable                     grid
@@ -93,7 +94,7 @@ supply_current    uA         <= 400        211 (+189)      339 (+61)       146 (
 noise             nV/rtHz    <= 60         53.1 (+6.9)     59.98 (+0.02)   48.4 (+11.6)
 thd               %          <= 1          0.531 (+0.47)   0.226 (+0.77)   0.884 (+0.12)
 headroom          mV         >= 50                         80.1 (+30.1)
-area (block)      um2        <= 25000      80250 (MISS)
+area (block)      um2        <= 25000      41938 (MISS)
 ================  =========  ============  ==============  ==============  ==============
 
 Every row but the area is met, and two have almost nothing to spare. Noise at ss, where kT is 1.33 times
@@ -104,13 +105,21 @@ at 0.69 of their tt current with the least degeneration. These margins are far s
 which the tests hold the equations against simulation, so the transistor-level biquad can miss noise or Q
 at ss.
 
-The area estimate is 80,250 um2, 3.2 times the row's limit. It counts thirteen units, each the drawn
-``gm_ota`` (90.71 by 39.77 um, 3,607.5 um2) scaled by gate area, one drawn ``bias_trim`` (89.1 by 335.9 um,
-29,929 um2) and 3,420 um2 of MIM plate. The boxes are those of ``signoff run signoff/biquad.toml`` at commit
-04cfcdf, and a test builds both cells and holds the recorded boxes to the drawn ones. Until that commit the
-estimate scaled each unit from the 1,699 um2 of the landed cell of commit 61196aa and counted that cell once
-more for the bias and trim. It read 24,800 um2 and a met row, and the search chose its point by that figure.
-The block can meet the row only with the layout tiles of "Cual architecture" (Layout).
+The area estimate is 41,938 um2, 1.7 times the row's limit. It counts thirteen units, each a drawn
+``gm_core`` with its share of the two node tiles, scaled by gate area, one drawn ``bias_trim`` (89.1 by
+335.9 um, 29,929 um2) and 3,420 um2 of MIM plate. At the committed point the units come to the tiles' own
+8,591 um2, thirteen ``gm_core`` tiles of 288.36 um2 with ``node_a`` (2,795.4 um2) and ``node_b``
+(2,046.8 um2). The tiles' boxes are those of ``signoff run signoff/biquad.toml`` at commit 353defb and
+the ``bias_trim`` box that of the same command at commit 04cfcdf, and a test builds the cells and holds the
+recorded boxes to the drawn ones ("Layout tiles"). ``bias_trim`` is still drawn by the row placer and is
+larger than the row's limit by itself, so the row stays unmet until it is redrawn.
+
+The estimate has been counted three ways. Before commit 0e60091 it scaled each unit from the 1,699 um2
+of the landed cell of commit 61196aa and counted that cell once more for the bias and trim. It read
+24,800 um2 and a met row, and the search chose its point by that figure. From that commit until the tiles
+it counted every unit as a ``gm_ota`` drawn alone by the row placer (90.71 by 39.77 um, 3,607.5 um2, the
+box of the sign-off run at commit 04cfcdf) and read 80,250 um2. The areas of the search at commit 0e60091
+below are of that estimate.
 
 With the drawn area, no point of either grid meets every row, and the search ranks the points by their
 worst row other than the area. Run again that way at commit 0e60091 (``cual.sizing.search`` of both grids on
@@ -199,7 +208,7 @@ supply_current    uA         <= 400        342              433 (MISS)       296
 noise             nV/rtHz    <= 60         59.6             69.7 (MISS)      53.1
 thd               %          <= 1          0.907            0.579            1.17 (MISS)
 headroom          mV         >= 50                          118
-area (block)      um2        <= 25000      72820 (MISS)
+area (block)      um2        <= 25000      40086 (MISS)
 ================  =========  ============  ===============  ===============  ===============
 
 It does what it was meant to do for the trim. D stays at 1.50 at every tuned code and the leverage is 1, so
@@ -290,14 +299,13 @@ capacitor  noise at ss  Q at ss  supply at ss, 0.5 uA   supply at ss, 5/12 uA   
 3.8 pF     56.5         4.000    410                    378                     0.879 %   83440
 =========  ===========  =======  =====================  ======================  ========  ===========
 
-Noise (nV/rtHz) falls below 60 only from 3.4 pF, and every capacitor misses the area row about three times
-over. 3.4 pF was chosen when the area estimate read 24,800 um2 there and 25,750 um2 at 3.6 pF, so it
-seemed the only capacitor at which both rows are met. Ranked by the worst row other than the area, 3.6 pF
-comes ahead of it, with Q at ss 0.003 (0.08 %) inside its limit against the 0.02 nV/rtHz (0.03 %) of noise
-at 3.4 pF. At the same capacitor a pair gm/Id of 20 gives 63.4 nV/rtHz and
-19 gives 66.6, with Q at ss below 4, which is why the point sits at the top of the gm/Id range. The grid stops
-at 21 because the pairs' linear range shrinks with gm/Id and THD at ff rises with it (0.74, 0.81 and 0.88 %
-at 19, 20 and 21).
+Noise (nV/rtHz) falls below 60 only from 3.4 pF, and with that estimate every capacitor misses the area row
+about three times over. 3.4 pF was chosen when the area estimate read 24,800 um2 there and 25,750 um2 at 3.6
+pF, so it seemed the only capacitor at which both rows are met. Ranked by the worst row other than the area,
+3.6 pF comes ahead of it, with Q at ss 0.003 (0.08 %) inside its limit against the 0.02 nV/rtHz (0.03 %) of
+noise at 3.4 pF. At the same capacitor a pair gm/Id of 20 gives 63.4 nV/rtHz and 19 gives 66.6, with Q at ss
+below 4, which is why the point sits at the top of the gm/Id range. The grid stops at 21 because the pairs'
+linear range shrinks with gm/Id and THD at ff rises with it (0.74, 0.81 and 0.88 % at 19, 20 and 21).
 
 Q sits near 4.1 rather than 5. At the chosen capacitor, the unit sets that centre it cost another row:
 (3, 1, 6, 6) gives Q of 4.80 at tt but THD of 1.61 % at ff, and (5, 2, 12, 12) gives 4.81 but THD of 1.22 %
@@ -341,10 +349,10 @@ the issue that builds the part, and the biquad's rows stay on ``signoff/pending`
 them.
 
 - The margins on noise and Q at ss are far smaller than the equations' tolerance against simulation.
-- The area counts every unit as a ``gm_ota`` laid out alone with its own loads and common-mode loop, and
-  the bias and trim as the ``bias_trim`` that the row placer draws. In the biquad the units of one node
-  share its loads and loop, and the tiles are to be placed densely, so the estimate is that of the present
-  generator and not of the block the tiles will draw.
+- The area counts the tiles' boxes alone. It leaves out the block's ring, the nets between columns and
+  the divider, prices the MIM plates at their own area rather than the MIM tile's budget of 4,400 um2, and
+  counts the bias and trim as the ``bias_trim`` that the row placer draws. A point other than the
+  committed one scales the drawn tiles by gate area instead of drawing its own.
 - Each node's common-mode loop is sized with the node. The first cut carries the CMFB pair's first width
   only, and leaves the CMFB devices out of the unit's headroom.
 - THD comes from the first-order theory of the pairs' cubic term. It over-predicts HD3 at larger signals

@@ -2,12 +2,13 @@ Design review table
 ===================
 
 The plan of the biquad ("Cual architecture") was reviewed before any design work, in "Design review of the
-architecture". Its thirteen findings are listed here with what covers each one in this project. A second
+architecture". Its eighteen findings are listed here with what covers each one in this project. A second
 review of the plan raised five more cases, which are listed between the first nine findings and the four
-that came out later. Where a finding concerns a part that is not built yet, the row of ``signoff/pending``
-that holds that part is named, and the rule goes with that part when it is built. The gm cell ``gm_ota``
-and the bias cell ``bias_trim`` are built and signed off, and the biquad's schematic is drawn and held to
-its binding rows ("Biquad at transistor level"). Its layout is not drawn.
+that came out later. The last five findings are those of the review of the layout revision. Where a finding
+concerns a part that is not built yet, the row of ``signoff/pending`` that holds that part is named, and the
+rule goes with that part when it is built. The gm cell ``gm_ota`` and the bias cell ``bias_trim`` are built
+and signed off, and the biquad's schematic is drawn and held to its binding rows ("Biquad at transistor
+level"). Its tiles are drawn and signed off ("Layout tiles"), but the block's own layout is not.
 
 Findings of the first review
 ----------------------------
@@ -262,3 +263,88 @@ the limits that the tests hold, not measured results.
        extraction. The node cells of the biquad repeat that budget per unit. The trim bench's ``idd_ua`` on
        the schematic is 380.4 uA at the ss tuned code at 1.8 V, with the bias cell and the common-mode
        divider, against 400; after extraction it is ``biquad:spec:supply_current``.
+
+Findings of the layout revision
+-------------------------------
+
+The plan's Layout section was rewritten around tiles, and the optimiser's section added, after the landed
+cells and the schematic were measured. The review of that revision found five faults, and "Design review of
+the architecture" gives their failing cases. Most of what covers them belongs to the area optimiser, which
+is not written yet. The biquad's figures in this table come from ``signoff run signoff/biquad.toml`` on its
+schematic at commit 353defb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 8 22 26
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - a 5 % margin on every row leaves the optimiser no feasible point
+     - f0 spreads 1.82 at a fixed code, so the span must be 2.01, and fifteen steps of 4.75 % give at most
+       2.006. The landed steps are 4.76 to 4.89 %.
+     - blocker
+     - the 5 % margin on noise, supply, THD and Q only, and a budget of the trim's own (largest nominal
+       step plus three sigma over tt_mm at most 5 %, span over the corners, both passive crossings and
+       three sigma of f0), with larger DAC unit fingers where the budget needs them
+     - The trim bench runs on the schematic at tt, ss and ff, with the largest step 4.887 % at ff. After
+       extraction it is ``biquad:spec:trim_step``. The passive crossings are ``cual:crossings`` and the
+       optimiser that holds the margins is ``cual:size:optimiser``. The lock's pending list holds
+       ``biquad:spec:trim_step_mc``, but ``signoff/pending`` does not list it yet and the specification has
+       no such row, so sign-off does not judge the step over the 40 tt_mm samples.
+   * - 15
+     - trim_low and trim_high bind at the passive crossings, which the study does not run
+     - At ss with res and cap low the lowest code reaches 9.646 MHz. The (3, 1, 3, 5) variant raises f0
+       at a fixed code by about 4 %, so the lowest code there reaches only 10.04 to 10.10 MHz while the
+       other corners pass.
+     - major
+     - both passive crossings in the study's set (trim bench only), the unit Gm recentred after every
+       change of counts or capacitors
+     - not built: ``cual:size:optimiser`` for the study and ``cual:crossings`` for the crossing runs. The
+       lock's pending list holds ``biquad:spec:cross_*``, which ``signoff/pending`` does not list yet.
+       Today the schematic's trim reaches 9.154 MHz at ff and 10.41 MHz at ss, at the three corners only.
+   * - 16
+     - the area estimate equals the drawn box, so the planted fault cannot be caught
+     - The top cell places abutting tiles at the floorplan's coordinates inside the ring, so a patched
+       optimiser that returns its estimate reports the same number.
+     - blocker
+     - the estimate is the tiles' box alone, without ring and the nets between columns, the record is held
+       to the KLayout box of the run's GDS, and the test fails if estimate and box coincide
+     - not built: ``cual:invariant:area`` and ``cual:fault:area_estimate``. The estimate counts the drawn
+       tiles, ``bias_trim`` and the MIM plates, without ring or nets between columns ("Biquad first cut"),
+       and ``tests/test_design_point.py`` holds the recorded tile boxes to the built GDS within 0.001 um, one
+       database unit. No block is drawn, so there is no box to compare it with.
+   * - 17
+     - the equations screen out the region the study must find
+     - THD reads up to 1.9 times high at ff, and supply 11 to 16 % low, so a study that re-simulates only
+       its equation-feasible best never sees the (3, 1, 3, 5) variant.
+     - major
+     - each figure calibrated per corner against the schematic, and every candidate within the model's
+       error band of a limit re-simulated before it is kept or dropped
+     - not built: ``cual:size:optimiser`` and ``cual:invariant:resimulation``. Today
+       ``tests/test_design_point.py`` holds the committed point's supply current at tt within 20 % and its
+       noise at tt within 10 % of the schematic benches, without calibration, and THD is not held against
+       the schematic.
+   * - 18
+     - the area invariant test reads sign-off's report before sign-off runs
+     - ``make test`` runs pytest before sign-off, and each sign-off run empties its folder, so on a clean
+       checkout the test finds no ``report.json``.
+     - major
+     - the fault's test compares with the KLayout box of its own ``tests/cases`` run, and a make step
+       after ``signoff run`` compares the block's record with ``report.json``
+     - not built: ``cual:invariant:area`` and ``cual:fault:area_estimate``. No test reads ``report.json``
+       today, and ``make test`` runs build, rules, pytest and sign-off in that order.
+
+The review's smaller points are covered as follows.
+
+- The MIM tile's budget of 4,400 um², which keeps other metal3 1.2 um from the bottom plates (capm.2b_a),
+  is not tested. The MIM tile is not built, with the rest of the block's layout (``cual:cell:biquad``).
+- capm.10 is not in the rule deck yet. It comes with the MIM tile and is the pending row
+  ``cual:rule:layout``. The deck checks the pairs' centroids, dummies and rings today ("Layout tiles").
+- Each tile's own LVS proves the tile. ``gm_core``, ``node_a`` and ``node_b`` match with 16, 14 and 14
+  devices and 6 ports each in the sign-off run above. The block's LVS, which proves the wiring between
+  tiles, waits for its layout.

@@ -1,0 +1,274 @@
+Layout tiles
+============
+
+The biquad is to be drawn from tiles, Magic cells that ``cual build`` writes from the design point ("Cual
+architecture", Layout). Each tile is drawn from the subcircuit of the same name in
+``blocks/biquad/biquad.spice`` and is a ``[[cell]]`` of ``signoff/biquad.toml`` with a DRC, LVS and
+extraction of its own. Sign-off compares layouts flattened, and the tile's LVS is what proves the tile.
+Three tiles are built. ``gm_core`` is one unit of a transconductor, and ``node_a`` and ``node_b`` hold the
+loads and the common-mode loop of node A (8 units) and node B (5 units). The characterised cell ``gm_ota``
+is stacked from the same generator. The block's top cell, its floorplan, the MIM array and the divider are
+not drawn yet.
+
+``src/cual/layout/tiles.py`` computes every coordinate in Python, in nm on the 5 nm grid, and writes it as
+calls to the procedures of ``src/cual/layout/tiles.tcl``. ``src/cual/layout/magic.py`` reads the schematic
+and runs Magic. ``cual build`` writes the scripts ``blocks/biquad/gm_core.tcl``, ``node_a.tcl`` and
+``node_b.tcl``, and sign-off's ``[[rebuilt]]`` entries hold the committed scripts equal to the built ones.
+The older row placer, ``src/cual/layout/rows.tcl``, now draws only ``bias_trim``.
+
+How a tile is drawn
+-------------------
+
+A tile is rows of fingers stacked from the bottom inside a p-tap ring on VSS. Neighbouring fingers that
+share a net share diffusion, and each source or drain is a contact column strapped on metal1. A row's
+source and drain nets run on metal2 tracks over its diffusion, and its gate nets on metal2 tracks in the
+band beside it. Nets that join rows run on vertical metal3 buses. A port's bus runs the full height of the
+tile, and tiles stacked in a column join their ports by abutment.
+
+The fingers of one gate net are placed as an array with 180-degree symmetry. Half of each device's fingers
+fill the lower rows, and the same rows turned by 180 degrees fill the upper ones, so every device with an
+even number of fingers has its centroid on the array's centre. Mirror rows go in pairs that share one gate
+bar. Fingers keep the schematic's width, because the kit's models are binned by width and a mirror drawn at
+another finger width would change its ratio. A device with an odd number of fingers therefore leaves its
+odd finger, at the schematic's width, in a middle row, near the array's centre but not on it.
+
+The tile's box is known before Magic runs. It is the outer edge of the ring plus the ring's 125 nm
+implant. ``tests/test_tiles.py`` holds it within 3 % of the drawn GDS box, for the committed point and for
+the pair at 8 fingers a side. At the committed point the two agree exactly for all four cells (``cual
+build`` at commit 1566e92, boxes read with KLayout).
+
+Ports
+-----
+
+Every port but VSS is labelled on its metal3 bus at the top of the tile. VSS is labelled on metal1 at the
+ring's corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - gm_core
+     - node_a, node_b
+     - description
+   * - VDD
+     -
+     - yes
+     - supply, on the n-well's n-tap ring
+   * - VSS
+     - yes
+     - yes
+     - ground and substrate, the p-tap ring
+   * - INP, INN
+     - yes
+     -
+     - the pair's gates
+   * - OUTP, OUTN
+     - yes
+     - yes
+     - the unit's output currents, and in a node tile the loads' drains and the sensing pair's gates
+   * - VCM
+     -
+     - yes
+     - common-mode reference, the gates of ``XMC2`` and ``XMC4``
+   * - IB
+     - yes
+     - yes
+     - bias current sunk into the tile's diode ``XMB``
+
+gm_core
+-------
+
+From the bottom, ``gm_core`` holds the tails, the bias diode with the degeneration resistor, and the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - devices
+     - arrangement
+   * - 1 to 4
+     - tails ``XMTA`` and ``XMTB``, 6 fingers each, W 1.71 um, L 4 um
+     - four rows of three fingers. Rows 3 and 4 are rows 2 and 1 turned by 180 degrees, so both tails'
+       centroids coincide. Rows 1 and 2 share one IB gate bar, and so do rows 3 and 4.
+   * - 5
+     - bias diode ``XMB``, W 1.71 um, L 4 um, and ``XRS``
+     - ``XRS`` (``res_high_po_0p35``, l 3.71 um) is the kit's generator turned to lie along x, on the
+       diode's centre line
+   * - 6
+     - pair ``XM1A`` to ``XM1F`` on INP, ``XM2A`` to ``XM2F`` on INN, W 2.35 um, L 0.5 um
+     - ``D A BB AA BB AA BB A D``, three ABBA groups with a dummy at each end
+
+Neighbours in the pair row share a source or drain where they share a net, which makes the row seven
+diffusions. Each dummy has its gate, source and drain on SA, the source of the end finger. It is shorted,
+and LVS drops it. INP, INN, OUTP, OUTN and IB run on metal3 buses the full height of the tile. SA and SB,
+which join the pair, the tails and the resistor, run on local metal3 buses over the resistor's ends.
+
+The ring's contacts run up its left and right sides only and stop short of the top and bottom. The units
+of one transconductor can therefore stack in a column on shared ring sides, with their buses running
+through. A column of three ``gm_core`` tiles was checked once with Magic's DRC and was clean, but nothing
+in the flow checks a column.
+
+node_a and node_b
+-----------------
+
+A node tile holds, from the bottom, the mirrors, the common-mode pairs and the pfets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - arrangement
+   * - mirrors from IB
+     - ``XMB``, ``XMTCA``, ``XMTCB``, ``XMTF``, W 1.71 um, L 4 um a finger
+     - one turned array of doubled rows with shared gate bars. ``XMB``'s single finger, and ``XMTF``'s odd
+       finger in ``node_b``, stand in the middle row.
+   * - common-mode pairs
+     - ``XMC1`` to ``XMC4``, W 5 um, L 3 um a finger
+     - runs of ``MC1 MC2 MC4 MC3`` (terminals VDD, CA, CMD, CB, VDD, all shared), a dummy at each row
+       end, rows turned by 180 degrees
+   * - loads
+     - ``XMPF``, ``XMPA``, ``XMPB`` (gate VBP, W 2.5 um, L 2 um), ``XMPD``, ``XMPCA``, ``XMPCB`` (gate
+       CMD, W 0.65 um, L 0.5 um)
+     - one n-well inside an n-tap ring, an array for each gate net
+
+The sensing pair is ``XMC1`` (OUTP) and ``XMC3`` (OUTN). In ``node_b`` each common-mode device has five
+fingers. Its odd finger becomes two fingers of half width (2.5 um) in a turned pair of rows at the centre,
+the same for all four devices, so the sensing pair's centroids still coincide. Note that the half-width
+fingers fall in another of the kit's width bins (2 to 3 um rather than 5 to 7 um at L 2 to 4 um), the
+same for all four devices.
+
+A node tile is at most 30 um wide, so every diffusion lies within 15 um of a tap (the kit's LU.2).
+``compact_node`` tries outer widths from 12 to 30 um on a 1 um grid and keeps the one with the least area,
+25 um for ``node_a`` and 23 um for ``node_b``.
+
+gm_ota
+------
+
+``gm_ota`` is one ``gm_core`` and one unit's loads, ``gm_ota_loads``, stacked on a shared ring side. The
+loads are the node generator on the cell's load devices, with no diode, since ``XMB`` belongs
+to ``gm_core``. The OUTP, OUTN and IB buses of the two tiles stand at the same x and run through. The top
+cell labels the ports, VSS on the ring's corner, INP and INN at the foot of their buses and the others at
+the top. The cell's datasheet is "gm_ota: degenerated transconductor".
+
+Boxes against budgets
+---------------------
+
+The table gives each cell of ``signoff run signoff/biquad.toml`` at commit 353defb. Width and height were
+read with KLayout from the GDS of ``cual build`` at commit 1566e92, whose layout code is that of 353defb,
+and their products are the run's areas. DRC found no violation in any cell. The budgets of the tiles are
+those that ``tests/test_tiles.py`` holds the computed boxes to, and that of ``bias_trim`` is the bias and
+trim tile's in "Cual architecture", Layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - box (um)
+     - area (um²)
+     - budget (um²)
+     - LVS
+     - wiring (fF)
+   * - gm_core
+     - 16.76 by 17.205
+     - 288.36
+     - 480
+     - 16 devices, 6 ports
+     - 63.4
+   * - node_a
+     - 25.25 by 110.71
+     - 2795.4
+     - 3400
+     - 14 devices, 6 ports
+     - 573.3
+   * - node_b
+     - 23.25 by 88.035
+     - 2046.8
+     - 2200
+     - 14 devices, 6 ports
+     - 416.8
+   * - gm_ota
+     - 16.76 by 63.34
+     - 1061.6
+     - none
+     - 29 devices, 8 ports
+     - 204.5
+   * - bias_trim
+     - 89.1 by 335.9
+     - 29929
+     - 3500
+     - 246 devices, 12 ports
+     - 4665
+
+The row placer drew ``gm_ota`` in 3,607.5 um² (the same command at commit 1e0adee), 3.4 times the tiles'
+box. Thirteen ``gm_core`` tiles take 3,749 um² of the 6,500 um² that the architecture gives the gm units,
+and the two node tiles 4,842 um² of the 5,500 um² given to the node loads. The tests' budgets split those
+figures unevenly. Thirteen times 480 is 6,240 um², within 6,500, but 3,400 and 2,200 make 5,600 um², 100
+above the node loads' share. ``bias_trim`` is still drawn by the row placer and is 8.6 times its budget. Its
+redraw is a later issue, and until then the area row cannot be met.
+
+The run ended ``SIGNOFF OPEN``. Every item of ``gm_ota`` and ``bias_trim`` passed, and each planted fault
+was caught. Only the biquad's rows are open.
+
+The floorplan
+-------------
+
+The tiles are meant for the floorplan of "Cual architecture", Layout. Tiles abut in columns, so the rails,
+bias lines and node buses run straight through a column with no channel. The top cell places each tile
+where a floorplan computed in Python puts it and draws only the nets that cross between columns, on
+metal2 and metal3. The MIM plates sit beside the devices and never over them.
+
+Node A is driven by Gm_in (2 units), Gm_q (1) and Gm_fb (5), and node B by Gm_1 (5). From the boxes above,
+a column of eight ``gm_core`` tiles on shared ring sides is about 8 × 16.455 + 0.5 = 132.1 um tall, with
+``node_a`` (110.7 um) beside it. Gm_1's column of five is about 82.8 um, with ``node_b`` (88.0 um) beside
+it. Note that the three transconductors of node A's column have separate inputs and bias lines, while the
+tile runs INP, INN and IB the full height. Those buses must be broken between transconductors, or each
+given a column, which neither the tile nor any floorplan does yet.
+
+The rule deck
+-------------
+
+``src/cual/layout/deck.py`` is the project's layout rule deck, a KLayout Python script. It flattens the
+cell, traces the labelled nets through poly, contacts and metal, and checks each named pair of gate nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - what is checked
+   * - centroid
+     - the area-weighted centroids of the two nets' gates lie within 5 nm of each other in x and in y
+   * - dummies
+     - in every row of the pair's gates, the nearest gate beyond each end, on diffusion within 1 um, is on
+       neither of the pair's nets
+   * - ring
+     - the pair's gates lie inside a hole of a closed p-tap ring
+
+An unreadable GDS, a missing cell or label, a pair net without a gate, or a label on two nets fails the
+deck. ``make rules`` runs it on the GDS of ``cual build`` for ``gm_core`` and ``gm_ota`` (INP, INN) and for
+``node_a`` and ``node_b`` (OUTP, OUTN, the common-mode loop's sensing pair). ``make test`` runs build,
+rules, pytest and sign-off in that order. Run on the GDS of ``cual build`` at commit 1566e92, every pair
+passes, and the worst centroid offset is 0.0 nm.
+
+The deck does not check the following.
+
+- capm.10 of the kit's ``sky130A.lydrc`` (no nwell, diff, tap, poly, li or metal1 edge under a MIM plate).
+  It comes with the MIM tile, and until then it is the pending row ``cual:rule:layout``.
+- The mirrors' centroids. The tails of ``gm_core`` are even and centred, but a mirror's odd finger stands
+  in the middle row, near the centre and not on it.
+- That the gate beyond a row's end is a shorted dummy. Any gate on another net passes, so in the
+  half-width rows of ``node_b`` and of ``gm_ota`` the deck finds the VCM fingers of ``XMC2`` and ``XMC4``
+  there, with the dummies beyond them.
+- The sensing pair of ``gm_ota``. ``make rules`` checks only its input pair. Run by hand
+  (``python -m cual.layout.deck build/gds/gm_ota.gds --cell gm_ota --pair OUTP,OUTN`` at commit 1566e92)
+  it passes.
+
+What was run and what was not
+-----------------------------
+
+The tiles and ``gm_ota`` pass DRC, LVS and extraction in the sign-off run above, and the rule deck on the
+GDS of ``cual build`` at commit 1566e92. In ``make test``, ``tests/test_tiles.py`` holds each computed box
+to the drawn one and runs the deck on tiles it builds itself. The column of three ``gm_core`` tiles was
+checked once with Magic's DRC, outside the flow. There is no block-level layout, so there is no
+floorplan, MIM array, divider, assembly or block LVS yet, and the biquad's rows that need its layout stay
+on ``signoff/pending``.
