@@ -134,8 +134,9 @@ n-tap ring, and keeps a resistor's poly clear of the next tap strip. The core fi
 ``XMP3A XMP4A XMP4B XMP3B`` with a dummy at each end. The diode halves ``XMTA`` and ``XMTB`` flank ``XMM``,
 with dummies. A substrate ring surrounds the cell, and tap strips between rows keep every device within 15
 um of a tap. A row takes at most 22 nets above and below its devices for the same reason, and rows are
-filled to about 45 um, the width that gave the least area of those tried (30 to 120 um). The cell is 88.9 by
-335.6 um (29,817 um\ :sup:`2`), eight times the gm cell as the row placer drew it. Most of it is the
+filled to about 45 um, the width that gave the least area of those tried (30 to 120 um). The cell is 89.1 by
+335.9 um (29,929 um\ :sup:`2`, ``signoff run signoff/biquad.toml`` at commit 353defb), eight times the gm
+cell as the row placer drew it. Most of it is the
 decoder's tracks and the channel of vertical trunks on the left, about 42 um wide, where every net that
 spans two rows gets a trunk of its own. Every port is labelled on metal 2 at the left end of its first
 track, and VSS on the ring.

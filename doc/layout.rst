@@ -105,8 +105,10 @@ which join the pair, the tails and the resistor, run on local metal3 buses over 
 
 The ring's contacts run up its left and right sides only and stop short of the top and bottom. The units
 of one transconductor can therefore stack in a column on shared ring sides, with their buses running
-through. A column of three ``gm_core`` tiles was checked once with Magic's DRC and was clean, but nothing
-in the flow checks a column.
+through. A column of three ``gm_core`` tiles, placed by a script written for the purpose from the generator
+of commit 2ceb4c9, was checked once with Magic's DRC and was clean. The script was not kept, and nothing
+in the flow checks a column; ``gm_ota``, a ``gm_core`` and a load tile on one shared ring side, is the
+stack that sign-off checks.
 
 node_a and node_b
 -----------------
@@ -218,12 +220,12 @@ bias lines and node buses run straight through a column with no channel. The top
 where a floorplan computed in Python puts it and draws only the nets that cross between columns, on
 metal2 and metal3. The MIM plates sit beside the devices and never over them.
 
-Node A is driven by Gm_in (2 units), Gm_q (1) and Gm_fb (5), and node B by Gm_1 (5). From the boxes above,
-a column of eight ``gm_core`` tiles on shared ring sides is about 8 × 16.455 + 0.5 = 132.1 um tall, with
-``node_a`` (110.7 um) beside it. Gm_1's column of five is about 82.8 um, with ``node_b`` (88.0 um) beside
-it. Note that the three transconductors of node A's column have separate inputs and bias lines, while the
-tile runs INP, INN and IB the full height. Those buses must be broken between transconductors, or each
-given a column, which neither the tile nor any floorplan does yet.
+Node A is driven by Gm_in (2 units), Gm_q (1) and Gm_fb (5), and node B by Gm_1 (5). Each transconductor
+is a column of its own, since its units share INP, INN and IB, which the tile runs the full height, while
+the transconductors have inputs and bias lines of their own. From the boxes above, a column of n tiles on
+shared ring sides is about n × 16.455 + 0.5 um tall: 33.4 um for Gm_in, 17.0 for Gm_q and 82.8 for Gm_fb
+and for Gm_1. ``node_a`` (110.7 um tall) stands beside node A's three columns, and ``node_b`` (88.0 um)
+beside Gm_1's. No floorplan places them yet.
 
 The rule deck
 -------------
@@ -245,10 +247,10 @@ cell, traces the labelled nets through poly, contacts and metal, and checks each
      - the pair's gates lie inside a hole of a closed p-tap ring
 
 An unreadable GDS, a missing cell or label, a pair net without a gate, or a label on two nets fails the
-deck. ``make rules`` runs it on the GDS of ``cual build`` for ``gm_core`` and ``gm_ota`` (INP, INN) and for
-``node_a`` and ``node_b`` (OUTP, OUTN, the common-mode loop's sensing pair). ``make test`` runs build,
-rules, pytest and sign-off in that order. Run on the GDS of ``cual build`` at commit 1566e92, every pair
-passes, and the worst centroid offset is 0.0 nm.
+deck. ``make rules`` runs it on the GDS of ``cual build`` for ``gm_core`` (INP, INN), for ``gm_ota`` (INP,
+INN and OUTP, OUTN) and for ``node_a`` and ``node_b`` (OUTP, OUTN, the common-mode loop's sensing pair).
+``make test`` runs build, rules, pytest and sign-off in that order. In ``make rules`` at commit 090d859
+every pair passes, and the worst centroid offset is 0.0 nm.
 
 The deck does not check the following.
 
@@ -259,9 +261,6 @@ The deck does not check the following.
 - That the gate beyond a row's end is a shorted dummy. Any gate on another net passes, so in the
   half-width rows of ``node_b`` and of ``gm_ota`` the deck finds the VCM fingers of ``XMC2`` and ``XMC4``
   there, with the dummies beyond them.
-- The sensing pair of ``gm_ota``. ``make rules`` checks only its input pair. Run by hand
-  (``python -m cual.layout.deck build/gds/gm_ota.gds --cell gm_ota --pair OUTP,OUTN`` at commit 1566e92)
-  it passes.
 
 What was run and what was not
 -----------------------------
@@ -269,6 +268,6 @@ What was run and what was not
 The tiles and ``gm_ota`` pass DRC, LVS and extraction in the sign-off run above, and the rule deck on the
 GDS of ``cual build`` at commit 1566e92. In ``make test``, ``tests/test_tiles.py`` holds each computed box
 to the drawn one and runs the deck on tiles it builds itself. The column of three ``gm_core`` tiles was
-checked once with Magic's DRC, outside the flow. There is no block-level layout, so there is no
+checked once with Magic's DRC, outside the flow, as above. There is no block-level layout, so there is no
 floorplan, MIM array, divider, assembly or block LVS yet, and the biquad's rows that need its layout stay
 on ``signoff/pending``.

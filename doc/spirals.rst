@@ -101,7 +101,7 @@ spiral is the one with the highest Q at f0.
 
 At the proving block's 10 MHz the best is ``ind_05_220``, with a Q of 0.1505 against the 5 asked for. It
 resonates with 25.55 nF, which is 12.78 mm² of MIM plate, and with its coil the tank takes 12.91 mm². For
-scale, one ``gm_ota`` cell is 3,607.5 µm² (``signoff run signoff/biquad.toml`` at commit 04cfcdf), and the
+scale, one ``gm_ota`` cell is 1,061.6 µm² (``signoff run signoff/biquad.toml`` at commit 353defb), and the
 whole biquad's area row is 25,000 µm². A spiral tank's Q is never more than the spiral's, so no capacitor
 can lift it to 5.
 
