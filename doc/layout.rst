@@ -53,7 +53,7 @@ ring's corner.
    * - VDD
      -
      - yes
-     - supply, on the n-well's n-tap ring
+     - supply, its bus tied to the n-well's n-tap ring
    * - VSS
      - yes
      - yes
