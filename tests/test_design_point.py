@@ -8,7 +8,6 @@ import pytest
 
 from comparison import relative_error
 from cual import bias_trim, gm_ota, sizing, target
-from cual.layout import tiles
 
 DESIGN = sizing.BLOCK / "design.toml"
 SCHEMATIC = sizing.BLOCK / "biquad.spice"
@@ -117,12 +116,11 @@ def instances(text: str, subcircuit: str) -> list[dict]:
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawn(tmp_path_factory, committed_tiles):
     """Width and height of each cell's built GDS, um."""
     folder = tmp_path_factory.mktemp("gds")
     paths = {"bias_trim": bias_trim.build_gds(bias_trim.load(), folder)}
-    paths.update({path.stem: path for path in tiles.write_tiles(SCHEMATIC.read_text(), folder, folder)
-                  if path.suffix == ".gds"})
+    paths.update({name: committed_tiles[name][1] for name in ("gm_core", "node_a", "node_b")})
     boxes = {}
     for name, path in paths.items():
         layout = db.Layout()

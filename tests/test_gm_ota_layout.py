@@ -3,6 +3,7 @@ import tomllib
 import pytest
 
 from cual import gm_ota
+from cual.layout import magic
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +43,7 @@ def test_script_sources_the_library_and_defines_no_procedures(design):
 
 @pytest.mark.parametrize("library, procedures", [
     (gm_ota.LIBRARY, ("proc column {", "proc tap_ring {")),
-    (gm_ota.ROWS_LIBRARY, ("proc place_rows {", "proc draw_ports {"))])
+    (magic.ROWS_LIBRARY, ("proc place_rows {", "proc draw_ports {"))])
 def test_libraries_ship_as_package_data(library, procedures):
     config = tomllib.loads((gm_ota.PROJECT / "pyproject.toml").read_text())
     patterns = config["tool"]["setuptools"]["package-data"]["cual"]

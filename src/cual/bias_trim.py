@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from . import gm_ota
+from .layout import magic
+from .layout import rows as placer
 from .cell import TOLERANCE, spec_lines, widen
 from .gmid import CORE, PAIR, Resistor, Table
 
@@ -485,7 +487,7 @@ def _dummy(name: str, like: tuple, rail: str) -> tuple:
 
 def layout_rows(design: Design) -> dict:
     """Sort the schematic's devices into the rows that the layout script places."""
-    ports, devices = gm_ota.netlist_devices(schematic(design))
+    ports, devices = magic.netlist_devices(schematic(design))
     ground, supply = "VSS", "VDD"
     groups: dict[str, list[tuple]] = {name: [] for name in
                                       ("core", "resistors", "mirror", "logic_n", "logic_p", "analog_p")}
@@ -493,17 +495,17 @@ def layout_rows(design: Design) -> dict:
         if model == RESISTOR:
             left, right, body = nodes
             if body != ground:
-                raise gm_ota.LayoutError(f"{name}: resistor body on {body}, the layout puts it on {ground}")
+                raise magic.LayoutError(f"{name}: resistor body on {body}, the layout puts it on {ground}")
             groups["resistors"].append((name, "resistor", parameters["l"], left, right))
             continue
         if model not in (NFET, PFET):
-            raise gm_ota.LayoutError(f"{name}: no layout rule for {model}")
+            raise magic.LayoutError(f"{name}: no layout rule for {model}")
         drain, gate, source, body = nodes
         if body != (ground if model == NFET else supply):
-            raise gm_ota.LayoutError(f"{name}: body on {body}")
+            raise magic.LayoutError(f"{name}: body on {body}")
         nf = int(parameters.get("nf", 1))
-        if nf > 1 and float(parameters["l"]) < gm_ota.MIN_FINGERED_L:
-            raise gm_ota.LayoutError(f"{name}: l = {parameters['l']} with nf = {nf} cannot be fingered")
+        if nf > 1 and float(parameters["l"]) < placer.MIN_FINGERED_L:
+            raise magic.LayoutError(f"{name}: l = {parameters['l']} with nf = {nf} cannot be fingered")
         entry = (name, "nfet" if model == NFET else "pfet", gm_ota.fmt(float(parameters["w"]) / nf),
                  parameters["l"], nf, source, drain, gate)
         if name.startswith(("XMN1", "XMN2")):
@@ -534,20 +536,20 @@ def layout_rows(design: Design) -> dict:
     rows += _pack("logic_p", "nwell", groups["logic_p"])
     rows += _pack("analog_p", "nwell", groups["analog_p"])
     return {
-        "rows": [{"name": row, "well": well, "devices": [gm_ota._tcl_list(*entry) for entry in entries]}
+        "rows": [{"name": row, "well": well, "devices": [placer.tcl_list(*entry) for entry in entries]}
                  for row, well, entries in rows if entries],
-        "ports": gm_ota._tcl_list(*ports),
+        "ports": placer.tcl_list(*ports),
         "ground": ground,
         "supply": supply,
     }
 
 
 def layout(design: Design) -> str:
-    return gm_ota.layout_script(CELL, HEADER, layout_rows(design))
+    return placer.script(CELL, HEADER, layout_rows(design))
 
 
-def build_gds(design: Design, out_dir: Path, library: Path = gm_ota.ROWS_LIBRARY) -> Path:
-    return gm_ota.magic_gds(CELL, layout(design), out_dir, library)
+def build_gds(design: Design, out_dir: Path, library: Path = magic.ROWS_LIBRARY) -> Path:
+    return placer.build_gds(CELL, layout(design), out_dir, library)
 
 
 # Sign-off rows

@@ -133,10 +133,8 @@ def schematic(design: Design) -> str:
 # Layout
 
 NFET, PFET, RESISTOR = magic.NFET, magic.PFET, magic.RESISTOR
-MIN_FINGERED_L = 0.26
-# gm_ota is drawn from the block's tiles; bias_trim still uses the row placer.
+# gm_ota is drawn from the block's tiles
 LIBRARY = magic.TILES_LIBRARY
-ROWS_LIBRARY = magic.ROWS_LIBRARY
 LIBRARY_VARIABLE = magic.LIBRARY_VARIABLE
 LayoutError = magic.LayoutError
 netlist_devices = magic.netlist_devices
@@ -146,23 +144,11 @@ def _schematic_devices(design: Design) -> tuple[list[str], list[tuple[str, str, 
     return netlist_devices(schematic(design))
 
 
-def _tcl_list(*items) -> str:
-    return "{" + " ".join(str(item) for item in items) + "}"
-
-
 def layout(design: Design) -> str:
     """gm_ota's Magic script: one gm_core tile and one unit's loads, as the block draws them."""
     _, devices = netlist_devices(schematic(design))
     return tiles.gm_ota(devices, HEADER).script
 
 
-def layout_script(cell: str, header: str, rows: dict) -> str:
-    return _environment().get_template("rows.tcl.j2").render(cell=cell, header=header, **rows)
-
-
 def build_gds(design: Design, out_dir: Path, library: Path = LIBRARY) -> Path:
-    return magic_gds("gm_ota", layout(design), out_dir, library)
-
-
-def magic_gds(cell: str, script_text: str, out_dir: Path, library: Path = ROWS_LIBRARY) -> Path:
-    return magic.magic_gds(cell, script_text, out_dir, library)
+    return magic.magic_gds("gm_ota", layout(design), out_dir, library)

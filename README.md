@@ -50,7 +50,7 @@ with numpy, scipy, optuna, spicelib, jinja2, klayout and pytest from PyPI.
 |---|---|
 | `src/cual/` | the package: ngspice runner, gm/Id tables, equations, cell views, spiral study, target file, first-cut search (`sizing.py`), command line |
 | `src/cual/templates/` | jinja2 templates of the gm cell's and the biquad's SPICE netlists and of every cell's Magic script |
-| `src/cual/layout/` | the Magic Tcl libraries that the generated layout scripts source (`rows.tcl`, the row placer, and `tiles.tcl`), Magic runs, and the layout rule deck |
+| `src/cual/layout/` | the tiles (`tiles.py`, `tiles.tcl`), the row placer that `bias_trim` still uses (`rows.py`, `rows.tcl`), Magic runs, and the layout rule deck (`deck.py`) |
 | `blocks/gm_ota/` | the design point taken from the first cut, and the netlist, Magic script and bench bias (`bias.spice`) generated from it |
 | `blocks/bias_trim/` | the bias cell's design point, and the netlist and Magic script generated from it |
 | `blocks/biquad/` | the biquad's first cut, written by `cual size --first-cut`, its schematic, written by `cual biquad`, and the Magic scripts of its tiles, written by `cual build` |
