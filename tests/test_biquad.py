@@ -72,7 +72,7 @@ def test_each_capacitor_is_its_first_cut_value_from_the_capacitor_table():
 
 
 def test_capacitor_units_sit_both_ways_round():
-    lines = [line.split() for line in subcircuits(SCHEMATIC.read_text())["biquad"] if "cap_mim_m3_1" in line]
+    lines = [line.split() for line in subcircuits(SCHEMATIC.read_text())["mim_array"] if "cap_mim_m3_1" in line]
     for node, (plus, minus) in (("A", ("OUTP", "OUTN")), ("B", ("BP", "BN"))):
         plates = [tuple(fields[1:3]) for fields in lines if fields[0].startswith(f"XC{node}")]
         assert plates.count((plus, minus)) == plates.count((minus, plus)) == biquad.CAPACITOR_UNITS // 2

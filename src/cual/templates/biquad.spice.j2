@@ -32,6 +32,22 @@ XMC3 VDD OUTN CB VSS sky130_fd_pr__nfet_01v8 w={{ fmt(cmfb.w * node.units) }} l=
 XMC4 CMD VCM CB VSS sky130_fd_pr__nfet_01v8 w={{ fmt(cmfb.w * node.units) }} l={{ fmt(cmfb.l) }} nf={{ node.units }}
 .ends {{ node.cell }}
 {% endfor %}
+* the floating integrating capacitors of nodes A (OUTP, OUTN) and B (BP, BN), MIM units in antiparallel
+.subckt mim_array OUTP OUTN BP BN
+{%- for node in nodes %}
+{%- for index in range(capacitor_units) %}
+XC{{ node.name }}{{ index + 1 }} {{ node.plates[index % 2] }} sky130_fd_pr__cap_mim_m3_1 w={{ fmt(node.side) }} l={{ fmt(node.side) }}
+{%- endfor %}
+{%- endfor %}
+.ends mim_array
+
+* common-mode reference, a divider of equal units from the supply
+.subckt divider VDD VSS VCM
+{%- for index in range(divider.upper + divider.lower) %}
+XRV{{ index + 1 }} {{ divider.nodes[index] }} {{ divider.nodes[index + 1] }} VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ fmt(divider.l) }}
+{%- endfor %}
+.ends divider
+
 .subckt biquad VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3
 
 * bias and trim
@@ -47,15 +63,7 @@ X{{ group.prefix }}{{ index + 1 }} VSS {{ group.inputs }} {{ group.outputs }} {{
 XN{{ node.name }} VDD VSS {{ node.outputs }} VCM {{ node.bias }} {{ node.cell }}
 {%- endfor %}
 
-* floating integrating capacitors, MIM units in antiparallel
-{%- for node in nodes %}
-{%- for index in range(capacitor_units) %}
-XC{{ node.name }}{{ index + 1 }} {{ node.plates[index % 2] }} sky130_fd_pr__cap_mim_m3_1 w={{ fmt(node.side) }} l={{ fmt(node.side) }}
-{%- endfor %}
-{%- endfor %}
-
-* common-mode reference, a divider of equal units from the supply
-{%- for index in range(divider.upper + divider.lower) %}
-XRV{{ index + 1 }} {{ divider.nodes[index] }} {{ divider.nodes[index + 1] }} VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ fmt(divider.l) }}
-{%- endfor %}
+* floating integrating capacitors and the common-mode reference
+XC OUTP OUTN BP BN mim_array
+XDIV VDD VSS VCM divider
 .ends biquad
