@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import bias_trim, biquad, cell, coils, gm_ota, gmid, ngspice, sizing, spirals, target
-from .layout import tiles
+from .layout import floorplan, tiles
 
 CORNERS = ["tt", "ss", "ff"]
 CHECK_BENCHES = ["trim", "noise", "thd"]
@@ -147,6 +147,25 @@ def command_run(arguments) -> int:
     print()
     print("The biquad is not built yet: this run sizes, draws and characterises its gm cell alone.")
     return 0
+
+
+def command_floorplan(arguments) -> int:
+    schematic = Path(arguments.schematic).read_text()
+    budget = floorplan.block_plan(schematic, None)
+    drawn = floorplan.block_plan(schematic, sizing.BIAS_TRIM_BOX)
+    print(f"The biquad's floorplan from {arguments.schematic}, the bias cell at its budget of "
+          f"{floorplan.BIAS_BUDGET:,.0f} um2 (um):")
+    print(floorplan.table(budget))
+    print()
+    met = floorplan.within(budget)
+    width, height = sizing.BIAS_TRIM_BOX
+    print(f"planned box, bias cell at its budget: {budget.width:.3f} x {budget.height:.3f} um, "
+          f"{budget.area:,.0f} um2 against {floorplan.PLAN_BUDGET:,.0f} um2, {'met' if met else 'MISSED'}")
+    print(f"planned box, bias cell as drawn ({width} x {height} um): {drawn.width:.3f} x {drawn.height:.3f} um, "
+          f"{drawn.area:,.0f} um2")
+    print(f"tiles alone, bias cell at its budget: {budget.tiles_width:.3f} x {budget.tiles_height:.3f} um, "
+          f"{budget.tiles_area:,.0f} um2, without the ring and the nets between columns")
+    return 0 if met else 1
 
 
 def command_spirals(arguments) -> int:
@@ -308,6 +327,10 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--jobs", type=int, default=jobs)
     run.set_defaults(run=command_run)
 
+    plan = commands.add_parser("floorplan", help="place the biquad's tiles in columns and print the planned box")
+    plan.add_argument("--schematic", default=str(biquad.BLOCK / "biquad.spice"))
+    plan.set_defaults(run=command_floorplan)
+
     study = commands.add_parser("spirals", help="characterise the kit's spiral inductors and resonate them at a target")
     study.add_argument("target", type=Path, nargs="?", default=Path("targets/bpf_10mhz.toml"))
     study.add_argument("--models", type=Path, help="folder of the spiral model files (default: the kit's)")
@@ -330,7 +353,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return arguments.run(arguments)
     except (ngspice.SimulationError, gm_ota.DesignError, gm_ota.LayoutError, gmid.TableError, cell.TargetError,
-            spirals.SpiralError, coils.CoilError, sizing.SizingError,
+            spirals.SpiralError, coils.CoilError, sizing.SizingError, floorplan.PlanError,
             FileNotFoundError, ValueError) as error:
         print(f"cual: {error}", file=sys.stderr)
         return 1
