@@ -19,14 +19,18 @@ test: build rules pytest signoff
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
-# the project's layout rule deck on every built tile and on gm_ota: each input pair (and each node's
-# common-mode sensing pair) common-centroid, a dummy at each end of its rows, a closed substrate ring
+# the project's layout rule deck on every built tile and on gm_ota: capm.10 on each of them, and on each
+# input pair (and each node's common-mode sensing pair) common-centroid, a dummy at each end of its rows
+# and a closed substrate ring; bias_trim, mim_array and divider have no matched pair, so capm.10 alone
 rules: build
 	@$(STAGE) set -e; \
 	$(PYTHON) -m cual.layout.deck build/gds/gm_core.gds --cell gm_core --pair INP,INN; \
 	$(PYTHON) -m cual.layout.deck build/gds/gm_ota.gds --cell gm_ota --pair INP,INN --pair OUTP,OUTN; \
 	$(PYTHON) -m cual.layout.deck build/gds/node_a.gds --cell node_a --pair OUTP,OUTN; \
-	$(PYTHON) -m cual.layout.deck build/gds/node_b.gds --cell node_b --pair OUTP,OUTN
+	$(PYTHON) -m cual.layout.deck build/gds/node_b.gds --cell node_b --pair OUTP,OUTN; \
+	$(PYTHON) -m cual.layout.deck build/gds/bias_trim.gds --cell bias_trim; \
+	$(PYTHON) -m cual.layout.deck build/gds/mim_array.gds --cell mim_array; \
+	$(PYTHON) -m cual.layout.deck build/gds/divider.gds --cell divider
 
 pytest: $(VENV)/installed
 	@$(STAGE) $(PYTHON) -m pytest -q

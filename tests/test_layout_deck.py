@@ -265,12 +265,114 @@ def test_two_labels_on_one_net_fail(tmp_path):
 def test_command_line(good, tmp_path, capsys):
     assert deck.main([str(good), "--cell", "top", "--pair", "INP,INN"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1] == "LAYOUT RULES PASS" and len(lines) == 5
+    assert lines[-1] == "LAYOUT RULES PASS" and len(lines) == 6
+    assert lines[-2] == "capm.10 top holds no MIM plate pass"
 
     gap = write(tmp_path / "gap.gds", [dict(fingers=fingers_of(GOOD))], gap=True)
     assert deck.main([str(gap), "--cell", "top", "--pair", "INP,INN"]) == 1
     assert capsys.readouterr().out.splitlines()[-1] == "LAYOUT RULES FAIL"
 
     assert deck.main([str(tmp_path / "absent.gds"), "--pair", "INP,INN"]) == 2
+    captured = capsys.readouterr()
+    assert "no such file" in captured.err and captured.out.splitlines()[-1] == "LAYOUT RULES FAIL"
+
+
+# capm.10, on a plate of 10 um by 10 um at the origin
+
+PLATE = (0, 0, 10000, 10000)
+UNDER = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li": (67, 20), "m1": (68, 20)}
+
+
+def write_plate(path, shapes=(), plate=True, hierarchical=False):
+    """A plate with shapes given as ((layer, purpose), box)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("mim")
+    holder = layout.create_cell("plate") if hierarchical else top
+    if plate:
+        box(holder, layout, (89, 44), *PLATE)
+    if hierarchical:
+        top.insert(db.CellInstArray(holder.cell_index(), db.Trans()))
+    for pair, corners in shapes:
+        box(top, layout, pair, *corners)
+    layout.write(str(path))
+    return path
+
+
+def capm_lines(report):
+    return {line.split(",")[0].split()[1]: line for line in report.capm.lines()}
+
+
+@pytest.mark.parametrize("name, corners", [("poly", (-2000, 2000, 3000, 4000)), ("li", (2000, 2000, 4000, 4000)),
+                                           ("nwell", (5000, -1000, 11000, 11000)), ("m1", (-1000, 9000, 11000, 12000)),
+                                           ("diff", (4000, -500, 6000, 500)), ("tap", (-500, -500, 500, 500))])
+def test_edge_under_a_plate_fails_its_layer(tmp_path, name, corners):
+    path = write_plate(tmp_path / f"{name}.gds", [(UNDER[name], corners)])
+    report = deck.check(path, "mim", [])
+    lines = capm_lines(report)
+    assert not report.passed and report.lines()[-1] == "LAYOUT RULES FAIL"
+    assert lines[name].startswith(f"capm.10 {name}, ") and lines[name].endswith(" FAIL")
+    assert [layer.layer for layer in report.capm.layers if not layer.passed] == [name]
+
+
+def test_failing_line_gives_the_edges_in_um(tmp_path):
+    path = write_plate(tmp_path / "inner.gds", [((67, 20), (2000, 2000, 4000, 4000))])
+    (li,) = [layer for layer in deck.check(path, "mim", []).capm.layers if layer.layer == "li"]
+    assert len(li.edges) == 4
+    assert li.line() == ("capm.10 li, 4 edges under a MIM plate, at (2.000, 2.000) to (2.000, 4.000) um, "
+                         "(2.000, 4.000) to (4.000, 4.000) um, (4.000, 2.000) to (2.000, 2.000) um, ... FAIL")
+
+
+def test_plate_wholly_over_nwell_passes(tmp_path):
+    path = write_plate(tmp_path / "well.gds", [((64, 20), (-1000, -1000, 11000, 11000))])
+    report = deck.check(path, "mim", [])
+    assert report.passed and report.capm.plates == 1
+    assert capm_lines(report)["nwell"] == "capm.10 nwell, no edge under a MIM plate pass"
+    assert len(report.lines()) == 7
+
+
+@pytest.mark.parametrize("left, passed", [(10001, True), (9999, False)])
+def test_poly_one_unit_either_side_of_the_plate_edge(tmp_path, left, passed):
+    path = write_plate(tmp_path / "edge.gds", [((66, 20), (left, 2000, 12000, 4000))])
+    assert deck.check(path, "mim", []).passed is passed
+
+
+@pytest.mark.parametrize("pair, passed", [((68, 16), False), ((68, 5), True), ((67, 44), True), ((67, 16), False)])
+def test_purposes_follow_the_kit_wildcards(tmp_path, pair, passed):
+    # metal1 and li pins count, their labels and the mcon cut do not
+    path = write_plate(tmp_path / "purpose.gds", [(pair, (2000, 2000, 4000, 4000))])
+    assert deck.check(path, "mim", []).passed is passed
+
+
+def test_plate_in_a_subcell_is_checked(tmp_path):
+    path = write_plate(tmp_path / "deep.gds", [((66, 20), (-2000, 2000, 3000, 4000))], hierarchical=True)
+    assert not deck.check(path, "mim", []).passed
+
+
+def test_cell_without_plate_passes(tmp_path):
+    path = write_plate(tmp_path / "bare.gds", [((66, 20), (-2000, 2000, 3000, 4000))], plate=False)
+    report = deck.check(path, "mim", [])
+    assert report.passed and report.worst is None
+    assert report.lines() == ["capm.10 mim holds no MIM plate pass", "LAYOUT RULES PASS"]
+
+
+def test_capm_alone_refuses_missing_input(tmp_path):
+    with pytest.raises(deck.DeckError, match="no such file"):
+        deck.check(tmp_path / "absent.gds", "mim", [])
+    with pytest.raises(deck.DeckError, match="no cell divider"):
+        deck.check(write_plate(tmp_path / "plate.gds"), "divider", [])
+
+
+def test_command_line_without_pairs(tmp_path, capsys):
+    assert deck.main([str(write_plate(tmp_path / "plate.gds")), "--cell", "mim"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 7 and lines[-1] == "LAYOUT RULES PASS"
+
+    poly = write_plate(tmp_path / "poly.gds", [((66, 20), (-2000, 2000, 3000, 4000))])
+    assert deck.main([str(poly)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[3].startswith("capm.10 poly, 3 edges") and lines[-1] == "LAYOUT RULES FAIL"
+
+    assert deck.main([str(tmp_path / "absent.gds")]) == 2
     captured = capsys.readouterr()
     assert "no such file" in captured.err and captured.out.splitlines()[-1] == "LAYOUT RULES FAIL"

@@ -1,4 +1,4 @@
-"""The project's layout rules for matched pairs: common centroid, end dummies and a closed substrate ring."""
+"""The project's layout rules: the kit's capm.10, and each matched pair's centroid, end dummies and substrate ring."""
 
 from __future__ import annotations
 
@@ -24,6 +24,15 @@ POLY_RESISTOR = (66, 13)
 STACK = [(66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)]
 # Magic writes port texts on purpose 5 and pin boxes on 16; texts on either count.
 LABEL_PURPOSES = [5, 16]
+
+# capm.10 of the kit's sky130A.lydrc
+CAPM = (89, 44)
+# None takes every purpose but the label (5) and the cut (44), as the kit's li and m1 wildcards do, so pin
+# boxes on 16 count.
+UNDER_CAPM = {"nwell": (64, [20]), "diff": (65, [20]), "tap": (65, [44]), "poly": (66, [20]), "li": (67, None),
+              "m1": (68, None)}
+WILDCARD_EXCLUDED = {5, 44}
+SHOWN_EDGES = 3
 
 
 class DeckError(RuntimeError):
@@ -91,25 +100,65 @@ class PairResult:
 
 
 @dataclass
+class LayerUnderPlate:
+    """One layer's edges under MIM plates, each as (x1, y1, x2, y2) in um."""
+
+    layer: str
+    edges: list[tuple[float, float, float, float]]
+
+    @property
+    def passed(self) -> bool:
+        return not self.edges
+
+    def line(self) -> str:
+        if not self.edges:
+            return f"capm.10 {self.layer}, no edge under a MIM plate {verdict(True)}"
+        shown = ", ".join(f"({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}) um"
+                          for x1, y1, x2, y2 in self.edges[:SHOWN_EDGES])
+        count = len(self.edges)
+        return (f"capm.10 {self.layer}, {count} edge{'s' if count > 1 else ''} under a MIM plate, "
+                f"at {shown}{', ...' if count > SHOWN_EDGES else ''} {verdict(False)}")
+
+
+@dataclass
+class CapmResult:
+    cell: str
+    plates: int
+    layers: list[LayerUnderPlate]
+
+    @property
+    def passed(self) -> bool:
+        return all(layer.passed for layer in self.layers)
+
+    def lines(self) -> list[str]:
+        if not self.plates:
+            return [f"capm.10 {self.cell} holds no MIM plate {verdict(True)}"]
+        return [layer.line() for layer in self.layers]
+
+
+@dataclass
 class Report:
     gds: Path
     cell: str
     pairs: list[PairResult]
+    capm: CapmResult
 
     @property
     def passed(self) -> bool:
-        return all(pair.passed for pair in self.pairs)
+        return all(pair.passed for pair in self.pairs) and self.capm.passed
 
     @property
-    def worst(self) -> tuple[str, str, float]:
-        """The largest centroid offset as (pair, axis, nm)."""
+    def worst(self) -> tuple[str, str, float] | None:
+        """The largest centroid offset as (pair, axis, nm), None with no pair."""
         offsets = [(pair.name, axis, value) for pair in self.pairs for axis, value in zip("xy", pair.offset)]
-        return max(offsets, key=lambda offset: abs(offset[2]))
+        return max(offsets, key=lambda offset: abs(offset[2]), default=None)
 
     def lines(self) -> list[str]:
         lines = [line for pair in self.pairs for line in pair.lines()]
-        name, axis, value = self.worst
-        lines.append(f"worst centroid offset {value:.1f} nm in {axis} on {name}")
+        if self.worst:
+            name, axis, value = self.worst
+            lines.append(f"worst centroid offset {value:.1f} nm in {axis} on {name}")
+        lines += self.capm.lines()
         lines.append("LAYOUT RULES PASS" if self.passed else "LAYOUT RULES FAIL")
         return lines
 
@@ -253,11 +302,35 @@ def check_pair(pair: tuple[str, str], gates: dict[str, db.Region], every_gate: l
     return PairResult(pair, centroids, (float(offset[0]), float(offset[1])), centred, results, ring)
 
 
+def check_capm(layout: db.Layout, top: db.Cell) -> CapmResult:
+    """capm.10: the edges of each layer that lie under a MIM plate, the plate's own outline excepted."""
+    def region(number: int, purposes: list[int] | None) -> db.Region:
+        found = db.Region()
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if info.layer == number and (info.datatype in purposes if purposes else
+                                         info.datatype not in WILDCARD_EXCLUDED):
+                found += db.Region(top.begin_shapes_rec(index))
+        return found
+
+    plates = region(CAPM[0], [CAPM[1]]).merged()
+    outline = plates.edges()
+    um = layout.dbu
+    layers = []
+    for name, (number, purposes) in UNDER_CAPM.items():
+        under = ((plates & region(number, purposes)).edges() - outline).merged()
+        edges = sorted((edge.p1.x * um, edge.p1.y * um, edge.p2.x * um, edge.p2.y * um) for edge in under.each())
+        layers.append(LayerUnderPlate(name, edges))
+    return CapmResult(top.name, plates.count(), layers)
+
+
 def check(gds: Path, cell: str | None, pairs: list[tuple[str, str]]) -> Report:
-    """Check every pair of nets in the cell against the layout rules."""
-    if not pairs:
-        raise DeckError("no pair of nets to check")
+    """Check the cell against capm.10 and every pair of nets against the pair rules."""
     layout, top = load(Path(gds), cell)
+    capm = check_capm(layout, top)
+    if not pairs:
+        return Report(Path(gds), top.name, [], capm)
+
     l2n, conductors = extract(layout, top)
     labels = net_labels(layout, top, l2n, conductors)
     poly = conductors[POLY[0]]
@@ -284,7 +357,7 @@ def check(gds: Path, cell: str | None, pairs: list[tuple[str, str]]) -> Report:
 
     ptap = ((region(TAP) & region(PSDM)) - region(NWELL)).merged()
     results = [check_pair(tuple(pair), gates, every_gate, diffusion, ptap, layout.dbu) for pair in pairs]
-    return Report(Path(gds), top.name, results)
+    return Report(Path(gds), top.name, results, capm)
 
 
 def pair_argument(text: str) -> tuple[str, str]:
@@ -298,7 +371,8 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m cual.layout.deck", description=__doc__.splitlines()[0])
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell", help="the cell to check (default: the only top cell)")
-    parser.add_argument("--pair", type=pair_argument, action="append", required=True, help="two nets, INP,INN")
+    parser.add_argument("--pair", type=pair_argument, action="append", default=[],
+                        help="two nets, INP,INN (none checks capm.10 alone)")
     arguments = parser.parse_args(argv)
 
     try:
