@@ -343,8 +343,8 @@ The review's smaller points are covered as follows.
 
 - The MIM tile's budget of 4,400 um², which keeps other metal3 1.2 um from the bottom plates (capm.2b_a),
   is not tested. The MIM tile is not built, with the rest of the block's layout (``cual:cell:biquad``).
-- capm.10 is not in the rule deck yet. It comes with the MIM tile and is the pending row
-  ``cual:rule:layout``. The deck checks the pairs' centroids, dummies and rings today ("Layout tiles").
+- capm.10 is in the rule deck beside the pairs' centroids, dummies and rings, and ``make rules`` runs it on
+  every built tile ("Layout tiles"). No tile with a MIM plate is built yet, so the deck has not yet seen one.
 - Each tile's own LVS proves the tile. ``gm_core``, ``node_a`` and ``node_b`` match with 16, 14 and 14
   devices and 6 ports each in the sign-off run above. The block's LVS, which proves the wiring between
   tiles, waits for its layout.

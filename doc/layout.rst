@@ -246,6 +246,17 @@ cell, traces the labelled nets through poly, contacts and metal, and checks each
    * - ring
      - the pair's gates lie inside a hole of a closed p-tap ring
 
+Every cell the deck reads is also checked against capm.10, the one rule we take from the kit's
+``sky130A.lydrc`` (its other capm rules are written on metal2 and via2 rather than metal3 and via3). No edge
+of nwell (64/20), diff (65/20), tap (65/44), poly (66/20), li (67) or metal1 (68) may lie under a MIM plate
+(89/44). The plate's own outline does not count, so a well that covers the whole plate passes. As in the
+kit's deck, li and metal1 take every purpose but the label (5) and the cut (44), so pin boxes count. Each
+layer gets a line with its number of edges and the first three, and a cell without a plate gets one line.
+With no ``--pair`` the deck checks capm.10 alone, as ``make rules`` does for ``bias_trim``, ``mim_array``
+and ``divider``. At commit 6572f0c, run on the GDS of ``make build``, ``gm_core``, ``gm_ota``, ``node_a``,
+``node_b`` and ``bias_trim`` hold no plate and pass. ``mim_array`` and ``divider`` are not built yet, so
+``make rules`` fails on them.
+
 An unreadable GDS, a missing cell or label, a pair net without a gate, or a label on two nets fails the
 deck. ``make rules`` runs it on the GDS of ``cual build`` for ``gm_core`` (INP, INN), for ``gm_ota`` (INP,
 INN and OUTP, OUTN) and for ``node_a`` and ``node_b`` (OUTP, OUTN, the common-mode loop's sensing pair).
@@ -254,8 +265,6 @@ every pair passes, and the worst centroid offset is 0.0 nm.
 
 The deck does not check the following.
 
-- capm.10 of the kit's ``sky130A.lydrc`` (no nwell, diff, tap, poly, li or metal1 edge under a MIM plate).
-  It comes with the MIM tile, and until then it is the pending row ``cual:rule:layout``.
 - The mirrors' centroids. The tails of ``gm_core`` are even and centred, but a mirror's odd finger stands
   in the middle row, near the centre and not on it.
 - That the gate beyond a row's end is a shorted dummy. Any gate on another net passes, so in the
