@@ -128,3 +128,16 @@ proc finish_tile {name} {
     select clear
     puts "$name: bounding box $values nm"
 }
+
+# Divider
+
+# A unit of the divider, the kit's generator for res_xhigh_po_0p35 turned to lie along x, its drawn
+# box's lower left corner at x y
+proc xhigh_resistor {instance l x y} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
+        l [expr {$l / 1000.0}] guard 0 full_metal 1]
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    getcell $name 90
+    identify $instance
+    select clear
+}

@@ -41,11 +41,13 @@ XC{{ node.name }}{{ index + 1 }} {{ node.plates[index % 2] }} sky130_fd_pr__cap_
 {%- endfor %}
 .ends mim_array
 
-* common-mode reference, a divider of equal units from the supply
+* common-mode reference, a divider of equal units from the supply, and the shorted dummies at its ends
 .subckt divider VDD VSS VCM
 {%- for index in range(divider.upper + divider.lower) %}
 XRV{{ index + 1 }} {{ divider.nodes[index] }} {{ divider.nodes[index + 1] }} VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ fmt(divider.l) }}
 {%- endfor %}
+XRD1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ fmt(divider.l) }}
+XRD2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ fmt(divider.l) }}
 .ends divider
 
 .subckt biquad VDD VSS INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3
