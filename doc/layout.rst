@@ -153,6 +153,23 @@ to ``gm_core``. The OUTP, OUTN and IB buses of the two tiles stand at the same x
 cell labels the ports, VSS on the ring's corner, INP and INN at the foot of their buses and the others at
 the top. The cell's datasheet is "gm_ota: degenerated transconductor".
 
+divider
+-------
+
+``divider`` is the common-mode reference, the schematic's 36 ``res_xhigh_po_0p35`` units of l 2 um with
+``VCM`` after 15 of them. ``src/cual/layout/divider.py`` places the kit's generator for the unit, turned to
+lie along x, in one column at the generator's array pitch of 0.83 um with a shorted dummy at each end, all
+inside the p-tap ring. Metal1 straps at alternate ends join the units in series. VDD and VCM run on metal3
+buses the full height of the tile and are labelled at its top, and VSS at the ring's corner. Netgen with the
+kit's setup keeps shorted resistors, so the schematic holds the two dummies as well (``XRD1`` and ``XRD2``,
+every terminal on VSS). The tile is meant for the room below a column of ``gm_core`` tiles, at most 16.76 um
+wide and 50 um tall. ``cual build`` at commit 4964637 draws it 8.41 by 33.31 um, 280.1 um² of its 500 um²
+budget, and the box computed in Python equals the GDS box. ``signoff run signoff/biquad.toml --only
+drc,lvs,pex,rebuilt`` at the same commit passes it with 38 devices and 3 ports matched and 32.7 fF of
+wiring. In ``tests/test_divider.py`` at that commit, ngspice at tt and 1.8 V puts ``VCM`` at 1.050206 V on
+the schematic and at 1.050205 V on the tile's extracted netlist, against 1.050 V by hand (21/36 of the
+supply), with 3.44 uA drawn from the supply.
+
 Boxes against budgets
 ---------------------
 
