@@ -9,6 +9,7 @@ from pathlib import Path
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 HERE = Path(__file__).resolve().parent
 # the row placer that bias_trim uses, and the tiles' procedures

@@ -128,3 +128,33 @@ proc finish_tile {name} {
     select clear
     puts "$name: bounding box $values nm"
 }
+
+# MIM plates
+
+# Metal4 goes down first, so that the contacts painted over it keep their type.
+proc via3_run {x1 y1 x2 y2} {
+    rect m4 [expr {$x1 - 5}] [expr {$y1 - 5}] [expr {$x2 + 5}] [expr {$y2 + 5}]
+    rect via3 $x1 $y1 $x2 $y2
+}
+
+# Magic's via4 is its own metal4; metal5 reaches 120 beyond it
+proc via4_run {x1 y1 x2 y2} {
+    rect m5 [expr {$x1 - 120}] [expr {$y1 - 120}] [expr {$x2 + 120}] [expr {$y2 + 120}]
+    rect via4 $x1 $y1 $x2 $y2
+}
+
+# Metal4 over mimcc from x1 y1 to x2 y2, the contacts leaving the column c1 to c2 for a via4 run,
+# since Magic cannot stack a via4 on mimcc
+proc top_plate {x1 y1 x2 y2 c1 c2} {
+    rect m4 [expr {$x1 - 5}] [expr {$y1 - 5}] [expr {$x2 + 5}] [expr {$y2 + 5}]
+    rect mimcc $x1 $y1 $c1 $y2
+    rect mimcc $c2 $y1 $x2 $y2
+}
+
+# A pin: metal3 from y1 to y2, lifted by via3 and via4 to a strap that ends over y2 to y3
+proc pin_stack {x1 y1 x2 y2 y3} {
+    rect m3 $x1 $y1 $x2 $y2
+    rect m4 $x1 $y1 $x2 $y3
+    via3_run [expr {$x1 + 40}] [expr {$y1 + 5}] [expr {$x2 - 40}] $y2
+    via4_run $x1 $y2 $x2 $y3
+}
