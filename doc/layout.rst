@@ -110,6 +110,22 @@ of commit 2ceb4c9, was checked once with Magic's DRC and was clean. The script w
 in the flow checks a column; ``gm_ota``, a ``gm_core`` and a load tile on one shared ring side, is the
 stack that sign-off checks.
 
+mim_array
+---------
+
+``mim_array`` holds the eight floating integrating capacitors, drawn by ``src/cual/layout/mim.py``. Each node's
+four plates (19.41 um on OUTP and OUTN, 21.58 um on BP and BN) form a 2x2 group in which the two plates of one
+orientation stand on a diagonal, so both orientations share the group's centre. Group A stands left of group B,
+with the kit's 1.2 um between bottom plates. A top plate is metal4 over mimcc, and a bottom plate is lifted to
+metal4 by a via3 strip along the side that faces the other row. Two metal5 straps per column cross both plates
+and reach each plate by via4 on its own net. The inner straps of a group (OUTP, BP) meet below the plates and the
+outer ones (OUTN, BN) above them, and each net drops through via4 and via3 to a metal3 pin at the tile's foot. The
+tile has no device layer and no substrate ring, and sign-off accepts its four ports. Its box is 86.7 by 47.07 um,
+or 4,081 um² against the budget of 4,400 um², and the plates take 3,370 um² of it (``make build`` and ``signoff
+run signoff/biquad.toml --only drc,lvs,pex`` at commit 86a5a35). DRC, LVS and extraction pass, with 455 fF of
+wiring. Most of that is the metal4 over each plate, which Magic counts against the metal3 under it: about 121 of
+the 166 fF between OUTP and OUTN, and 150 of the 201 fF between BP and BN.
+
 node_a and node_b
 -----------------
 
