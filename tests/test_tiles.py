@@ -13,7 +13,7 @@ from tile_builds import built
 SCHEMATIC = biquad.BLOCK / "biquad.spice"
 # the input pair of each tile, and the sensing pair of the node tiles' common-mode loops
 PAIRS = {"gm_core": [("INP", "INN")], "gm_ota": [("INP", "INN"), ("OUTP", "OUTN")],
-         "node_a": [("OUTP", "OUTN")], "node_b": [("OUTP", "OUTN")]}
+         "node_a": [("OUTP", "OUTN")], "node_b": [("OUTP", "OUTN")], "mim_array": [], "divider": []}
 
 
 def gds_box(path, cell):
@@ -44,7 +44,7 @@ def within(python, drawn, fraction):
     return (abs((px2 - px1) - width) <= fraction * width and abs((py2 - py1) - height) <= fraction * height)
 
 
-@pytest.mark.parametrize("name", list(PAIRS) + ["divider"])
+@pytest.mark.parametrize("name", list(PAIRS))
 def test_box_arithmetic_against_the_drawn_box(committed_tiles, name):
     box, gds = committed_tiles[name]
     assert within(box, gds_box(gds, name), 0.03)
