@@ -43,7 +43,7 @@ Schematic
      - node B
      - five units' worth, on ``IBCMB``
    * - integrating capacitors
-     - ``XCA1`` to ``XCA4``, ``XCB1`` to ``XCB4``
+     - ``XC`` (``mim_array``, plates ``XCA1`` to ``XCA4`` and ``XCB1`` to ``XCB4``)
      - across each node
      - ``cap_mim_m3_1`` plates of 19.41 and 21.58 um, two each way round
    * - bias and trim
@@ -51,9 +51,10 @@ Schematic
      - every bias input
      - ``bias_trim``
    * - common-mode reference
-     - ``XRV1`` to ``XRV36``
+     - ``XDIV`` (``divider``, units ``XRV1`` to ``XRV36``)
      - VDD to VSS, tap at ``VCM``
-     - 36 equal ``res_xhigh_po_0p35`` units, 21 below the tap
+     - 36 equal ``res_xhigh_po_0p35`` units, 21 below the tap, and two shorted dummies ``XRD1`` and
+       ``XRD2`` on VSS
 
 ``gm_core`` is ``gm_ota`` without its loads and common-mode loop: the bias diode, the two tails of six
 fingers, the six-finger pair a side and its degeneration, exactly as in the gm cell. Every unit has its own

@@ -317,7 +317,10 @@ schematic at commit 353defb.
      - not built: ``cual:invariant:area`` and ``cual:fault:area_estimate``. The estimate counts the drawn
        tiles, ``bias_trim`` and the MIM plates, without ring or nets between columns ("Biquad first cut"),
        and ``tests/test_design_point.py`` holds the recorded tile boxes to the built GDS within 0.001 um, one
-       database unit. No block is drawn, so there is no box to compare it with.
+       database unit. ``cual floorplan`` prints the box of the tiles alone beside the planned box, 19,172
+       against 20,639 um² with the bias cell at its budget, and ``tests/test_floorplan.py`` holds the first
+       smaller than the second ("Layout tiles", The floorplan). No block is drawn, so there is no extracted
+       box to compare them with.
    * - 17
      - the equations screen out the region the study must find
      - THD reads up to 1.9 times high at ff, and supply 11 to 16 % low, so a study that re-simulates only
@@ -341,10 +344,12 @@ schematic at commit 353defb.
 
 The review's smaller points are covered as follows.
 
-- The MIM tile's budget of 4,400 um², which keeps other metal3 1.2 um from the bottom plates (capm.2b_a),
-  is not tested. The MIM tile is not built, with the rest of the block's layout (``cual:cell:biquad``).
+- The MIM tile keeps other metal3 1.2 um from the bottom plates (capm.2b_a) and is drawn in 4,081 um² of
+  its 4,400 um² budget, which ``tests/test_tiles.py`` holds ("Layout tiles", mim_array).
 - capm.10 is in the rule deck beside the pairs' centroids, dummies and rings, and ``make rules`` runs it on
-  every built tile ("Layout tiles"). No tile with a MIM plate is built yet, so the deck has not yet seen one.
+  every built tile. ``mim_array`` passes it, and planted plates over an edge of each of the six layers fail
+  in ``tests/test_layout_deck.py`` ("Layout tiles", The rule deck).
 - Each tile's own LVS proves the tile. ``gm_core``, ``node_a`` and ``node_b`` match with 16, 14 and 14
-  devices and 6 ports each in the sign-off run above. The block's LVS, which proves the wiring between
+  devices and 6 ports each in the sign-off run above, and ``mim_array`` and ``divider`` with 8 devices and
+  4 ports and 38 devices and 3 ports in ``signoff run signoff/biquad.toml`` at commit 0bafba5. The block's LVS, which proves the wiring between
   tiles, waits for its layout.

@@ -5,15 +5,16 @@ The biquad is to be drawn from tiles, Magic cells that ``cual build`` writes fro
 architecture", Layout). Each tile is drawn from the subcircuit of the same name in
 ``blocks/biquad/biquad.spice`` and is a ``[[cell]]`` of ``signoff/biquad.toml`` with a DRC, LVS and
 extraction of its own. Sign-off compares layouts flattened, and the tile's LVS is what proves the tile.
-Three tiles are built. ``gm_core`` is one unit of a transconductor, and ``node_a`` and ``node_b`` hold the
-loads and the common-mode loop of node A (8 units) and node B (5 units). The characterised cell ``gm_ota``
-is stacked from the same generator. The block's top cell, its floorplan, the MIM array and the divider are
-not drawn yet.
+Five tiles are built. ``gm_core`` is one unit of a transconductor, and ``node_a`` and ``node_b`` hold the
+loads and the common-mode loop of node A (8 units) and node B (5 units). ``mim_array`` holds the eight
+integrating capacitors and ``divider`` the common-mode reference. The characterised cell ``gm_ota`` is
+stacked from the same generator. ``cual floorplan`` plans the block from the tiles' boxes, and the block's
+top cell is not drawn yet.
 
 ``src/cual/layout/tiles.py`` computes every coordinate in Python, in nm on the 5 nm grid, and writes it as
 calls to the procedures of ``src/cual/layout/tiles.tcl``. ``src/cual/layout/magic.py`` reads the schematic
-and runs Magic. ``cual build`` writes the scripts ``blocks/biquad/gm_core.tcl``, ``node_a.tcl`` and
-``node_b.tcl``, and sign-off's ``[[rebuilt]]`` entries hold the committed scripts equal to the built ones.
+and runs Magic. ``cual build`` writes the scripts ``blocks/biquad/gm_core.tcl``, ``node_a.tcl``,
+``node_b.tcl``, ``mim_array.tcl`` and ``divider.tcl``, and sign-off's ``[[rebuilt]]`` entries hold the committed scripts equal to the built ones.
 The older row placer, ``src/cual/layout/rows.tcl``, now draws only ``bias_trim``.
 
 How a tile is drawn
@@ -178,8 +179,8 @@ lie along x, in one column at the generator's array pitch of 0.83 um with a shor
 inside the p-tap ring. Metal1 straps at alternate ends join the units in series. VDD and VCM run on metal3
 buses the full height of the tile and are labelled at its top, and VSS at the ring's corner. Netgen with the
 kit's setup keeps shorted resistors, so the schematic holds the two dummies as well (``XRD1`` and ``XRD2``,
-every terminal on VSS). The tile is meant for the room below a column of ``gm_core`` tiles, at most 16.76 um
-wide and 50 um tall. ``cual build`` at commit 4964637 draws it 8.41 by 33.31 um, 280.1 um² of its 500 um²
+every terminal on VSS). The generator holds the tile within 16.76 by 50 um, the room of a ``gm_core`` column,
+and the floorplan puts it beside the MIM array. ``cual build`` at commit 4964637 draws it 8.41 by 33.31 um, 280.1 um² of its 500 um²
 budget, and the box computed in Python equals the GDS box. ``signoff run signoff/biquad.toml --only
 drc,lvs,pex,rebuilt`` at the same commit passes it with 38 devices and 3 ports matched and 32.7 fF of
 wiring. In ``tests/test_divider.py`` at that commit, ngspice at tt and 1.8 V puts ``VCM`` at 1.050206 V on
@@ -189,11 +190,11 @@ supply), with 3.44 uA drawn from the supply.
 Boxes against budgets
 ---------------------
 
-The table gives each cell of ``signoff run signoff/biquad.toml`` at commit 353defb. Width and height were
-read with KLayout from the GDS of ``cual build`` at commit 1566e92, whose layout code is that of 353defb,
-and their products are the run's areas. DRC found no violation in any cell. The budgets of the tiles are
-those that ``tests/test_tiles.py`` holds the computed boxes to, and that of ``bias_trim`` is the bias and
-trim tile's in "Cual architecture", Layout.
+The table gives each cell of ``signoff run signoff/biquad.toml`` at commit 0bafba5. The widths and heights
+are the boxes that the generators compute, which equal the GDS boxes of ``cual build`` at that commit, and
+their products are the run's areas (``bias_trim``'s from the row placer's GDS). DRC found no violation in
+any cell. The budgets of the tiles are those that ``tests/test_tiles.py`` holds the computed boxes to, and
+that of ``bias_trim`` is the bias and trim tile's in "Cual architecture", Layout.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +223,18 @@ trim tile's in "Cual architecture", Layout.
      - 2200
      - 14 devices, 6 ports
      - 416.8
+   * - mim_array
+     - 86.7 by 47.07
+     - 4081.0
+     - 4400
+     - 8 devices, 4 ports
+     - 455.0
+   * - divider
+     - 8.41 by 33.31
+     - 280.1
+     - 500
+     - 38 devices, 3 ports
+     - 32.7
    * - gm_ota
      - 16.76 by 63.34
      - 1061.6
@@ -242,23 +255,149 @@ figures unevenly. Thirteen times 480 is 6,240 um², within 6,500, but 3,400 and 
 above the node loads' share. ``bias_trim`` is still drawn by the row placer and is 8.6 times its budget. Its
 redraw is a later issue, and until then the area row cannot be met.
 
-The run ended ``SIGNOFF OPEN``. Every item of ``gm_ota`` and ``bias_trim`` passed, and each planted fault
-was caught. Only the biquad's rows are open.
+The MIM array's wiring is mostly the metal4 over each plate, which Magic's extraction counts against the
+metal3 under it although the plate's capm, on the metal4's own net, lies between them (see mim_array above).
+It adds about 4 % to each node's integrating capacitance in the extracted netlist, so at a fixed code the
+block's f0 after extraction will read about 2 % low. The schematic's highest code reaches 10.41 MHz at
+ss, so about 10.2 MHz would remain there. The block's sign-off will show it.
+
+The run ended ``SIGNOFF OPEN``. Every item of the tiles, ``gm_ota`` and ``bias_trim`` passed, and each
+planted fault was caught. Only the biquad's rows are open.
 
 The floorplan
 -------------
 
-The tiles are meant for the floorplan of "Cual architecture", Layout. Tiles abut in columns, so the rails,
-bias lines and node buses run straight through a column with no channel. The top cell places each tile
-where a floorplan computed in Python puts it and draws only the nets that cross between columns, on
-metal2 and metal3. The MIM plates sit beside the devices and never over them.
+``cual floorplan`` places the design point's tiles from the boxes that the generators compute, in Python
+and without Magic (``src/cual/layout/floorplan.py``). The block is three rows inside a p-tap ring on VSS.
+The middle row holds the columns, from the left ``node_a``, Gm_fb (5 units), Gm_in (2) with Gm_q (1) above
+it, Gm_1 (5) and ``node_b``. The MIM array and the divider stand on top with their pins facing down, and the
+bias cell at the bottom. Between two rows a channel of metal2 tracks runs the full width of the block.
 
-Node A is driven by Gm_in (2 units), Gm_q (1) and Gm_fb (5), and node B by Gm_1 (5). Each transconductor
-is a column of its own, since its units share INP, INN and IB, which the tile runs the full height, while
-the transconductors have inputs and bias lines of their own. From the boxes above, a column of n tiles on
-shared ring sides is about n × 16.455 + 0.5 um tall: 33.4 um for Gm_in, 17.0 for Gm_q and 82.8 for Gm_fb
-and for Gm_1. ``node_a`` (110.7 um tall) stands beside node A's three columns, and ``node_b`` (88.0 um)
-beside Gm_1's. No floorplan places them yet.
+A tile's port buses run the full height of its column on metal3, so a column that holds one stack reaches
+the channels below and above it. Gm_in and Gm_q share a column, because their units are 17 um tall and the
+row is 111 um. Their INP, INN and IB buses must not meet, so the two stacks stand 0.3 um apart, Gm_in on the
+lower channel and Gm_q under the upper one. Each net takes the fewest channels that join its tiles. IBQ is
+the one net that no channel can join, since it runs from the bias cell at the bottom to Gm_q at the top of
+the column, and it takes a metal3 lane between Gm_fb and that column. INP, INN, OUTP, OUTN and VDD leave along
+a channel to the block's edge, and the trim inputs leave the bias cell downward.
+
+.. list-table::
+   :header-rows: 1
+
+   * - spacing
+     - um
+     - reason
+   * - units of one transconductor
+     - 17.205 a unit less 0.75 for each shared ring side
+     - ``gm_core``'s ring has no contacts on its top and bottom sides, so units share them
+   * - neighbouring columns
+     - boxes overlap by 0.25
+     - the two implants, so the rings' diffusions touch
+   * - two stacks in one column
+     - 0.3
+     - a metal3 space between the ends of their buses
+   * - MIM array to the divider
+     - 1.2
+     - other metal3 stays 1.2 um from the bottom plates (capm.2b, and Magic's capm.11 from the plate)
+   * - channel
+     - 0.44 a track, 0.3 each side
+     - the tiles' metal2 track pitch
+   * - lane
+     - 0.7 a track, 0.3 each side
+     - the tiles' metal3 bus pitch
+   * - block ring
+     - 0.925 each side
+     - 0.3 from the tiles, 0.5 of tap and the 0.125 implant
+
+The bias cell is placed at its budget of 3,500 um², as wide as the rows above it, because the cell that the
+row placer draws today (89.1 by 335.9 um) is redrawn in a later issue. ``cual floorplan`` at commit 0bafba5
+gives the following places, with the block's lower left corner at the origin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tile
+     - x (um)
+     - y (um)
+     - width (um)
+     - height (um)
+   * - bias_trim
+     - 0.925
+     - 0.925
+     - 99.330
+     - 35.236
+   * - node_a
+     - 0.925
+     - 41.601
+     - 25.250
+     - 110.710
+   * - Gm_fb
+     - 25.925
+     - 41.601
+     - 16.760
+     - 83.025
+   * - Gm_in
+     - 43.985
+     - 41.601
+     - 16.760
+     - 33.660
+   * - Gm_q
+     - 43.985
+     - 135.106
+     - 16.760
+     - 17.205
+   * - Gm_1
+     - 60.495
+     - 41.601
+     - 16.760
+     - 83.025
+   * - node_b
+     - 77.005
+     - 41.601
+     - 23.250
+     - 88.035
+   * - mim_array
+     - 0.925
+     - 155.991
+     - 86.700
+     - 47.070
+   * - divider
+     - 88.825
+     - 155.991
+     - 8.410
+     - 33.310
+
+The lower channel (5.44 um) carries 11 tracks: OUTP, OUTN, VDD, IBCMA, IBFB, INP, INN, IBIN, IBQ, IB1 and
+IBCMB. The upper one (3.68 um) carries 7: OUTP, OUTN, BP, BN, VDD, VCM and IBQ. The lane is 1.3 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - box
+     - width by height (um)
+     - area (um²)
+   * - planned, bias cell at its budget
+     - 101.180 by 203.986
+     - 20,639
+   * - planned, bias cell as drawn
+     - 101.180 by 504.650
+     - 51,060
+   * - tiles alone, bias cell at its budget
+     - 99.330 by 193.016
+     - 19,172
+
+With the bias cell at its budget the plan is 20,639 um², within the 22,400 um² that "Cual architecture",
+Layout gives the block and 4,361 um² under the area row's 25,000. The tiles themselves take 16,339 um², so
+2,833 um² of the tiles' box is free space above the shorter columns and beside the divider, and the ring,
+the channels and the lane add 1,467 um², within the assembly's 2,000. The box of the tiles alone is the
+optimiser's area estimate. It leaves out the ring, the channels and the lane, so it is always smaller than
+the planned box, and a record that reported it can be told apart from the drawn box. With the bias cell as
+drawn today the plan is 51,060 um², twice the area row.
+
+The plan is arithmetic. No top cell places the tiles yet, so neither the channels and the lane nor the
+spacings above have been through DRC, and the block's LVS waits for that cell. ``tests/test_floorplan.py``
+holds a column, a row and a plan to hand sums, checks that tiles in either order give the same box, and
+refuses a tile with a negative, zero or missing size.
 
 The rule deck
 -------------
@@ -286,15 +425,17 @@ of nwell (64/20), diff (65/20), tap (65/44), poly (66/20), li (67) or metal1 (68
 kit's deck, li and metal1 take every purpose but the label (5) and the cut (44), so pin boxes count. Each
 layer gets a line with its number of edges and the first three, and a cell without a plate gets one line.
 With no ``--pair`` the deck checks capm.10 alone, as ``make rules`` does for ``bias_trim``, ``mim_array``
-and ``divider``. At commit 6572f0c, run on the GDS of ``make build``, ``gm_core``, ``gm_ota``, ``node_a``,
-``node_b`` and ``bias_trim`` hold no plate and pass. ``mim_array`` and ``divider`` are not built yet, so
-``make rules`` fails on them.
+and ``divider``. ``tests/test_layout_deck.py`` builds a plate over an edge of each of the six layers, each of
+which fails and names its layer, a plate wholly over nwell, which passes, and poly one database unit
+outside and one inside a plate's edge. In ``make rules`` at commit 0bafba5 ``mim_array`` passes all six
+layers, and the other tiles hold no plate and pass.
 
 An unreadable GDS, a missing cell or label, a pair net without a gate, or a label on two nets fails the
 deck. ``make rules`` runs it on the GDS of ``cual build`` for ``gm_core`` (INP, INN), for ``gm_ota`` (INP,
-INN and OUTP, OUTN) and for ``node_a`` and ``node_b`` (OUTP, OUTN, the common-mode loop's sensing pair).
-``make test`` runs build, rules, pytest and sign-off in that order. In ``make rules`` at commit 090d859
-every pair passes, and the worst centroid offset is 0.0 nm.
+INN and OUTP, OUTN), for ``node_a`` and ``node_b`` (OUTP, OUTN, the common-mode loop's sensing pair), and
+for ``bias_trim``, ``mim_array`` and ``divider`` with no pair. ``make test`` runs build, rules, pytest and
+sign-off in that order. In ``make rules`` at commit 0bafba5 every pair passes, and the worst centroid
+offset is 0.0 nm.
 
 The deck does not check the following.
 
@@ -308,8 +449,8 @@ What was run and what was not
 -----------------------------
 
 The tiles and ``gm_ota`` pass DRC, LVS and extraction in the sign-off run above, and the rule deck on the
-GDS of ``cual build`` at commit 1566e92. In ``make test``, ``tests/test_tiles.py`` holds each computed box
+GDS of ``cual build`` at commit 0bafba5. In ``make test``, ``tests/test_tiles.py`` holds each computed box
 to the drawn one and runs the deck on tiles it builds itself. The column of three ``gm_core`` tiles was
-checked once with Magic's DRC, outside the flow, as above. There is no block-level layout, so there is no
-floorplan, MIM array, divider, assembly or block LVS yet, and the biquad's rows that need its layout stay
-on ``signoff/pending``.
+checked once with Magic's DRC, outside the flow, as above. The floorplan is arithmetic, and no top cell
+places the tiles, so the channels, the lane, the block's ring and the block's LVS are not drawn or checked
+yet, and the biquad's rows that need its layout stay on ``signoff/pending``.

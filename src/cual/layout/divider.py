@@ -24,7 +24,7 @@ VIA_PAD = 200
 # the ports' vias and buses from the drawn end, apart where both land on one side
 SLOTS = {"VDD": 380, "VCM": 1080}
 
-# the floorplan's room below a column of gm_core tiles
+# no larger than the room of a gm_core column, though the floorplan puts it beside the MIM array
 WIDEST = 16760
 TALLEST = 50000
 

@@ -10,9 +10,10 @@ Its first cut, the design point from the equations alone, is in `blocks/biquad/d
 transconductor, `gm_ota`, and its bias, `bias_trim` (a beta-multiplier reference with start-up, the 4-bit
 thermometer trim and one output per transconductor), are built from that first cut and signed off as cells.
 The biquad's schematic is built from them and held to the specification's binding rows at tt, ss and ff.
-Its layout is being built from tiles of the schematic's subcircuits: `gm_core`, `node_a` and `node_b` are
-drawn and signed off as cells, and `gm_ota` is drawn from the same tiles. The capacitors, the divider and
-the floorplan that joins the tiles are not drawn yet.
+Its layout is being built from tiles of the schematic's subcircuits. `gm_core`, `node_a`, `node_b`,
+`mim_array` (the integrating capacitors) and `divider` (the common-mode reference) are drawn and signed off
+as cells, and `gm_ota` is drawn from the same tiles. `cual floorplan` plans the block from the tiles' boxes,
+and the top cell that joins the tiles is not drawn yet.
 
 ## Running
 
@@ -21,6 +22,7 @@ On a fresh machine, from the repository's root:
     make run     # size the gm cell from the biquad's first cut, write its views, build its GDS, print its table
     .venv/bin/cual bias      # size the bias cell from the first cut, write its views and rows, print its equations
     .venv/bin/cual biquad    # write the biquad's schematic from the first cut and the two cells
+    .venv/bin/cual floorplan # place the biquad's tiles in Python and print the planned box
     make check   # the biquad's trim, noise and THD figures on its schematic at tt, ss and ff, from signoff sim
     make test    # build every view, run the layout rule deck, the tests and the sign-off, print signoff/pending
     .venv/bin/cual spirals   # the kit's three spiral inductors, and the best of them at the target
