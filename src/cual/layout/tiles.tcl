@@ -80,15 +80,19 @@ proc tap_ring {x1 y1 x2 y2 width diffusion contact {bare {}}} {
     }
 }
 
-# The degeneration resistor, the kit's generator turned to lie along x, its drawn box's
-# lower left corner at x y
-proc resistor {instance l x y} {
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        l [expr {$l / 1000.0}] guard 0 full_metal 1]
+# A poly resistor from the kit's generator, turned to lie along x, its drawn box's lower left
+# corner at x y
+proc kit_resistor {model instance l x y} {
+    set name [magic::gencell_makecell sky130::$model l [expr {$l / 1000.0}] guard 0 full_metal 1]
     box values [internal $x] [internal $y] [internal $x] [internal $y]
     getcell $name 90
     identify $instance
     select clear
+}
+
+# the degeneration resistor
+proc resistor {instance l x y} {
+    kit_resistor sky130_fd_pr__res_high_po_0p35 $instance $l $x $y
 }
 
 # A port label on a metal box
@@ -131,15 +135,9 @@ proc finish_tile {name} {
 
 # Divider
 
-# A unit of the divider, the kit's generator for res_xhigh_po_0p35 turned to lie along x, its drawn
-# box's lower left corner at x y
+# a unit of the divider
 proc xhigh_resistor {instance l x y} {
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
-        l [expr {$l / 1000.0}] guard 0 full_metal 1]
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    getcell $name 90
-    identify $instance
-    select clear
+    kit_resistor sky130_fd_pr__res_xhigh_po_0p35 $instance $l $x $y
 }
 
 # MIM plates
