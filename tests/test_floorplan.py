@@ -137,3 +137,12 @@ def test_cli_prints_both_boxes_and_the_tiles_alone(capsys):
     out = capsys.readouterr().out
     for phrase in ("bias cell at its budget", "bias cell as drawn", "tiles alone", "against 22,400 um2, met"):
         assert phrase in out
+
+
+def test_a_block_port_on_one_tile_takes_a_track_unless_it_leaves_downward():
+    top = [Outline("top", 10.0, 5.0, ("P", "Q"))]
+    middle = [[Outline("middle", 10.0, 20.0, ("R",))]]
+    bottom = [Outline("bottom", 10.0, 5.0, ("T",))]
+    plan = floorplan.plan(top, middle, bottom, ports=("P", "T"))
+    # P is a port on the top row, Q is on one tile and no port, T leaves the bottom row downward
+    assert [c.nets for c in plan.channels] == [[], ["P"]]

@@ -27,7 +27,6 @@ RING = 0.3 + TAP + IMPLANT
 PLAN_BUDGET = 22400.0
 BIAS_BUDGET = 3500.0
 
-BLOCK_PORTS = ("VDD", "INP", "INN", "OUTP", "OUTN")
 RAIL = "VSS"
 
 
@@ -183,13 +182,12 @@ def _connected(members: list[str], reach: dict[str, set[str]], channels: set[str
     return all(groups[name] == groups[members[0]] for name in members)
 
 
-def route(top: list[Outline], columns: list[list[Outline]], bottom: list[Outline]
+def route(top: list[Outline], columns: list[list[Outline]], bottom: list[Outline], ports: tuple[str, ...] = ()
           ) -> tuple[dict[str, list[str]], dict[str, list[str]]]:
     """The nets on each channel's tracks, and the nets that need a lane beside each stack.
 
-    A net takes the fewest channels that join its tiles, the lower one first. A block port takes a
-    track where it has none, so that it reaches the block's edge; a port of a bottom tile leaves
-    downward instead."""
+    A net takes the fewest channels that join its tiles, the lower one first. A block port on one tile
+    takes a track to the block's edge, unless the tile is in the bottom row, where it leaves downward."""
     reach = _reach(top, columns, bottom)
     every = top + [outline for stack_ in columns for outline in stack_] + bottom
     carriers: dict[str, list[str]] = {}
@@ -221,7 +219,7 @@ def route(top: list[Outline], columns: list[list[Outline]], bottom: list[Outline
         if len(members) == 1:
             # a block port leaves by a track to the block's edge, or downward from a bottom tile
             only = members[0]
-            chosen = {sorted(reach[only])[0]} if net in BLOCK_PORTS and only not in bottom_names else set()
+            chosen = {sorted(reach[only])[0]} if net in ports and only not in bottom_names else set()
         for channel in ("lower", "upper"):
             if channel in chosen:
                 tracks[channel].append(net)
@@ -250,14 +248,15 @@ def _middle(columns: list[list[Outline]], lanes: dict[str, Lane], height: float)
     return places, right
 
 
-def plan(top: list[Outline], columns: list[list[Outline]], bottom: list[Outline]) -> Plan:
+def plan(top: list[Outline], columns: list[list[Outline]], bottom: list[Outline], ports: tuple[str, ...] = ()
+         ) -> Plan:
     """Place the three rows from the bottom up inside the block's ring."""
     names = [o.name for o in top + [t for c in columns for t in c] + bottom]
     if len(set(names)) != len(names):
         raise PlanError(f"a tile is placed twice: {sorted(n for n in names if names.count(n) > 1)}")
     if not columns:
         raise PlanError("no columns")
-    tracks, lane_nets = route(top, columns, bottom)
+    tracks, lane_nets = route(top, columns, bottom, ports)
     lanes = {name: Lane(name, nets) for name, nets in lane_nets.items()}
     lower, upper = Channel("lower", 0.0, tracks["lower"]), Channel("upper", 0.0, tracks["upper"])
 
@@ -312,16 +311,16 @@ COLUMNS = [["node_a"], ["Gm_fb"], ["Gm_in", "Gm_q"], ["Gm_1"], ["node_b"]]
 TOP = ["mim_array", "divider"]
 
 
-def instances(schematic: str) -> list[tuple[str, str, list[str]]]:
-    """The biquad's instances as (name, subcircuit, nets)."""
-    _, devices = magic.netlist_devices(schematic, "biquad")
-    return [(name, model, nodes) for name, model, nodes, _ in devices]
+def instances(schematic: str) -> tuple[tuple[str, ...], list[tuple[str, str, list[str]]]]:
+    """The biquad's ports but the rail, and its instances as (name, subcircuit, nets)."""
+    ports, devices = magic.netlist_devices(schematic, "biquad")
+    return tuple(port for port in ports if port != RAIL), [(name, model, nodes) for name, model, nodes, _ in devices]
 
 
 def block_outlines(schematic: str, bias_box: tuple[float, float] | None
-                   ) -> tuple[list[Outline], list[list[Outline]], list[Outline]]:
-    """The three rows of the design point's tiles. The bias cell is at bias_box, or at its budget and
-    as wide as the rows above it when bias_box is None."""
+                   ) -> tuple[list[Outline], list[list[Outline]], list[Outline], tuple[str, ...]]:
+    """The three rows of the design point's tiles and the block's ports. The bias cell is at bias_box,
+    or at its budget and as wide as the rows above it when bias_box is None."""
     drawn = tiles.block_tiles(schematic)
 
     def size(name: str) -> tuple[float, float]:
@@ -332,7 +331,8 @@ def block_outlines(schematic: str, bias_box: tuple[float, float] | None
 
     units: dict[str, list[list[str]]] = {}
     nets: dict[str, tuple[str, ...]] = {}
-    for name, model, nodes in instances(schematic):
+    ports, placed = instances(schematic)
+    for name, model, nodes in placed:
         if model == "gm_core":
             if nodes[-1] not in TRANSCONDUCTORS:
                 raise PlanError(f"{name}: no column for a unit biased from {nodes[-1]}")
@@ -355,10 +355,10 @@ def block_outlines(schematic: str, bias_box: tuple[float, float] | None
     top = [outline(name) for name in TOP]
     if bias_box is None:
         # the routing does not depend on the bias cell's size, so a first plan gives the width
-        first = plan(top, columns, [Outline("bias_trim", 1.0, 1.0, nets["bias_trim"])])
+        first = plan(top, columns, [Outline("bias_trim", 1.0, 1.0, nets["bias_trim"])], ports)
         width = first.width - 2 * RING
         bias_box = (width, BIAS_BUDGET / width)
-    return top, columns, [Outline("bias_trim", bias_box[0], bias_box[1], nets["bias_trim"])]
+    return top, columns, [Outline("bias_trim", bias_box[0], bias_box[1], nets["bias_trim"])], ports
 
 
 def block_plan(schematic: str, bias_box: tuple[float, float] | None) -> Plan:
