@@ -67,6 +67,46 @@ def test_no_device_layer_in_the_tile(committed_tiles):
         assert index is None or cell.bbox_per_layer(index).empty()
 
 
+def test_top_plate_metal4_only_over_its_contact_strips(committed_tiles):
+    layout, top = deck.load(committed_tiles["mim_array"][1], "mim_array")
+    m4, via3 = (db.Region(db.RecursiveShapeIterator(layout, top, layout.layer(*pair))) for pair in [(71, 20), (70, 44)])
+    widest = mim.VIA4 + 2 * mim.CONTACT_WIDTH + 10
+    for _, _, polygon in plates(committed_tiles["mim_array"][1]):
+        plate = db.Region(polygon)
+        over = (m4 & plate).merged()
+        assert over.count() == 1
+        assert over.bbox().width() <= widest
+        assert over.area() < 0.2 * plate.area()
+        assert (via3 & plate).not_inside(over).is_empty()
+
+
+def contacts(tile):
+    """(plate, mimcc rectangles) of each top plate in a tile's script."""
+    found, plate = [], None
+    for line in tile.body:
+        words = line.split()
+        if words[:2] == ["rect", "mimcap"]:
+            plate = [int(word) for word in words[2:]]
+        elif words[:1] == ["top_plate"]:
+            x1, y1, x2, y2, c1, c2 = (int(word) for word in words[1:])
+            found.append((plate, [(x1, y1, c1, y2), (c2, y1, x2, y2)]))
+    return found
+
+
+@pytest.mark.parametrize("side", ["6.4", "19.41"])
+def test_contact_strips_inside_the_plate_and_wide_enough(side):
+    ports, devices = committed()
+    devices = [(name, model, nodes, {"w": side, "l": side} if name.startswith("XCA") else parameters)
+               for name, model, nodes, parameters in devices]
+    found = contacts(mim.mim_array(devices, mim.HEADER, ports))
+    assert len(found) == 8
+    for plate, strips in found:
+        for x1, y1, x2, y2 in strips:
+            assert 320 <= x2 - x1 <= mim.CONTACT_WIDTH
+            assert x1 >= plate[0] + mim.CONTACT_INSET and x2 <= plate[2] - mim.CONTACT_INSET
+            assert y1 >= plate[1] + mim.CONTACT_INSET and y2 <= plate[3] - mim.CONTACT_INSET
+
+
 def test_pins_in_port_order_from_the_left():
     ports, devices = committed()
     tile = mim.mim_array(devices, mim.HEADER, ports)
