@@ -117,15 +117,46 @@ mim_array
 ``mim_array`` holds the eight floating integrating capacitors, drawn by ``src/cual/layout/mim.py``. Each node's
 four plates (19.41 um on OUTP and OUTN, 21.58 um on BP and BN) form a 2x2 group in which the two plates of one
 orientation stand on a diagonal, so both orientations share the group's centre. Group A stands left of group B,
-with the kit's 1.2 um between bottom plates. A top plate is metal4 over mimcc, and a bottom plate is lifted to
-metal4 by a via3 strip along the side that faces the other row. Two metal5 straps per column cross both plates
-and reach each plate by via4 on its own net. The inner straps of a group (OUTP, BP) meet below the plates and the
-outer ones (OUTN, BN) above them, and each net drops through via4 and via3 to a metal3 pin at the tile's foot. The
-tile has no device layer and no substrate ring, and sign-off accepts its four ports. Its box is 86.7 by 47.07 um,
-or 4,081 um² against the budget of 4,400 um², and the plates take 3,370 um² of it (``make build`` and ``signoff
-run signoff/biquad.toml --only drc,lvs,pex`` at commit 86a5a35). DRC, LVS and extraction pass, with 455 fF of
-wiring. Most of that is the metal4 over each plate, which Magic counts against the metal3 under it: about 121 of
-the 166 fF between OUTP and OUTN, and 150 of the 201 fF between BP and BN.
+with the kit's 1.2 um between bottom plates. A bottom plate is lifted to metal4 by a via3 strip along the side
+that faces the other row. Two metal5 straps per column cross both plates and reach each plate by via4 on its own
+net. The inner straps of a group (OUTP, BP) meet below the plates and the outer ones (OUTN, BN) above them, and
+each net drops through via4 and via3 to a metal3 pin at the tile's foot. The tile has no device layer and no
+substrate ring, and sign-off accepts its four ports. Its box is 86.7 by 47.07 um, or 4,081 um² against the
+budget of 4,400 um², and the plates take 3,370 um² of it (``make build`` and ``signoff run signoff/biquad.toml
+--only drc,lvs,pex`` at commit 86a5a35).
+
+A top plate is contacted by two mimcc strips, 1 um wide along the plate's length, one either side of the via4
+run that joins it to its own strap. Metal4 covers the strips and the run, 3.19 um of the plate's width, and
+none lies under the other net's strap. Magic counts metal4 over a plate against the metal3
+under it although the plate's capm, on the metal4's own net, lies between them. With mimcc over the whole plate
+(commit 60401b8) that overcount was about 121 of the 166 fF between OUTP and OUTN and 150 of the 201 fF between
+BP and BN. The strips leave about 0.1 square of capm in series with each plate, and 188 or 208 via3 cuts. The
+kit gives no sheet resistance for capm, and its model charges the plate with metal3's 0.047 ohm a square. Even
+at 10 ohm a square the series resistance would be about 1 ohm, against the 20 kohm reactance of a 0.77 pF plate
+at 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wiring (fF)
+     - mimcc over the whole plate (commit 60401b8)
+     - contact strips (commit 7229852)
+   * - whole tile
+     - 455.0
+     - 186.3
+   * - OUTP to OUTN
+     - 166.5
+     - 45.4
+   * - BP to BN
+     - 200.9
+     - 50.3
+   * - each net to the substrate
+     - 18.7 to 23.4
+     - 19.6 to 24.6
+
+Each column comes from ``make build`` and ``signoff run signoff/biquad.toml --only drc,lvs,pex`` at the commit
+named (with ``rebuilt`` added at 7229852), and a pair's figure is the sum of the wiring capacitors between its
+nets in the run's ``mim_array.spice``. DRC, LVS, extraction and the committed script pass at commit 7229852.
 
 node_a and node_b
 -----------------
@@ -190,11 +221,13 @@ supply), with 3.44 uA drawn from the supply.
 Boxes against budgets
 ---------------------
 
-The table gives each cell of ``signoff run signoff/biquad.toml`` at commit 0bafba5. The widths and heights
-are the boxes that the generators compute, which equal the GDS boxes of ``cual build`` at that commit, and
-their products are the run's areas (``bias_trim``'s from the row placer's GDS). DRC found no violation in
-any cell. The budgets of the tiles are those that ``tests/test_tiles.py`` holds the computed boxes to, and
-that of ``bias_trim`` is the bias and trim tile's in "Cual architecture", Layout.
+The table gives each cell of ``signoff run signoff/biquad.toml`` at commit 0bafba5, except ``mim_array``'s
+wiring, which comes from ``signoff run signoff/biquad.toml --only drc,lvs,pex,rebuilt`` at commit 7229852.
+The widths and heights are the boxes that the generators compute, which equal the GDS boxes of
+``cual build`` at that commit, and their products are the run's areas (``bias_trim``'s from the row
+placer's GDS). DRC found no violation in any cell. The budgets of the tiles are those that
+``tests/test_tiles.py`` holds the computed boxes to, and that of ``bias_trim`` is the bias and trim
+tile's in "Cual architecture", Layout.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +261,7 @@ that of ``bias_trim`` is the bias and trim tile's in "Cual architecture", Layout
      - 4081.0
      - 4400
      - 8 devices, 4 ports
-     - 455.0
+     - 186.3
    * - divider
      - 8.41 by 33.31
      - 280.1
@@ -255,11 +288,13 @@ figures unevenly. Thirteen times 480 is 6,240 um², within 6,500, but 3,400 and 
 above the node loads' share. ``bias_trim`` is still drawn by the row placer and is 8.6 times its budget. Its
 redraw is a later issue, and until then the area row cannot be met.
 
-The MIM array's wiring is mostly the metal4 over each plate, which Magic's extraction counts against the
-metal3 under it although the plate's capm, on the metal4's own net, lies between them (see mim_array above).
-It adds about 4 % to each node's integrating capacitance in the extracted netlist, so at a fixed code the
-block's f0 after extraction will read about 2 % low. The schematic's highest code reaches 10.41 MHz at
-ss, so about 10.2 MHz would remain there. The block's sign-off will show it.
+The MIM array's wiring between the two nets of a node is 45.4 fF on node A and 50.3 fF on node B, 1.5 and
+1.3 % of the floating capacitors of 3.06 and 3.78 pF. Part of it is still the metal4 over the contact strips,
+which Magic counts against the bottom plate (see mim_array above). A node's capacitance takes the floating part
+and half of each net's capacitance to ground, and f0 goes as one over the square root of the product of the two
+nodes' capacitances. The tile's wiring will therefore make the extracted block's f0 read at most 1.7 % low at a
+fixed code, where the plates covered in mimcc made it 5.4 %. The schematic's highest code reaches 10.41 MHz at
+ss, so at least 10.23 MHz would remain there. The block's sign-off will show it.
 
 The run ended ``SIGNOFF OPEN``. Every item of the tiles, ``gm_ota`` and ``bias_trim`` passed, and each
 planted fault was caught. Only the biquad's rows are open.
