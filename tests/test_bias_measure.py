@@ -713,3 +713,245 @@ def test_without_a_least_a_tiny_operating_current_is_judged(tmp_path, capsys):
 
     assert bias_measure.main(["powerup", "--folder", str(folder)]) == 0
     assert printed(capsys.readouterr().out)["powerup_fast_pct"] > 2
+
+
+# Code changes while the cell runs
+
+HOLD = 20e-6
+EDGE = 1e-9
+
+
+def held_codes(codes, first=1e-6, hold=HOLD, rows=5):
+    """Rows of a code sequence: each code held for hold after a 1 ns edge, with rows spread over the hold."""
+    def at(time):
+        return round(time * 1e12) / 1e12
+
+    times, values = [0.0], [float(codes[0])]
+    for index, (before, after) in enumerate(zip(codes, codes[1:])):
+        start = first + index * hold
+        times += [at(start), at(start + EDGE / 2)]
+        values += [float(before), (before + after) / 2]
+        times += [at(start + EDGE + hold * row / rows) for row in range(rows)]
+        values += [float(after)] * rows
+    times.append(at(first + (len(codes) - 1) * hold))
+    values.append(float(codes[-1]))
+    return times, values
+
+
+OPERATING_AT = {0: {"ibq": 0.6e-6, "ib1": 3e-6}, 8: {"ibq": 1.0e-6, "ib1": 5e-6}, 15: {"ibq": 1.6e-6, "ib1": 8e-6}}
+
+
+def outputs_after(times, codes, departures=None):
+    """Each output at its held code's operating current, times 1 + departure at the rows just before a change."""
+    departures = departures or {}
+    columns = {name: [] for name in ("ibq", "ib1")}
+    for time, code in zip(times, codes):
+        held = round(code) if code == round(code) else None
+        for name, values in columns.items():
+            base = OPERATING_AT[held][name] if held is not None else 0.0
+            values.append(base * (1 + departures.get((name, time), 0.0)))
+    return columns
+
+
+def test_a_change_starts_at_the_last_row_of_the_code_before_it():
+    times, codes = held_codes([0, 15, 8])
+    steps = bias_measure.code_steps(times, codes)
+
+    assert steps == [bias_measure.Step(1e-6, 0, 15), bias_measure.Step(21e-6, 15, 8)]
+
+
+def test_a_row_that_passes_a_whole_code_on_the_edge_is_not_held():
+    times = [0.0, 1e-6, 1.0003e-6, 1.0006e-6, 1.001e-6, 2e-6, 21e-6]
+    codes = [0.0, 0.0, 5.0, 10.0, 15.0, 15.0, 15.0]
+    assert bias_measure.code_steps(times, codes) == [bias_measure.Step(1e-6, 0, 15)]
+
+
+def test_a_code_printed_a_digit_off_is_still_held():
+    times = [0.0, 1e-6, 1.0005e-6, 1.001e-6, 21e-6]
+    codes = [7.0, 7.0000000001, 11.0, 15.0, 14.9999999999]
+    assert bias_measure.code_steps(times, codes) == [bias_measure.Step(1e-6, 7, 15)]
+
+
+@pytest.mark.parametrize("codes, message", [
+    ([0.5, 0.5, 1.5, 2.5], "never held"),
+    ([16.0, 16.0, 16.0], "never held"),
+    ([-1.0, -1.0], "never held"),
+], ids=["between codes", "code 16", "code -1"])
+def test_a_code_that_is_never_held_fails(codes, message):
+    with pytest.raises(MeasureError, match=message):
+        bias_measure.code_steps([row * 1e-6 for row in range(len(codes))], codes)
+
+
+def test_a_change_that_returns_to_its_code_without_a_hold_fails():
+    times = [0.0, 1e-6, 1.0005e-6, 1.001e-6, 2e-6]
+    with pytest.raises(MeasureError, match="comes back"):
+        bias_measure.code_steps(times, [3.0, 3.0, 7.5, 3.0, 3.0])
+
+
+@pytest.mark.parametrize("departure, past", [(0.0201, True), (0.0199, False), (-0.0201, True), (-0.0199, False)],
+                         ids=["2.01 % high", "1.99 % high", "2.01 % low", "1.99 % low"])
+def test_an_output_just_past_and_just_inside_two_percent(departure, past):
+    times, codes = held_codes([0, 15])
+    columns = outputs_after(times, codes, {("ibq", times[-1]): departure})
+    figures = bias_measure.change_figures(times, codes, columns, OPERATING_AT)
+
+    assert figures["code_change_pct"] == pytest.approx(abs(departure) * 100, rel=1e-9)
+    assert figures["change_00_15_pct"] == figures["code_change_pct"]
+    assert (figures["code_change_pct"] > 2) is past
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
+def test_the_worst_output_in_either_order(first, second):
+    times, codes = held_codes([0, 15])
+    columns = outputs_after(times, codes, {("ibq", times[-1]): first, ("ib1", times[-1]): -second})
+
+    assert bias_measure.change_figures(times, codes, columns, OPERATING_AT)["code_change_pct"] == \
+        pytest.approx(3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.01), (0.01, 0.04)])
+def test_the_worst_change_in_either_order(first, second):
+    times, codes = held_codes([0, 15, 8])
+    departures = {("ib1", 21e-6): first, ("ibq", times[-1]): second}
+    figures = bias_measure.change_figures(times, codes, outputs_after(times, codes, departures), OPERATING_AT)
+
+    assert figures["change_00_15_pct"] == pytest.approx(first * 100, rel=1e-9)
+    assert figures["change_15_08_pct"] == pytest.approx(second * 100, rel=1e-9)
+    assert figures["code_change_pct"] == pytest.approx(4.0, rel=1e-9)
+
+
+def test_a_change_that_comes_again_keeps_its_worst():
+    times, codes = held_codes([0, 15, 0, 15])
+    departures = {("ibq", 21e-6): 0.03, ("ibq", times[-1]): 0.01}
+    figures = bias_measure.change_figures(times, codes, outputs_after(times, codes, departures), OPERATING_AT)
+
+    assert figures["change_00_15_pct"] == pytest.approx(3.0, rel=1e-9)
+    assert list(figures) == ["change_00_15_pct", "change_15_00_pct", "code_change_pct"]
+
+
+def test_only_the_moment_hold_after_the_change_is_judged():
+    # the outputs dip 50 % half way through the hold and are back at the end
+    times, codes = held_codes([0, 15])
+    columns = outputs_after(times, codes, {("ibq", times[-4]): -0.5})
+    assert bias_measure.change_figures(times, codes, columns, OPERATING_AT)["code_change_pct"] == \
+        pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_judged_moment_is_interpolated_between_rows():
+    # 4 % high at 17 us and exact at the last row, 21 us: the hold is 19 us, judged at 20 us
+    times, codes = held_codes([0, 15])
+    columns = outputs_after(times, codes, {("ibq", times[-2]): 0.04})
+    figures = bias_measure.change_figures(times, codes, columns, OPERATING_AT, hold=19e-6)
+
+    between = 0.04 * (times[-1] - 20e-6) / (times[-1] - times[-2])
+    assert figures["code_change_pct"] == pytest.approx(between * 100, rel=1e-9)
+
+
+def test_a_run_that_ends_short_of_the_hold_fails():
+    times, codes = held_codes([0, 15])
+    with pytest.raises(MeasureError, match="the run ends"):
+        bias_measure.change_figures(times[:-1], codes[:-1], outputs_after(times[:-1], codes[:-1]), OPERATING_AT)
+
+
+def test_a_change_that_comes_before_the_hold_is_over_fails():
+    times, codes = held_codes([0, 15, 8], hold=10e-6)
+    with pytest.raises(MeasureError, match="changes again"):
+        bias_measure.change_figures(times, codes, outputs_after(times, codes), OPERATING_AT, hold=20e-6)
+
+
+def test_a_change_that_never_comes_fails():
+    times = [row * 1e-6 for row in range(30)]
+    codes = [15.0] * 30
+    with pytest.raises(MeasureError, match="never changes"):
+        bias_measure.change_figures(times, codes, outputs_after(times, codes), OPERATING_AT)
+
+
+@pytest.mark.parametrize("operating, message", [
+    ({0: OPERATING_AT[0]}, "no operating currents at code 15"),
+    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6}}, "no operating current of ib1 at code 15"),
+    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": 0.0}}, "ib1 at code 15 is 0.0"),
+    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": -8e-6}}, "ib1 at code 15"),
+    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": math.nan}}, "ib1 at code 15"),
+], ids=["no code", "no output", "zero", "negative", "nan"])
+def test_change_figures_need_the_new_code_operating_currents(operating, message):
+    times, codes = held_codes([0, 15])
+    with pytest.raises(MeasureError, match=message):
+        bias_measure.change_figures(times, codes, outputs_after(times, codes), operating)
+
+
+@pytest.mark.parametrize("hold", [0.0, -1e-6, math.nan])
+def test_a_hold_that_is_not_a_positive_time_fails(hold):
+    times, codes = held_codes([0, 15])
+    with pytest.raises(MeasureError, match="hold"):
+        bias_measure.change_figures(times, codes, outputs_after(times, codes), OPERATING_AT, hold=hold)
+
+
+def test_change_figures_need_an_output():
+    times, codes = held_codes([0, 15])
+    with pytest.raises(MeasureError, match="no outputs"):
+        bias_measure.change_figures(times, codes, {}, OPERATING_AT)
+
+
+CODE_CHANGE_FIGURES = ["change_00_15_pct", "change_15_08_pct", "code_change_pct"]
+
+
+def test_code_change_of_the_committed_case(tmp_path, capsys, monkeypatch):
+    folder = run_case(tmp_path, "code_change")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert bias_measure.main(["code-change", "--least", "1e-7"]) == 0
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+
+    # ibq is 0.5 % high 20 us after the change to 15, and both outputs 0.3 % low 20 us after the change to 8
+    assert list(figures) == CODE_CHANGE_FIGURES
+    assert captured.err == ""
+    assert figures["change_00_15_pct"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["change_15_08_pct"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["code_change_pct"] == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("value, fails", [("9.9e-08", True), ("1.01e-07", False)])
+def test_an_operating_current_just_under_the_least_fails(tmp_path, capsys, value, fails):
+    folder = run_case(tmp_path, "code_change")
+    edit(folder / "run.log", "op_ibq_00 = 6.000000E-07", f"op_ibq_00 = {value}")
+
+    assert bias_measure.main(["code-change", "--least", "1e-7", "--folder", str(folder)]) == (1 if fails else 0)
+    captured = capsys.readouterr()
+    assert ("op_ibq_00" in captured.err) is fails
+
+
+CHANGE_FAULTS = {
+    "run.log missing": (lambda f: (f / "run.log").unlink(), "run.log is missing"),
+    "waveform missing": (lambda f: (f / "code_change.txt").unlink(), "code_change.txt is missing"),
+    "no op at all": (lambda f: [delete_line(f / "run.log", "op_") for _ in range(6)], "no operating current"),
+    "op garbled": (lambda f: edit(f / "run.log", "op_ibq_15 = 1.600000E-06", "op_ibq_15 = 1.6E-0x"), "op_ibq_15"),
+    "op twice": (lambda f: append(f / "run.log", "op_ibq_15 = 1.6e-06\n"), "printed again"),
+    "op of code 16": (lambda f: append(f / "run.log", "op_ibq_16 = 1.6e-06\n"), "op_ibq_16"),
+    "op without a code": (lambda f: append(f / "run.log", "op_ibq = 1.6e-06\n"), "op_ibq is not"),
+    "op of the new code missing": (lambda f: delete_line(f / "run.log", "op_ib1_08"),
+                                   "no operating current of ib1 at code 8"),
+    "op without a vector": (lambda f: append(f / "run.log", "op_ibx_15 = 1e-06\n"), "no vector ibx"),
+    "vector without an op": (lambda f: [delete_line(f / "run.log", f"op_ib1_{code}") for code in ("00", "08", "15")],
+                             "vector ib1 has no operating current"),
+    "code missing": (lambda f: drop_column(f / "code_change.txt", "code"), "no vector code"),
+    "value garbled": (lambda f: rewrite_rows(f / "code_change.txt",
+                                             change=lambda i, row: row[:2] + ["1.6e-0x"] + row[3:] if i == 7 else row),
+                      "code_change.txt:9"),
+    "time falls": (lambda f: rewrite_rows(f / "code_change.txt",
+                                          change=lambda i, row: ["1.0e-06"] + row[1:] if i == 10 else row),
+                   "code_change.txt:12"),
+    "run ends early": (lambda f: rewrite_rows(f / "code_change.txt", keep=lambda i, row: i < 13), "the run ends"),
+    "empty waveform": (lambda f: (f / "code_change.txt").write_text(""), "empty"),
+}
+
+
+@pytest.mark.parametrize("fault", CHANGE_FAULTS)
+def test_code_change_fails_on_a_bad_folder(fault, tmp_path, capsys):
+    folder = run_case(tmp_path, "code_change")
+    make, message = CHANGE_FAULTS[fault]
+    make(folder)
+
+    assert bias_measure.main(["code-change", "--folder", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import bisect
 import math
 import re
 import sys
@@ -20,6 +21,12 @@ SUPPLY = "supply"
 SUPPLY_REACHED = 0.999
 SETTLE = 1e-6
 SETTLED_ROWS = 5
+CHANGE_WAVEFORM = "code_change.txt"
+CODE = "code"
+HOLD = 20e-6
+# a run's last row may land this close short of the end of the last hold
+TIME_SLACK = 1e-12
+OPERATING_RE = re.compile(r"^op_(\w+)_(\d\d)$")
 
 
 class MeasureError(SimulationError):
@@ -169,6 +176,101 @@ def powerup_error(times: Sequence[float], columns: Mapping[str, Sequence[float]]
     if missing:
         raise MeasureError(f"no waveform for {', '.join(missing)}")
     return max(settle_error(times, columns[name], operating[name], start) for name in operating)
+
+
+@dataclass(frozen=True)
+class Step:
+    time: float
+    before: int
+    after: int
+
+
+def _held(value: float) -> int | None:
+    code = round(value)
+    return code if abs(value - code) < 1e-6 and 0 <= code < CODES else None
+
+
+def code_steps(times: Sequence[float], codes: Sequence[float]) -> list[Step]:
+    """Each change of the trim code: when it starts, and the codes before and after it.
+
+    A code is held where two or more rows in a row carry the same whole code
+    (to within 1e-6, as wrdata prints it), and the rows between two held codes
+    are the change. It starts at the last
+    row of the code before it.
+    """
+    _check_rows(times, codes)
+    whole = [_held(value) for value in codes]
+    held: list[tuple[int, int, int]] = []
+    row = 0
+    while row < len(codes):
+        code = whole[row]
+        last = row
+        while last + 1 < len(codes) and whole[last + 1] == code:
+            last += 1
+        if code is not None and last > row:
+            if held and held[-1][0] == code:
+                raise MeasureError(f"the code leaves {code} at {times[held[-1][2]]:g} s and comes back to it "
+                                   "without being held at another code")
+            held.append((code, row, last))
+        row = last + 1
+    if not held:
+        raise MeasureError("the code is never held at a whole code from 0 to 15")
+    return [Step(times[earlier[2]], earlier[0], later[0]) for earlier, later in zip(held, held[1:])]
+
+
+def sample(times: Sequence[float], values: Sequence[float], time: float) -> float:
+    """The value at time, interpolated linearly between the rows around it."""
+    _check_rows(times, values)
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time:g} s lies outside the run, {times[0]:g} to {times[-1]:g} s")
+    row = bisect.bisect_left(times, time)
+    if times[row] == time:
+        return values[row]
+    fraction = (time - times[row - 1]) / (times[row] - times[row - 1])
+    return values[row - 1] + fraction * (values[row] - values[row - 1])
+
+
+def change_figures(times: Sequence[float], codes: Sequence[float], columns: Mapping[str, Sequence[float]],
+                   operating: Mapping[int, Mapping[str, float]], hold: float = HOLD) -> dict[str, float]:
+    """How far each output lies from the new code's operating current, hold after each change.
+
+    Each change gives change_<before>_<after>_pct, the worst output's departure
+    in percent, and code_change_pct is the worst change. A change that comes
+    again keeps its worst figure.
+    """
+    if not _finite(hold) or hold <= 0:
+        raise MeasureError(f"hold {hold!r} is not a positive time")
+    if not columns:
+        raise MeasureError("no outputs")
+    steps = code_steps(times, codes)
+    if not steps:
+        raise MeasureError("the code never changes")
+
+    figures: dict[str, float] = {}
+    for index, step in enumerate(steps):
+        judged = step.time + hold
+        end = steps[index + 1].time if index + 1 < len(steps) else times[-1]
+        if judged - end > TIME_SLACK:
+            what = "the code changes again" if index + 1 < len(steps) else "the run ends"
+            raise MeasureError(f"{what} at {end:g} s, less than {hold:g} s after the change from {step.before} "
+                               f"to {step.after} at {step.time:g} s")
+        judged = min(judged, end)
+        if step.after not in operating:
+            raise MeasureError(f"no operating currents at code {step.after}")
+        currents = operating[step.after]
+        missing = sorted(set(columns) - set(currents))
+        if missing:
+            raise MeasureError(f"no operating current of {', '.join(missing)} at code {step.after}")
+
+        worst = 0.0
+        for name, values in columns.items():
+            if not _finite(currents[name]) or currents[name] <= 0:
+                raise MeasureError(f"the operating current of {name} at code {step.after} is {currents[name]!r}")
+            worst = max(worst, abs(sample(times, values, judged) / currents[name] - 1) * 100)
+        name = f"change_{step.before:02d}_{step.after:02d}_pct"
+        figures[name] = max(worst, figures.get(name, 0.0))
+    figures["code_change_pct"] = max(figures.values())
+    return figures
 
 
 # Files
@@ -401,6 +503,40 @@ def measure_powerup(folder: Path, least: float = 0.0) -> dict[str, float]:
     return result
 
 
+def measure_code_change(folder: Path, hold: float = HOLD, least: float = 0.0) -> dict[str, float]:
+    log = Path(folder) / LOG
+    figures = read_figures(log)
+    operating: dict[int, dict[str, float]] = {}
+    for name, (value, number) in figures.items():
+        match = OPERATING_RE.match(name)
+        if not name.startswith("op_"):
+            continue
+        if not match or int(match.group(2)) >= CODES:
+            raise MeasureError(f"{log}:{number}: {name} is not op_<output>_<code from 00 to {CODES - 1}>")
+        if value < least or value <= 0:
+            raise MeasureError(f"{log}:{number}: {name} = {value:g} A lies below {least:g} A, so the operating "
+                               "point is not the running one")
+        operating.setdefault(int(match.group(2)), {})[match.group(1)] = value
+    if not operating:
+        raise MeasureError(f"{log}: no operating current op_<output>_<code>")
+
+    path = Path(folder) / CHANGE_WAVEFORM
+    waveform = read_waveform(path)
+    if CODE not in waveform.columns:
+        raise MeasureError(f"{path}:{waveform.header_line}: no vector {CODE}")
+    codes = waveform.columns.pop(CODE)
+    outputs = set().union(*operating.values())
+    for name in waveform.columns:
+        if name not in outputs:
+            raise MeasureError(f"{path}:{waveform.header_line}: vector {name} has no operating current in {log}")
+    for name in outputs - set(waveform.columns):
+        raise MeasureError(f"{path}:{waveform.header_line}: no vector {name}")
+    try:
+        return change_figures(waveform.times, codes, waveform.columns, operating, hold)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 def run_folder(folder: Path | None) -> Path:
     return signoff_folder(folder, MeasureError)
 
@@ -415,7 +551,12 @@ def main(argv: list[str] | None = None) -> int:
                                   f"{SUPPLY_REACHED * 100:g} %% of its last value")
     powerup.add_argument("--least", type=float, default=0.0,
                          help="the least current of an output that is taken as running, A")
-    for command in (codes, powerup):
+    change = commands.add_parser("code-change", help="how far every output lies from the new code's operating "
+                                 "current a hold time after each change of the trim code")
+    change.add_argument("--hold", type=float, default=HOLD, help=f"s after each change (default {HOLD:g})")
+    change.add_argument("--least", type=float, default=0.0,
+                        help="the least operating current of an output that is taken as running, A")
+    for command in (codes, powerup, change):
         command.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
@@ -423,8 +564,10 @@ def main(argv: list[str] | None = None) -> int:
         folder = run_folder(arguments.folder)
         if arguments.command == "codes":
             figures = measure_codes(folder, arguments.design)
-        else:
+        elif arguments.command == "powerup":
             figures = measure_powerup(folder, arguments.least)
+        else:
+            figures = measure_code_change(folder, arguments.hold, arguments.least)
     except SimulationError as error:
         print(f"bias_measure: {error}", file=sys.stderr)
         return 1

@@ -562,6 +562,7 @@ TEMPERATURES = (-40, 27, 125)
 SAMPLES = 40
 OUTPUT_ERROR_PCT = 1.0
 POWERUP_PCT = 2.0
+CODE_CHANGE_PCT = 2.0
 
 
 @dataclass(frozen=True)
@@ -653,6 +654,9 @@ def rows_text(design: Design, predictions: list[Prediction], ss_tuned: float, ff
          "every output after a 1 us supply ramp from 0 V, against its operating current"),
         ("bias_powerup_slow", "bias_powerup.powerup_slow_pct", None, POWERUP_PCT, "%", {},
          "the same after a 1 ms ramp"),
+        ("bias_code_change", "bias_code_change.code_change_pct", None, CODE_CHANGE_PCT, "%", {},
+         "every output 20 us after each change of the trim code while the cell runs, against the new code's "
+         "operating current"),
         *degeneration,
         ("bias_spread", "bias_gmr.i_tuned_ua", None, spread, "",
          {"samples": str(SAMPLES), "statistic": '"sigma/mean"', "corners": '["tt"]',
