@@ -302,6 +302,8 @@ def test_rows_without_a_prediction_keep_their_names_and_sense(design):
     _, rows = bias_rows(design, bias_trim.CORNERS)
     assert "bias_i_tuned" not in rows and "bias_degeneration" not in rows
     assert set(rows["bias_powerup_fast"]) & {"min", "max", "corners"} == {"max"}
+    assert set(rows["bias_code_change"]) & {"min", "max", "corners"} == {"max"}
+    assert rows["bias_code_change"]["max"] == 2
     assert set(rows["bias_ratio_min"]) & {"min", "max", "corners"} == {"min"}
     assert rows["bias_reach_low"]["corners"] == ["ff"] and "min" not in rows["bias_reach_low"]
     assert rows["bias_reach_high"]["corners"] == ["ss"] and "max" not in rows["bias_reach_high"]
@@ -345,3 +347,4 @@ def test_pairs_degeneration_from_the_bench_against_the_equations_at_tt(design):
     result = ngspice.run(BENCHES / "gmr.sp", "test_bias_trim_gmr", ngspice.CORNERS["tt"], includes=[SCHEMATIC])
     predicted = bias_trim.predict(design, "tt").degeneration - 1
     assert relative_error(predicted, result["d_fixed"] - 1) < TOLERANCE
+

@@ -19,7 +19,7 @@ set rows {
         {XMM nfet 1.71 4 1 VSS VPO SUM}
         {XMTB nfet 1.71 4 2 VSS SUM SUM}
         {XDMR nfet 1.71 4 1 VSS VSS VSS}
-        {XMSX nfet 0.5 1 1 VSS SX VBN}
+        {XMSX nfet 2.35 0.5 2 VSS SX VBN}
         {XMST nfet 0.5 0.5 1 VSS VBP SX}
     }
     resistors0 psub {
@@ -262,58 +262,63 @@ set rows {
     analog_p2 nwell {
         {XMP3B pfet 0.5 1 14 VDD VBN VBP}
         {XDPR pfet 0.5 1 1 VDD VDD VDD}
-        {XCS pfet 5 5 1 VDD VDD SX}
+        {XCS pfet 5 10 1 VDD VDD SX}
     }
     analog_p3 nwell {
-        {XMD0A pfet 0.5 1 19 VDD SUM VBP}
+        {XMSUA pfet 0.42 20 1 VDD SU VSS}
+        {XMSUB pfet 0.42 20 1 SU SX VSS}
     }
     analog_p4 nwell {
-        {XMD0B pfet 0.5 1 19 VDD SUM VBP}
+        {XMD0A pfet 0.5 1 19 VDD SUM VBP}
     }
     analog_p5 nwell {
-        {XMD0C pfet 0.5 1 19 VDD SUM VBP}
+        {XMD0B pfet 0.5 1 19 VDD SUM VBP}
     }
     analog_p6 nwell {
+        {XMD0C pfet 0.5 1 19 VDD SUM VBP}
+    }
+    analog_p7 nwell {
         {XMD0D pfet 0.5 1 19 VDD SUM VBP}
         {XMD1 pfet 0.5 1 5 VDD SUM G1}
     }
-    analog_p7 nwell {
+    analog_p8 nwell {
         {XMD2 pfet 0.5 1 5 VDD SUM G2}
         {XMD3 pfet 0.5 1 5 VDD SUM G3}
         {XMD4 pfet 0.5 1 5 VDD SUM G4}
         {XMD5 pfet 0.5 1 6 VDD SUM G5}
     }
-    analog_p8 nwell {
+    analog_p9 nwell {
         {XMD6 pfet 0.5 1 7 VDD SUM G6}
         {XMD7 pfet 0.5 1 7 VDD SUM G7}
         {XMD8 pfet 0.5 1 7 VDD SUM G8}
     }
-    analog_p9 nwell {
+    analog_p10 nwell {
         {XMD9 pfet 0.5 1 8 VDD SUM G9}
         {XMD10 pfet 0.5 1 9 VDD SUM G10}
         {XMD11 pfet 0.5 1 10 VDD SUM G11}
     }
-    analog_p10 nwell {
+    analog_p11 nwell {
         {XMD12 pfet 0.5 1 11 VDD SUM G12}
         {XMD13 pfet 0.5 1 12 VDD SUM G13}
     }
-    analog_p11 nwell {
+    analog_p12 nwell {
         {XMD14 pfet 0.5 1 13 VDD SUM G14}
         {XMD15 pfet 0.5 1 14 VDD SUM G15}
     }
-    analog_p12 nwell {
+    analog_p13 nwell {
         {XMPO pfet 2 4 1 VDD VPO VPO}
         {XOIBIN pfet 2 4 2 VDD IBIN VPO}
         {XOIBQ pfet 2 4 1 VDD IBQ VPO}
         {XOIB1 pfet 2 4 5 VDD IB1 VPO}
     }
-    analog_p13 nwell {
+    analog_p14 nwell {
         {XOIBFB pfet 2 4 5 VDD IBFB VPO}
         {XOIBCMA pfet 2 4 1 VDD IBCMA VPO}
         {XOIBCMB pfet 2 4 1 VDD IBCMB VPO}
     }
 }
 set ports {VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 IBIN IBQ IB1 IBFB IBCMA IBCMB}
+set labels {VBN VBP}
 set ground VSS
 set supply VDD
 
@@ -332,6 +337,7 @@ draw_substrate_ring plan
 draw_tap_strips plan
 draw_vias plan
 draw_ports plan $ports
+draw_labels plan $labels
 
 puts "bias_trim: bounding box [bounding_box] nm"
 gds write bias_trim

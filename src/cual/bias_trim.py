@@ -33,6 +33,9 @@ CORE_RESISTORS = range(4, 41)
 STEP_GROWTH = math.log(1.0475) / math.log(1.045)
 STEP_SHRINK = 0.9
 DAC_FINGERS = range(40, 301)
+# XMSX is two core fingers on VBN, so while the core runs it sinks about twice the core's current, far
+# more than the start-up's pull-ups give (0.15 to 0.48 uA over the corners), and SX stays near VSS.
+DISCHARGE_FINGERS = 2
 THERMAL_VOLTAGE = 0.025852
 
 
@@ -63,6 +66,7 @@ class Design:
     output: Device
     outputs: dict[str, int]
     capacitor: Device
+    pullup: Device
     discharge: Device
     kick: Device
     logic_n: Device
@@ -203,14 +207,14 @@ def size(first_cut: Path = FIRST_CUT, cell_point: Path = GM_OTA, table: Table | 
         tuned_code=tuned, levels=tuple(levels), fingers=tuple(fingers),
         mirror=mirror, diode_fingers=fingers[tuned] // core_fingers, mirror_fingers=1,
         output=Device(2.0, 4.0), outputs=outputs,
-        capacitor=Device(5.0, 5.0), discharge=Device(0.5, 1.0), kick=Device(0.5, 0.5),
+        capacitor=Device(5.0, 10.0), pullup=Device(0.42, 20.0), discharge=core, kick=Device(0.5, 0.5),
         logic_n=Device(0.5, 0.15), logic_p=Device(1.0, 0.15), switch=Device(0.5, 0.15),
     )
 
 
 # Design point file
 
-DEVICE_FIELDS = ("core", "pmos", "mirror", "output", "capacitor", "discharge", "kick", "logic_n", "logic_p", "switch")
+DEVICE_FIELDS = ("core", "pmos", "mirror", "output", "capacitor", "pullup", "discharge", "kick", "logic_n", "logic_p", "switch")
 
 
 def design_text(design: Design) -> str:
@@ -238,7 +242,7 @@ def design_text(design: Design) -> str:
              "[outputs]",
              "# units of the gm cell's bias input that each port feeds"]
     lines += [f"{port} = {count}" for port, count in design.outputs.items()]
-    for name in ("capacitor", "discharge", "kick", "logic_n", "logic_p", "switch"):
+    for name in ("capacitor", "pullup", "discharge", "kick", "logic_n", "logic_p", "switch"):
         device = getattr(design, name)
         lines += ["", f"[{name}]", f"w = {device.w}", f"l = {device.l}"]
     return "\n".join(lines) + "\n"
@@ -283,7 +287,7 @@ def load(path: Path = BLOCK / "design.toml") -> Design:
         diode_fingers=_positive(mirror.get("diode_fingers"), f"{path} [mirror] diode_fingers", integer=True),
         mirror_fingers=_positive(mirror.get("mirror_fingers"), f"{path} [mirror] mirror_fingers", integer=True),
         output=device("output"), outputs=outputs,
-        capacitor=device("capacitor"), discharge=device("discharge"), kick=device("kick"),
+        capacitor=device("capacitor"), pullup=device("pullup"), discharge=device("discharge"), kick=device("kick"),
         logic_n=device("logic_n"), logic_p=device("logic_p"), switch=device("switch"),
     )
     if design.core_ratio < 2 or design.core_ratio % 2:
@@ -406,9 +410,11 @@ def schematic(design: Design) -> str:
               _mos("XMP4B", PFET, "VBP", "VBP", "VDD", "VDD", d.pmos, more),
               _mos("XMP3B", PFET, "VBN", "VBP", "VDD", "VDD", d.pmos, fewer),
               "",
-              "* start-up: the capacitor lifts SX with the supply until the core runs",
+              "* start-up: XCS lifts SX with the supply, and XMSUA and XMSUB lift it whenever the core stops",
               _mos("XCS", PFET, "VDD", "SX", "VDD", "VDD", d.capacitor),
-              _mos("XMSX", NFET, "SX", "VBN", "VSS", "VSS", d.discharge),
+              _mos("XMSUA", PFET, "SU", "VSS", "VDD", "VDD", d.pullup),
+              _mos("XMSUB", PFET, "SX", "VSS", "SU", "VDD", d.pullup),
+              _mos("XMSX", NFET, "SX", "VBN", "VSS", "VSS", d.discharge, DISCHARGE_FINGERS),
               _mos("XMST", NFET, "VBP", "SX", "VSS", "VSS", d.kick),
               "",
               "* trim: the base and fifteen segments, each segment's gate switched between VBP and VDD",
@@ -439,6 +445,8 @@ def schematic(design: Design) -> str:
 # Layout
 
 ROW_WIDTH = 45.0
+# the benches' nodesets name the core's nets, which a layout fault would otherwise leave unnamed
+PROBED = ("VBN", "VBP")
 MAX_TRACKS = 22
 DEVICE_GAP = 0.6
 RESISTOR_GAP = 1.5
@@ -539,6 +547,7 @@ def layout_rows(design: Design) -> dict:
         "rows": [{"name": row, "well": well, "devices": [placer.tcl_list(*entry) for entry in entries]}
                  for row, well, entries in rows if entries],
         "ports": placer.tcl_list(*ports),
+        "labels": placer.tcl_list(*PROBED),
         "ground": ground,
         "supply": supply,
     }

@@ -542,3 +542,25 @@ proc draw_ports {planname ports} {
         incr index
     }
 }
+
+# Inner nets named at the left end of their first track, without a port, so that a bench's
+# probes and nodesets reach them in an extracted netlist that LVS has not named
+proc draw_labels {planname nets} {
+    upvar $planname plan
+    foreach net $nets {
+        set found 0
+        foreach span [dict get $plan track_spans] {
+            lassign $span name x y
+            if {$name eq $net} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "[dict get $plan cell]: net $net has no track"
+        }
+        box values [internal [expr {$x + 60}]] [internal [expr {$y - 130}]] \
+            [internal [expr {$x + 320}]] [internal [expr {$y + 130}]]
+        label $net c m2
+    }
+}

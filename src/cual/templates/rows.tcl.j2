@@ -13,6 +13,7 @@ set rows {
 {%- endfor %}
 }
 set ports {{ ports }}
+set labels {{ labels }}
 set ground {{ ground }}
 set supply {{ supply }}
 
@@ -31,6 +32,7 @@ draw_substrate_ring plan
 draw_tap_strips plan
 draw_vias plan
 draw_ports plan $ports
+draw_labels plan $labels
 
 puts "{{ cell }}: bounding box [bounding_box] nm"
 gds write {{ cell }}
