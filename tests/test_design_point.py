@@ -40,7 +40,7 @@ def test_committed_design_meets_every_row_but_the_area(found):
     assert [row.name + " " + row.corner for row in found.rows if not row.met and row.name != "area"] == []
 
 
-@pytest.mark.xfail(strict=True, reason="bias_trim is still the row placer's (30,651 um2); its redraw is a later issue")
+@pytest.mark.xfail(strict=True, reason="bias_trim is still the row placer's (30,852 um2); its redraw is a later issue")
 def test_committed_design_meets_the_area_row(found):
     area = next(row for row in found.rows if row.name == "area")
     assert area.met

@@ -124,7 +124,7 @@ def test_choice_rewrites_the_committed_design(tmp_path, capsys, monkeypatch):
     printed = capsys.readouterr().out
     assert printed.startswith("no search: the choice and the attempt recorded in blocks/biquad/design.toml")
     assert "1 of 26 rows miss, so cual size exits 1:" in printed
-    assert printed.rstrip().endswith("area at all: 42661 um2 against <= 25000 um2")
+    assert printed.rstrip().endswith("area at all: 42862 um2 against <= 25000 um2")
 
 
 # the printed trims

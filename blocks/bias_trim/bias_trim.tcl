@@ -12,6 +12,8 @@ set rows {
         {XMN2C nfet 2.35 0.5 1 NR0 VBP VBN}
         {XMN2D nfet 2.35 0.5 1 NR0 VBP VBN}
         {XDCR nfet 2.35 0.5 1 VSS VSS VSS}
+        {XMSY nfet 2.35 0.5 2 VSS SK VBN}
+        {XMSK nfet 0.5 0.5 1 VSS VBP SK}
     }
     mirror psub {
         {XDML nfet 1.71 4 1 VSS VSS VSS}
@@ -19,7 +21,7 @@ set rows {
         {XMM nfet 1.71 4 1 VSS VPO SUM}
         {XMTB nfet 1.71 4 2 VSS SUM SUM}
         {XDMR nfet 1.71 4 1 VSS VSS VSS}
-        {XMSX nfet 2.35 0.5 2 VSS SX VBN}
+        {XMSX nfet 1 0.5 1 VSS SX VBN}
         {XMST nfet 0.5 0.5 1 VSS VBP SX}
     }
     resistors0 psub {
@@ -262,11 +264,11 @@ set rows {
     analog_p2 nwell {
         {XMP3B pfet 0.5 1 14 VDD VBN VBP}
         {XDPR pfet 0.5 1 1 VDD VDD VDD}
-        {XCS pfet 5 10 1 VDD VDD SX}
+        {XCS pfet 5 5 1 VDD VDD SX}
     }
     analog_p3 nwell {
         {XMSUA pfet 0.42 20 1 VDD SU VSS}
-        {XMSUB pfet 0.42 20 1 SU SX VSS}
+        {XMSUB pfet 0.42 20 1 SU SK VSS}
     }
     analog_p4 nwell {
         {XMD0A pfet 0.5 1 19 VDD SUM VBP}

@@ -33,9 +33,9 @@ CORE_RESISTORS = range(4, 41)
 STEP_GROWTH = math.log(1.0475) / math.log(1.045)
 STEP_SHRINK = 0.9
 DAC_FINGERS = range(40, 301)
-# XMSX is two core fingers on VBN, so while the core runs it sinks about twice the core's current, far
-# more than the start-up's pull-ups give (0.15 to 0.48 uA over the corners), and SX stays near VSS.
-DISCHARGE_FINGERS = 2
+# XMSY is two core fingers on VBN, so while the core runs it sinks about twice the core's current, far
+# more than the pull-ups give (0.15 to 0.48 uA over the corners), and SK stays near VSS.
+SENSE_FINGERS = 2
 THERMAL_VOLTAGE = 0.025852
 
 
@@ -207,7 +207,7 @@ def size(first_cut: Path = FIRST_CUT, cell_point: Path = GM_OTA, table: Table | 
         tuned_code=tuned, levels=tuple(levels), fingers=tuple(fingers),
         mirror=mirror, diode_fingers=fingers[tuned] // core_fingers, mirror_fingers=1,
         output=Device(2.0, 4.0), outputs=outputs,
-        capacitor=Device(5.0, 10.0), pullup=Device(0.42, 20.0), discharge=core, kick=Device(0.5, 0.5),
+        capacitor=Device(5.0, 5.0), pullup=Device(0.42, 20.0), discharge=Device(1.0, 0.5), kick=Device(0.5, 0.5),
         logic_n=Device(0.5, 0.15), logic_p=Device(1.0, 0.15), switch=Device(0.5, 0.15),
     )
 
@@ -410,12 +410,15 @@ def schematic(design: Design) -> str:
               _mos("XMP4B", PFET, "VBP", "VBP", "VDD", "VDD", d.pmos, more),
               _mos("XMP3B", PFET, "VBN", "VBP", "VDD", "VDD", d.pmos, fewer),
               "",
-              "* start-up: XCS lifts SX with the supply, and XMSUA and XMSUB lift it whenever the core stops",
+              "* start-up: the capacitor lifts SX with the supply until the core runs",
               _mos("XCS", PFET, "VDD", "SX", "VDD", "VDD", d.capacitor),
-              _mos("XMSUA", PFET, "SU", "VSS", "VDD", "VDD", d.pullup),
-              _mos("XMSUB", PFET, "SX", "VSS", "SU", "VDD", d.pullup),
-              _mos("XMSX", NFET, "SX", "VBN", "VSS", "VSS", d.discharge, DISCHARGE_FINGERS),
+              _mos("XMSX", NFET, "SX", "VBN", "VSS", "VSS", d.discharge),
               _mos("XMST", NFET, "VBP", "SX", "VSS", "VSS", d.kick),
+              "* and the pull-ups lift SK whenever the core stops, with the supply up",
+              _mos("XMSUA", PFET, "SU", "VSS", "VDD", "VDD", d.pullup),
+              _mos("XMSUB", PFET, "SK", "VSS", "SU", "VDD", d.pullup),
+              _mos("XMSY", NFET, "SK", "VBN", "VSS", "VSS", d.core, SENSE_FINGERS),
+              _mos("XMSK", NFET, "VBP", "SK", "VSS", "VSS", d.kick),
               "",
               "* trim: the base and fifteen segments, each segment's gate switched between VBP and VDD",
               _mos("XMD0", PFET, "SUM", "VBP", "VDD", "VDD", d.pmos, d.fingers[0])]
@@ -498,7 +501,7 @@ def layout_rows(design: Design) -> dict:
     ports, devices = magic.netlist_devices(schematic(design))
     ground, supply = "VSS", "VDD"
     groups: dict[str, list[tuple]] = {name: [] for name in
-                                      ("core", "resistors", "mirror", "logic_n", "logic_p", "analog_p")}
+                                      ("core", "restart", "resistors", "mirror", "logic_n", "logic_p", "analog_p")}
     for name, model, nodes, parameters in devices:
         if model == RESISTOR:
             left, right, body = nodes
@@ -518,6 +521,8 @@ def layout_rows(design: Design) -> dict:
                  parameters["l"], nf, source, drain, gate)
         if name.startswith(("XMN1", "XMN2")):
             groups["core"].append(entry)
+        elif name.startswith(("XMSY", "XMSK")):
+            groups["restart"].append(entry)
         elif name.startswith(("XMT", "XMM", "XMSX", "XMST")):
             groups["mirror"].append(entry)
         elif model == NFET:
@@ -529,7 +534,8 @@ def layout_rows(design: Design) -> dict:
 
     # dummies at the ends of the matched groups
     core, mirror = groups["core"], groups["mirror"]
-    groups["core"] = [_dummy("XDCL", core[0], ground), *core, _dummy("XDCR", core[0], ground)]
+    # the restart branch's sense fingers copy the core's and sit beyond its right dummy
+    groups["core"] = [_dummy("XDCL", core[0], ground), *core, _dummy("XDCR", core[0], ground), *groups["restart"]]
     diodes = [entry for entry in mirror if entry[0].startswith(("XMT", "XMM"))]
     others = [entry for entry in mirror if entry not in diodes]
     groups["mirror"] = [_dummy("XDML", diodes[0], ground), *diodes, _dummy("XDMR", diodes[0], ground), *others]
