@@ -59,11 +59,19 @@ gm cell's tuned bias at ss and at ff. With twelve resistors the equation gives 0
 schematic's core carries 0.9625 uA, 6 % more. The rest of the error is channel-length modulation of the
 L 0.5 core fingers, whose drains sit at different voltages.
 
-**Start-up.** The core also has a zero-current state. ``XCS``, a ``pfet_01v8`` of W 5 / L 5 used as a
-capacitor, pulls the node ``SX`` up with the supply while the core is off. ``SX`` turns on ``XMST``, which
-pulls ``VBP`` down and starts current in both branches. Once ``VBN`` rises, ``XMSX`` holds ``SX`` at VSS
-and ``XMST`` is off. Nothing in the branch conducts in DC after that, so it draws no current. The branch
-acts only on a rising supply. A core that stops with the supply already up does not restart.
+**Start-up.** The core also has a zero-current state, and two branches take it out of that state. The
+power-up branch acts while the supply rises. ``XCS``, a ``pfet_01v8`` of W 5 / L 5 used as a capacitor,
+pulls the node ``SX`` up with the supply while the core is off, and ``SX`` turns on ``XMST``, which pulls
+``VBP`` down and starts current in both branches. Once ``VBN`` rises, ``XMSX`` (W 1 / L 0.5) discharges
+``SX`` and ``XMST`` turns off. Nothing in this branch conducts in DC.
+
+The restart branch acts whenever the core stops with the supply up. ``XMSUA`` and ``XMSUB``, two
+``pfet_01v8`` of W 0.42 / L 20 in series with their gates on VSS, pull the node ``SK`` up with a few
+hundred nanoamperes. ``XMSY``, two fingers of the core's nfet on ``VBN``, sinks about twice the core's
+current while the core runs, so ``SK`` stays near VSS and ``XMSK`` (W 0.5 / L 0.5) stays off. When the
+core stops, ``VBN`` falls, ``SK`` rises and ``XMSK`` pulls ``VBP`` down as ``XMST`` does. The pull-ups'
+current is the branch's only DC current. The two branches have separate nodes so that ``XMSY`` cannot hold
+``SX`` down during a fast ramp, when ``VBN`` sits near the nfet's threshold with no current in the core.
 
 **Trim.** The trim is a ``pfet_01v8`` current DAC on ``VBP`` built from the core mirror's own finger. The
 base ``XMD0`` (76 fingers, drawn as ``XMD0A`` to ``XMD0D``) is always on, and fifteen segments ``XMD1`` to
@@ -117,11 +125,17 @@ of at most 4.75 %. A smaller step costs no span, because the end levels set the 
 error of a level is then 0.53 %.
 
 Each segment's gate is switched between ``VBP`` (on) and VDD (off) by a transmission gate (``XSNk``,
-``XSPk``) and a pull-up ``XSUk``. No switch carries the trim's current. A 4-to-15 decoder of static CMOS
-gates makes T\ :sub:`k` = (code >= k) and its complement. The code splits as 8 b3 + 4 b2 + (b1, b0). The low
-two bits give V1 = b1 or b0, V2 = b1 and V3 = b1 and b0. With b2 they give U\ :sub:`j` = (b2 b1 b0 >= j),
-and then T\ :sub:`j` = b3 or U\ :sub:`j` and T\ :sub:`8+j` = b3 and U\ :sub:`j`, with T8 = b3. The decoder
-has 22 two-input gates, 30 inverters and 148 transistors, and draws no current once its inputs are still.
+``XSPk``) and a pull-up ``XSUk``. No switch carries the trim's current. When the code rises, every newly
+selected gate net comes off VDD and shares its charge with ``VBP``. A large rise lifts ``VBP`` far enough
+to turn the core mirror off, and the restart branch then starts the core again. Every output is back
+within 2 % of its new current at most 2.03 us after each change of the code-change bench (section
+Figures).
+
+A 4-to-15 decoder of static CMOS gates makes T\ :sub:`k` = (code >= k) and its complement. The code
+splits as 8 b3 + 4 b2 + (b1, b0). The low two bits give V1 = b1 or b0, V2 = b1 and V3 = b1 and b0. With
+b2 they give U\ :sub:`j` = (b2 b1 b0 >= j), and then T\ :sub:`j` = b3 or U\ :sub:`j` and
+T\ :sub:`8+j` = b3 and U\ :sub:`j`, with T8 = b3. The decoder has 22 two-input gates, 30 inverters and
+148 transistors, and draws no current once its inputs are still.
 
 Layout
 ------
@@ -130,16 +144,18 @@ The Magic script places the devices in rows with the row, track and ring procedu
 ``src/cual/layout/rows.tcl``, the row placer. ``gm_ota`` no longer uses it, since it is now drawn from the
 biquad's tiles ("Layout tiles"). The library takes more than one ``nwell`` row, each in its own well and
 n-tap ring, and keeps a resistor's poly clear of the next tap strip. The core fingers sit in one row as
-``XMN2A XMN2B XMN1 XMN2C XMN2D``, common centroid with a dummy at each end. The core mirror sits as
+``XMN2A XMN2B XMN1 XMN2C XMN2D``, common centroid with a dummy at each end, and the restart branch's
+``XMSY`` and ``XMSK`` follow beyond the right dummy. The core mirror sits as
 ``XMP3A XMP4A XMP4B XMP3B`` with a dummy at each end. The diode halves ``XMTA`` and ``XMTB`` flank ``XMM``,
 with dummies. A substrate ring surrounds the cell, and tap strips between rows keep every device within 15
 um of a tap. A row takes at most 22 nets above and below its devices for the same reason, and rows are
-filled to about 45 um, the width that gave the least area of those tried (30 to 120 um). The cell is 89.1 by
-335.9 um (29,929 um\ :sup:`2`, ``signoff run signoff/biquad.toml`` at commit 353defb), eight times the gm
-cell as the row placer drew it. Most of it is the
+filled to about 45 um, the width that gave the least area of those tried (30 to 120 um). The cell is 89.6 by
+344.33 um (30,852 um\ :sup:`2`, ``signoff run signoff/biquad.toml`` at commit 419e09c). Most of it is the
 decoder's tracks and the channel of vertical trunks on the left, about 42 um wide, where every net that
 spans two rows gets a trunk of its own. Every port is labelled on metal 2 at the left end of its first
-track, and VSS on the ring.
+track, and VSS on the ring. ``VBN`` and ``VBP`` are labelled the same way without being ports, so that the
+benches' nodesets still reach them in a netlist extracted under a planted fault, where LVS names no inner
+net.
 
 Rows
 ----
@@ -192,6 +208,10 @@ for the gm cell. The other rows hold at every corner unless they name theirs.
      - every output from 1 us after the end of a 1 us and of a 1 ms supply ramp from 0 V
      - within 2 % of its operating current
      - second review, case 2, with a time for the start-up
+   * - bias_code_change
+     - every output 20 us after each change of the code while the cell runs
+     - within 2 % of its operating current at the new code
+     - the code is stepped with the supply up, at test and after a reset
    * - bias_degeneration_tt
      - the pairs' D from a replica pair finger at code 7, at tt and -40, 27 and 125 C
      - 1.081 to 1.462
@@ -209,42 +229,53 @@ for the gm cell. The other rows hold at every corner unless they name theirs.
      - at most 0.1148
      - three sigma within the trim's reach below the tt tuned code, (1 - 0.6556) / 3
 
-Every ``bias_trim`` row passed in ``signoff run signoff/biquad.toml`` at commit dc43026, in the CI run on
-a clean clone. The predicted row nearest its limit is ``bias_i_tuned_ff`` at 0.9591 uA against 1.023, and
-D reads 1.249 to 1.290 over the three corners and temperatures, at least 11 % inside each corner's band.
+Every ``bias_trim`` row passed in ``signoff run signoff/biquad.toml`` at commit 419e09c. The predicted row
+nearest its limit is ``bias_i_tuned_ff`` at 0.9591 uA against 1.023, and D reads 1.249 to 1.290 over the
+three corners and temperatures, at least 11 % inside each corner's band.
 
 The benches are ``benches/bias_trim/codes.sp`` (``bias_codes``, an operating point at each of the sixteen
 codes with ``alter`` on the TRIM sources), ``powerup.sp`` (``bias_powerup``, from 0 V with every node
-discharged) and ``gmr.sp`` (``bias_gmr``, where a gm cell's bias diode, a tail finger and a pair finger
-copy the unit output with the pair finger's gate and drain at the 0.95 V common mode). Each output of the
-cell feeds as many bias diodes of the gm cell as it has units. ``cual.bias_measure`` reads the first two
-benches' logs and waveforms after each run and prints the step and power-up figures. The power-up figure is
-the largest deviation of any output from its operating current from 1 us after the supply first reaches
-99.9 % of its final value to the end of the run (20 us for the fast ramp, 1.2 ms for the slow one), so a
-core that never starts, or starts late, reads about 100 %. The operating currents come from an operating
-point that the benches start near the running state with ``.nodeset``, because the solver can otherwise
-land in the zero-current state. An operating current under 100 nA is taken as that state, and the
-largest final current of the two runs stands in for it. When both runs also end under 100 nA, nothing ran
-and the measurement fails. The transients start with ``uic`` and ignore the ``.nodeset``.
+discharged), ``code_change.sp`` (``bias_code_change``, the code stepped while the cell runs) and ``gmr.sp``
+(``bias_gmr``, where a gm cell's bias diode, a tail finger and a pair finger copy the unit output with the
+pair finger's gate and drain at the 0.95 V common mode). Each output of the cell feeds as many bias diodes
+of the gm cell as it has units. ``cual.bias_measure`` reads the first three benches' logs and waveforms
+after each run and prints the step, power-up and code-change figures. The power-up figure is the largest
+deviation of any output from its operating current from 1 us after the supply first reaches 99.9 % of its
+final value to the end of the run (20 us for the fast ramp, 1.2 ms for the slow one), so a core that never
+starts, or starts late, reads about 100 %. The operating currents come from an operating point that the
+benches start near the running state with ``.nodeset``, because the solver can otherwise land in the
+zero-current state. An operating current under 100 nA is taken as that state, and the largest final
+current of the two runs stands in for it. When both runs also end under 100 nA, nothing ran and the
+measurement fails. The transients start with ``uic`` and ignore the ``.nodeset``.
 
-The planted fault ``no_startup`` (``tests/faults/no_startup.patch``) deletes ``XCS``, ``XMSX`` and
-``XMST`` from the generator. The extracted cell still starts after a 1 us ramp, but late. We expect that
-the trim's gate capacitance on ``VBP`` holds ``VBP`` low while VDD rises and so turns the core mirror on,
-but no probe has shown it. Its unit output reaches
-98 % of its operating current 3.1 us after the ramp starts at tt, 2.1 us at ss and 6.5 us at ff, against
-1.0 us with the branch (the fault runs of ``signoff run signoff/biquad.toml`` at commit 11d50bf). After a
-1 ms ramp it does not start at all at ss, and at ss its operating point falls into the zero-current state
-too.
-``bias_powerup_fast`` catches the fault at every corner.
+The code-change bench drives the four TRIM bits together through 1 kohm with 1 ns edges, as logic outputs
+would, every 20 us from 1 us on: 0, 15, 0, 8, 7, 15, 3, 12, 4, 15. The sequence holds rises and falls of
+eight to fifteen codes and the carry from 8 to 7. The figure of each change is the worst output's
+departure from its operating current at the new code, 20 us after the change, and the row holds the worst
+change. The operating currents come from an operating point at each code that the sequence reaches. One
+under 100 nA fails the measurement, because the row would then compare two currents of the zero-current
+state. The bench integrates with Gear's method, because with the trapezoidal rule the outputs ring from
+one time step to the next after a change, around a mean that equals the operating point.
+
+The planted fault ``no_startup`` (``tests/faults/no_startup.patch``) deletes both start-up branches from
+the generator. In the fault runs of ``signoff run signoff/biquad.toml`` at commit 419e09c, the extracted
+cell's unit output reaches 98 % of its operating current 14.3 us after a 1 us ramp starts at tt and 2.3 us
+at ss, and not within the 20 us run at ff, against 0.98 to 1.13 us with the branches. After a 1 ms ramp it
+does not start at ss. ``bias_powerup_fast`` reads 100.5, 22.7 and 100.0 % at tt, ss and ff and catches the
+fault at every corner.
+
+The planted fault ``startup_on_supply_edge`` (``tests/faults/startup_on_supply_edge.patch``) deletes the
+restart branch and leaves the power-up branch alone. In the same run the first change, 0 to 15, stops the
+core for good at every corner, and ``bias_code_change`` reads 99.99, 99.98 and 99.99 % at tt, ss and ff.
 
 Figures
 -------
 
-From ``bash .ci/run`` on a clean clone at commit 11d50bf, which runs ``signoff run signoff/biquad.toml``
-on the extracted layout. That run ended in SIGNOFF OPEN with every ``bias_trim`` and ``gm_ota`` item
-passing (DRC, LVS, PEX, the rows at tt, ss and ff, and the faults ``no_startup``, ``cm_first_cut`` and
-``cmfb_narrow`` caught). Under ``no_startup`` the fast power-up figure reads 100.6 % at tt, 5.1 % at ss and
-100.8 % at ff, and the slow one 99.98 % at ss.
+From ``signoff run signoff/biquad.toml`` at commit 419e09c, on the extracted layout. That run ended in
+SIGNOFF OPEN with every ``bias_trim`` and ``gm_ota`` item passing (DRC, LVS, PEX, the rows at tt, ss and ff,
+and the faults ``no_startup``, ``startup_on_supply_edge``, ``cm_first_cut`` and ``cmfb_narrow`` caught).
+The latest return is read from the same run's code-change waveforms: the last moment, within each 20 us
+hold, at which any output lies more than 2 % from its operating current at the new code.
 
 .. list-table::
    :header-rows: 1
@@ -286,17 +317,25 @@ passing (DRC, LVS, PEX, the rows at tt, ss and ff, and the faults ``no_startup``
      - 0.0011
      - 0.0000
    * - power-up after the 1 us ramp (%)
-     - 0.20
-     - 0.52
-     - 0.02
+     - 0.01
+     - 0.03
+     - 0.00
    * - power-up after the 1 ms ramp (%)
-     - 0.05
-     - 0.14
-     - 0.06
+     - 0.12
+     - 0.04
+     - 0.08
+   * - code change, worst of the sequence (%)
+     - 0.0004
+     - 0.0036
+     - 0.0004
+   * - code change, latest return within 2 % (us)
+     - 1.04 (8 to 7)
+     - 2.03 (7 to 15)
+     - 0.88 (0 to 15)
    * - cell's VDD current at code 7 (uA)
-     - 21.03
-     - 22.69
-     - 21.10
+     - 21.30
+     - 22.84
+     - 21.58
    * - D at -40 / 27 / 125 C
      - 1.263 / 1.279 / 1.283
      - 1.249 / 1.266 / 1.280
@@ -306,13 +345,46 @@ passing (DRC, LVS, PEX, the rows at tt, ss and ff, and the faults ``no_startup``
      - 0.679 / 0.821 / 1.022
      - 0.959 / 1.135 / 1.221
 
-The cell's area is 29,929 um\ :sup:`2` in that run, with 4.66 pF of wiring capacitance. The tightest rows
+The cell's area is 30,852 um\ :sup:`2` in that run, with 4.80 pF of wiring capacitance. The tightest rows
 are the two reach rows. Code 0 at ff is 4.2 % below the 0.6594 uA it must reach, and code 15 at ss is 7.9 %
-above the 1.615 uA. Over 40 tt_mm samples the unit output at code 7 spreads by 8.2 % (sigma over mean,
-limit 11.5 %, samples from 0.779 to 1.099 uA), and D by 0.023 (sigma). The output error is nearly zero
+above the 1.615 uA. Over 40 tt_mm samples the unit output at code 7 spreads by 8.6 % (sigma over mean,
+limit 11.5 %, samples from 0.767 to 1.153 uA), and D by 0.024 (sigma). The output error is nearly zero
 because every output finger drives an identical diode at the same voltage. The equations predict 0.904,
 0.984 and 0.890 uA at tt, ss and ff (``cual bias`` at commit 8d05324), 5 %, 4 % and 7 % below the extracted
-cell, and D of 1.272, 1.275 and 1.267, within 0.02 of it.
+cell, and D of 1.272, 1.275 and 1.267, within 0.02 of it. After a rise of the code the outputs overshoot
+their new current by up to 161 % (ff, 0 to 15) for less than a microsecond, while the restart branch pulls
+``VBP`` down.
+
+The code change and the power-up were also run off the sign-off corners at commit 419e09c, with
+``signoff sim signoff/biquad.toml bias_code_change --schematic``, with ``--at edge=100n`` on the extracted
+cell, and at the transistor crossings with ``signoff sim signoff/biquad.toml bias_powerup bias_code_change
+--corner ss --at temp=-40 --at vdd=1.62,1.98`` and ``--corner ff --at temp=125 --at vdd=1.62,1.98``. Every
+figure holds its row's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code change (%)
+     - power-up after 1 us / 1 ms (%)
+   * - schematic, tt / ss / ff
+     - 0.0005 / 0.0034 / 0.0004
+     - not run
+   * - extracted, 100 ns edges, tt / ss / ff
+     - 0.0004 / 0.0036 / 0.0004
+     - not run
+   * - extracted, ss at -40 C, 1.62 V
+     - 0.0049
+     - 0.02 / 0.19
+   * - extracted, ss at -40 C, 1.98 V
+     - 0.0004
+     - 0.05 / 0.08
+   * - extracted, ff at 125 C, 1.62 V
+     - 0.0018
+     - 0.02 / 0.04
+   * - extracted, ff at 125 C, 1.98 V
+     - 0.0003
+     - 0.01 / 0.05
 
 Not checked
 -----------
@@ -322,10 +394,11 @@ Not checked
   them is drawn with the biquad.
 - Mismatch at ss and ff, and its effect on the reach rows. Samples run only at tt, and at the corners the
   reach rows keep 4.2 % and 7.9 %, about half a sigma and one sigma of the tt spread.
-- Supply ramps slower than 1 ms, a supply that dips with the core running, and a restart from the
-  zero-current state with the supply already up.
-- The decoder's switching: the benches hold each code still, and no bench moves the code while the cell
-  runs. Glitches of the trim are not simulated.
+- Supply ramps slower than 1 ms, and a supply that dips with the core running.
+- Code changes whose bits arrive at different times. The code-change bench switches all four bits together,
+  and it runs at the three corners and on the crossings above, never on the tt_mm samples.
+- A code change in the biquad, with the outputs feeding its common-mode loops. That bench goes with the
+  biquad's layout (``cual:cell:biquad``).
 - Supply rejection. The core's current follows the supply through channel-length modulation of its
   L 0.5 fingers. The corners include the supply's range, but no bench measures the rejection itself.
 - Antenna rules and the cell's share of the biquad's area, which the area row holds once the biquad is

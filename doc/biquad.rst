@@ -188,7 +188,8 @@ Rows still open
      - the layout is not drawn, so the extracted items cannot run
    * - area
      - not measured
-     - no layout. The bias cell alone is 29,929 um\ :sup:`2` against 25,000 for the block, while the
+     - no layout. The bias cell alone is 30,852 um\ :sup:`2` (``signoff run signoff/biquad.toml`` at
+       commit 419e09c) against 25,000 for the block, while the
        tiles ``gm_core``, ``node_a`` and ``node_b`` are 288.4, 2,795.4 and 2,046.8 um\ :sup:`2`
        (``signoff run signoff/biquad.toml`` at commit 353defb), so the bias cell must be redrawn first
    * - mc_* (six rows)

@@ -11,11 +11,11 @@ of every binding row at tt, ss and ff. The point was found by the search of
 
 and every figure on this page comes from that command at commit 1e0adee (25 minutes on 7 worker
 processes), unless another run is named. ``blocks/biquad/design.toml`` holds the same point re-evaluated
-without the search, with the area estimate of commit 353defb, which counts the layout tiles as drawn:
+without the search, with the area estimate of commit 419e09c, which counts the layout tiles as drawn:
 
     cual size targets/bpf_10mhz.toml --first-cut --choice blocks/biquad/design.toml
 
-The area figures of the chosen point and of the other arrangement come from that run at commit 353defb,
+The area figures of the chosen point and of the other arrangement come from that run at commit 419e09c,
 and each of its other figures is the same as the search's. The limits are those of the specification in
 ``signoff/biquad.limits.toml``.
 
@@ -94,7 +94,7 @@ supply_current    uA         <= 400        211 (+189)      339 (+61)       146 (
 noise             nV/rtHz    <= 60         53.1 (+6.9)     59.98 (+0.02)   48.4 (+11.6)
 thd               %          <= 1          0.531 (+0.47)   0.226 (+0.77)   0.884 (+0.12)
 headroom          mV         >= 50                         80.1 (+30.1)
-area (block)      um2        <= 25000      41938 (MISS)
+area (block)      um2        <= 25000      42862 (MISS)
 ================  =========  ============  ==============  ==============  ==============
 
 Every row but the area is met, and two have almost nothing to spare. Noise at ss, where kT is 1.33 times
@@ -105,12 +105,12 @@ at 0.69 of their tt current with the least degeneration. These margins are far s
 which the tests hold the equations against simulation, so the transistor-level biquad can miss noise or Q
 at ss.
 
-The area estimate is 41,938 um2, 1.7 times the row's limit. It counts thirteen units, each a drawn
-``gm_core`` with its share of the two node tiles, scaled by gate area, one drawn ``bias_trim`` (89.1 by
-335.9 um, 29,929 um2) and 3,420 um2 of MIM plate. At the committed point the units come to the tiles' own
+The area estimate is 42,862 um2, 1.7 times the row's limit. It counts thirteen units, each a drawn
+``gm_core`` with its share of the two node tiles, scaled by gate area, one drawn ``bias_trim`` (89.6 by
+344.33 um, 30,852 um2) and 3,420 um2 of MIM plate. At the committed point the units come to the tiles' own
 8,591 um2, thirteen ``gm_core`` tiles of 288.36 um2 with ``node_a`` (2,795.4 um2) and ``node_b``
 (2,046.8 um2). The tiles' boxes are those of ``signoff run signoff/biquad.toml`` at commit 353defb and
-the ``bias_trim`` box that of the same command at commit 04cfcdf, and a test builds the cells and holds the
+the ``bias_trim`` box that of the same command at commit 419e09c, and a test builds the cells and holds the
 recorded boxes to the drawn ones ("Layout tiles"). ``bias_trim`` is still drawn by the row placer and is
 larger than the row's limit by itself, so the row stays unmet until it is redrawn.
 
@@ -208,7 +208,7 @@ supply_current    uA         <= 400        342              433 (MISS)       296
 noise             nV/rtHz    <= 60         59.6             69.7 (MISS)      53.1
 thd               %          <= 1          0.907            0.579            1.17 (MISS)
 headroom          mV         >= 50                          118
-area (block)      um2        <= 25000      40086 (MISS)
+area (block)      um2        <= 25000      41010 (MISS)
 ================  =========  ============  ===============  ===============  ===============
 
 It does what it was meant to do for the trim. D stays at 1.50 at every tuned code and the leverage is 1, so

@@ -132,13 +132,13 @@ the script that runs them are in ``tests/cases/second_review/``, and every numbe
      - bias start-up is never simulated from power-off
      - Held for both cells. The gm cell, with every node discharged and its bias current ramped with VDD,
        reaches its operating point after fast (10 ns) and slow (10 us) ramps at every corner. The bias
-       cell's beta-multiplier has the zero-current state. With its start-up branch every output is within
+       cell's beta-multiplier has the zero-current state. With its start-up branches every output is within
        2 % of its operating current from 1 us after a 1 us or a 1 ms supply ramp at every corner. Without
-       the branch the extracted cell starts 3 to 7 us after a 1 us ramp at tt and ff, and not at all after a
-       1 ms ramp at ss ("bias_trim: bias reference and trim", section Rows).
+       them the extracted cell starts late or not at all after a 1 us ramp, and not at all after a 1 ms
+       ramp at ss ("bias_trim: bias reference and trim", section Rows).
      - Rows ``ota_powerup_fast`` and ``ota_powerup_slow`` hold the gm cell's common-mode loop, and rows
        ``bias_powerup_fast`` and ``bias_powerup_slow`` the bias cell. The planted fault ``no_startup``
-       removes the start-up branch, and ``bias_powerup_fast`` catches it. The biquad's own power-up, with
+       removes both start-up branches, and ``bias_powerup_fast`` catches it. The biquad's own power-up, with
        the bias feeding every loop, and the crossings go with ``cual:cell:biquad``.
    * - 3
      - the noise budget leaves out the loads, and with them ss misses 60 nV/rtHz
@@ -353,3 +353,18 @@ The review's smaller points are covered as follows.
   devices and 6 ports each in the sign-off run above, and ``mim_array`` and ``divider`` with 8 devices and
   4 ports and 38 devices and 3 ports in ``signoff run signoff/biquad.toml`` at commit 0bafba5. The block's LVS, which proves the wiring between
   tiles, waits for its layout.
+
+Found in the project's runs
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - finding
+     - fix
+     - covered by
+   * - Raising the trim code while ``bias_trim`` ran shared the off segments' gate charge with ``VBP`` and
+       stopped the core for good.
+     - a start-up branch that restarts a stopped core
+     - row ``bias_code_change``, fault ``startup_on_supply_edge``

@@ -225,9 +225,10 @@ The table gives each cell of ``signoff run signoff/biquad.toml`` at commit 0bafb
 wiring, which comes from ``signoff run signoff/biquad.toml --only drc,lvs,pex,rebuilt`` at commit 7229852.
 The widths and heights are the boxes that the generators compute, which equal the GDS boxes of
 ``cual build`` at that commit, and their products are the run's areas (``bias_trim``'s from the row
-placer's GDS). DRC found no violation in any cell. The budgets of the tiles are those that
-``tests/test_tiles.py`` holds the computed boxes to, and that of ``bias_trim`` is the bias and trim
-tile's in "Cual architecture", Layout.
+placer's GDS). The row of ``bias_trim`` comes from ``signoff run signoff/biquad.toml`` at commit 419e09c,
+after its start-up gained the restart branch. DRC found no violation in any cell. The budgets of the tiles
+are those that ``tests/test_tiles.py`` holds the computed boxes to, and that of ``bias_trim`` is the bias
+and trim tile's in "Cual architecture", Layout.
 
 .. list-table::
    :header-rows: 1
@@ -275,17 +276,17 @@ tile's in "Cual architecture", Layout.
      - 29 devices, 8 ports
      - 204.5
    * - bias_trim
-     - 89.1 by 335.9
-     - 29929
+     - 89.6 by 344.33
+     - 30852
      - 3500
-     - 246 devices, 12 ports
-     - 4665
+     - 250 devices, 12 ports
+     - 4803
 
 The row placer drew ``gm_ota`` in 3,607.5 um² (the same command at commit 1e0adee), 3.4 times the tiles'
 box. Thirteen ``gm_core`` tiles take 3,749 um² of the 6,500 um² that the architecture gives the gm units,
 and the two node tiles 4,842 um² of the 5,500 um² given to the node loads. The tests' budgets split those
 figures unevenly. Thirteen times 480 is 6,240 um², within 6,500, but 3,400 and 2,200 make 5,600 um², 100
-above the node loads' share. ``bias_trim`` is still drawn by the row placer and is 8.6 times its budget. Its
+above the node loads' share. ``bias_trim`` is still drawn by the row placer and is 8.8 times its budget. Its
 redraw is a later issue, and until then the area row cannot be met.
 
 The MIM array's wiring between the two nets of a node is 45.4 fF on node A and 50.3 fF on node B, 1.5 and
@@ -345,7 +346,7 @@ a channel to the block's edge, and the trim inputs leave the bias cell downward.
      - 0.3 from the tiles, 0.5 of tap and the 0.125 implant
 
 The bias cell is placed at its budget of 3,500 um², as wide as the rows above it, because the cell that the
-row placer draws today (89.1 by 335.9 um) is redrawn in a later issue. ``cual floorplan`` at commit 0bafba5
+row placer draws today (89.6 by 344.33 um) is redrawn in a later issue. ``cual floorplan`` at commit 0bafba5
 gives the following places, with the block's lower left corner at the origin.
 
 .. list-table::
@@ -415,8 +416,8 @@ IBCMB. The upper one (3.68 um) carries 7: OUTP, OUTN, BP, BN, VDD, VCM and IBQ. 
      - 101.180 by 203.986
      - 20,639
    * - planned, bias cell as drawn
-     - 101.180 by 504.650
-     - 51,060
+     - 101.180 by 513.080
+     - 51,913
    * - tiles alone, bias cell at its budget
      - 99.330 by 193.016
      - 19,172
@@ -427,7 +428,7 @@ Layout gives the block and 4,361 um² under the area row's 25,000. The tiles the
 the channels and the lane add 1,467 um², within the assembly's 2,000. The box of the tiles alone is the
 optimiser's area estimate. It leaves out the ring, the channels and the lane, so it is always smaller than
 the planned box, and a record that reported it can be told apart from the drawn box. With the bias cell as
-drawn today the plan is 51,060 um², twice the area row.
+drawn today the plan is 51,913 um² (``cual floorplan`` at commit 419e09c), twice the area row.
 
 The plan is arithmetic. No top cell places the tiles yet, so neither the channels and the lane nor the
 spacings above have been through DRC, and the block's LVS waits for that cell. ``tests/test_floorplan.py``

@@ -34,7 +34,7 @@ STEP_GROWTH = math.log(1.0475) / math.log(1.045)
 STEP_SHRINK = 0.9
 DAC_FINGERS = range(40, 301)
 # XMSY is two core fingers on VBN, so while the core runs it sinks about twice the core's current, far
-# more than the pull-ups give (0.15 to 0.48 uA over the corners), and SK stays near VSS.
+# more than the few hundred nanoamperes of the pull-ups, and SK stays near VSS.
 SENSE_FINGERS = 2
 THERMAL_VOLTAGE = 0.025852
 
