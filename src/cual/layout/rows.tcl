@@ -507,8 +507,22 @@ proc draw_vias {planname} {
     }
 }
 
-# Ports in the given order, ground on the substrate ring and every other net on the
-# left end of its first track
+# A net's label on metal 2 at the left end of its first track
+proc label_track {planname net} {
+    upvar $planname plan
+    foreach span [dict get $plan track_spans] {
+        lassign $span name x y
+        if {$name eq $net} {
+            box values [internal [expr {$x + 60}]] [internal [expr {$y - 130}]] \
+                [internal [expr {$x + 320}]] [internal [expr {$y + 130}]]
+            label $net c m2
+            return
+        }
+    }
+    error "[dict get $plan cell]: net $net has no track"
+}
+
+# Ports in the given order, ground on the substrate ring and every other net on its first track
 proc draw_ports {planname ports} {
     upvar $planname plan
     global rules
@@ -523,44 +537,18 @@ proc draw_ports {planname ports} {
                 [internal [expr {$x + 130}]] [internal [expr {$y + 130}]]
             label $port c m1
         } else {
-            set found 0
-            foreach span [dict get $plan track_spans] {
-                lassign $span net x y
-                if {$net eq $port} {
-                    set found 1
-                    break
-                }
-            }
-            if {!$found} {
-                error "[dict get $plan cell]: port $port has no track"
-            }
-            box values [internal [expr {$x + 60}]] [internal [expr {$y - 130}]] \
-                [internal [expr {$x + 320}]] [internal [expr {$y + 130}]]
-            label $port c m2
+            label_track plan $port
         }
         port make $index
         incr index
     }
 }
 
-# Inner nets named at the left end of their first track, without a port, so that a bench's
-# probes and nodesets reach them in an extracted netlist that LVS has not named
+# Inner nets labelled without a port, so that a bench's probes and nodesets reach them in an
+# extracted netlist that LVS has not named
 proc draw_labels {planname nets} {
     upvar $planname plan
     foreach net $nets {
-        set found 0
-        foreach span [dict get $plan track_spans] {
-            lassign $span name x y
-            if {$name eq $net} {
-                set found 1
-                break
-            }
-        }
-        if {!$found} {
-            error "[dict get $plan cell]: net $net has no track"
-        }
-        box values [internal [expr {$x + 60}]] [internal [expr {$y - 130}]] \
-            [internal [expr {$x + 320}]] [internal [expr {$y + 130}]]
-        label $net c m2
+        label_track plan $net
     }
 }
