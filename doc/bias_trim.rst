@@ -392,8 +392,9 @@ Not checked
 - The outputs into the biquad itself, with its common-mode loops and the IB pins of one transconductor
   tied together. The node loops' bias inputs are assumed equal to one gm cell's, and the cell that takes
   them is drawn with the biquad.
-- Mismatch at ss and ff, and its effect on the reach rows. Samples run only at tt, and at the corners the
-  reach rows keep 4.2 % and 7.9 %, about half a sigma and one sigma of the tt spread.
+- Mismatch at ss and ff in sign-off. The samples in CI run at tt only. At ss, with the biquad's tiles
+  extracted, the samples whose bias runs low do not reach 10 MHz at the highest code (failing). At the
+  corners the reach rows keep 4.2 % and 7.9 %, about half a sigma and one sigma of the tt spread.
 - Supply ramps slower than 1 ms, and a supply that dips with the core running.
 - Code changes whose bits arrive at different times. The code-change bench switches all four bits together,
   and it runs at the three corners and on the crossings above, never on the tt_mm samples.

@@ -5,8 +5,9 @@ The proving block is a two-integrator gm-C loop. Node A (``OUTP``, ``OUTN``) car
 and node B (``BP``, ``BN``) the lowpass state. ``cual biquad`` writes its schematic,
 ``blocks/biquad/biquad.spice``, from the first cut (``blocks/biquad/design.toml``, see "Biquad first cut"),
 the gm cell's design point and the bias cell's, through the template ``src/cual/templates/biquad.spice.j2``.
-``cual build`` writes it again under ``build/`` and sign-off compares the two. The layout is not drawn yet,
-so every row is held on this schematic.
+``cual build`` writes it again under ``build/`` and sign-off compares the two. The block's layout is not
+drawn yet, so every row is held on this schematic. The rows hold with 0.2 pF from each output to VSS. A
+larger load lowers f0 at every code, so that at ss the highest code can miss 10 MHz.
 
 Schematic
 ---------
@@ -106,8 +107,9 @@ Figures
 -------
 
 From ``signoff run signoff/biquad.toml`` on the schematic at commit 55d500a. It ended in SIGNOFF OPEN:
-every binding row below is met on the schematic at every corner, and each stays open only because the
-layout does not exist. The first cut's prediction for the same figure (``cual size
+every binding row below is met on the schematic at every corner. With the tiles extracted, ``trim_high``
+and ``supply_current`` fail at ss (section Rows still open). The others stay open because the block's
+layout does not exist, so sign-off cannot run them after extraction. The first cut's prediction for the same figure (``cual size
 targets/bpf_10mhz.toml --first-cut`` at commit 1e0adee, as recorded in its design point) is in brackets,
 with the error of the prediction against the schematic.
 
@@ -183,9 +185,24 @@ Rows still open
    * - row
      - best figure
      - reason
-   * - f0_tuned, trim_step, trim_low, trim_high, q_tuned, supply_current, noise, thd, f0_mc, q_mc
+   * - trim_high, supply_current
      - met on the schematic, as above
-     - the layout is not drawn, so the extracted items cannot run
+     - failing with the tiles extracted. With ``gm_core``, ``node_a``, ``node_b``, ``mim_array``,
+       ``divider`` and ``bias_trim`` each taken from its extracted layout and joined at the biquad's nets
+       (the top cell's own wiring not drawn), the highest code at ss falls short of 10 MHz, and at the ss
+       process and temperature at 1.8 V the code nearest 10 MHz draws more than 400 uA. The schematic's
+       MOSFETs carry no drain or source areas and no wiring, so the tiles' device capacitance lowers f0 at
+       every code, and ss tunes at a higher code with more current
+   * - f0_tuned, trim_step, trim_low, q_tuned, noise, thd, f0_mc, q_mc
+     - met on the schematic, as above
+     - the block's layout is not drawn, so the extracted items cannot run
+   * - the crossings
+     - failing with the tiles extracted
+     - at tt with res and cap high, -40 C and 1.62 V the highest code falls short of 10 MHz, so no code
+       lies within 2.5 % of it. The input-referred noise at the tuned code's f0 is above 60 nV/rtHz at
+       ff and 125 C at both 1.62 and 1.98 V, at tt and 125 C, and at ss with res and cap low. At ss the
+       schematic's noise is nearly the same as the extracted tiles', so that miss is the circuit's. The
+       crossings are not kept as rows yet (``cual:crossings``)
    * - area
      - not measured
      - no layout. The bias cell alone is 30,852 um\ :sup:`2` (``signoff run signoff/biquad.toml`` at
@@ -196,14 +213,12 @@ Rows still open
      - not measured
      - the ``mcprobe`` bench is not written
 
-The noise row at ss has 0.03 nV/rtHz to spare and the supply row at ss 19.6 uA, so both will be sensitive
-to the layout's parasitics.
+On the schematic the noise row at ss has 0.03 nV/rtHz to spare.
 
 Not checked
 -----------
 
-- The layout, and every figure after extraction.
-- The crossings (ss at -40 C, ff at 125 C and 1.62 V, passives against transistors).
+- The block's layout, and every figure of the block after extraction beyond the joined tiles above.
 - The common-mode loops of the nodes: no bench steps the common mode at the lowest, tuned and highest
   codes yet (``cual:cell:biquad``).
 - Power-up of the whole block from 0 V, PSRR and f0 drift over temperature (stretch rows).

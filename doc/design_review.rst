@@ -368,3 +368,7 @@ Found in the project's runs
        stopped the core for good.
      - a start-up branch that restarts a stopped core
      - row ``bias_code_change``, fault ``startup_on_supply_edge``
+   * - With the tiles extracted, ``trim_high`` and ``supply_current`` fail at ss, the crossings miss the trim
+       cold and noise hot, and low-bias ss mismatch samples miss 10 MHz.
+     - none yet, written as failing
+     - pending rows ``trim_high``, ``supply_current``, ``cual:crossings``

@@ -295,7 +295,9 @@ which Magic counts against the bottom plate (see mim_array above). A node's capa
 and half of each net's capacitance to ground, and f0 goes as one over the square root of the product of the two
 nodes' capacitances. The tile's wiring will therefore make the extracted block's f0 read at most 1.7 % low at a
 fixed code, where the plates covered in mimcc made it 5.4 %. The schematic's highest code reaches 10.41 MHz at
-ss, so at least 10.23 MHz would remain there. The block's sign-off will show it.
+ss, so the MIM wiring's own share would leave at least 10.23 MHz there. With every tile extracted, though,
+the highest code at ss falls short of 10 MHz and the row ``trim_high`` fails, mostly from the device
+capacitance of the gm and node tiles, which the schematic's MOSFETs do not carry.
 
 The run ended ``SIGNOFF OPEN``. Every item of the tiles, ``gm_ota`` and ``bias_trim`` passed, and each
 planted fault was caught. Only the biquad's rows are open.
