@@ -718,14 +718,16 @@ def test_without_a_least_a_tiny_operating_current_is_judged(tmp_path, capsys):
 # Code changes while the cell runs
 
 HOLD = 20e-6
+SETTLE = 5e-6
 EDGE = 1e-9
 
 
-def held_codes(codes, first=1e-6, hold=HOLD, rows=5):
-    """Rows of a code sequence: each code held for hold after a 1 ns edge, with rows spread over the hold."""
-    def at(time):
-        return round(time * 1e12) / 1e12
+def at(time):
+    return round(time * 1e12) / 1e12
 
+
+def held_codes(codes, first=1e-6, hold=HOLD, rows=20):
+    """Rows of a code sequence: each code held for hold after a 1 ns edge, with rows spread over the hold."""
     times, values = [0.0], [float(codes[0])]
     for index, (before, after) in enumerate(zip(codes, codes[1:])):
         start = first + index * hold
@@ -742,7 +744,7 @@ OPERATING_AT = {0: {"ibq": 0.6e-6, "ib1": 3e-6}, 8: {"ibq": 1.0e-6, "ib1": 5e-6}
 
 
 def outputs_after(times, codes, departures=None):
-    """Each output at its held code's operating current, times 1 + departure at the rows just before a change."""
+    """Each output at its held code's operating current, times 1 + departure at the rows that departures name."""
     departures = departures or {}
     columns = {name: [] for name in ("ibq", "ib1")}
     for time, code in zip(times, codes):
@@ -753,23 +755,29 @@ def outputs_after(times, codes, departures=None):
     return columns
 
 
+def figures_of(codes, departures=None, **window):
+    times, values = held_codes(codes)
+    return bias_measure.change_figures(times, values, outputs_after(times, values, departures), OPERATING_AT,
+                                       **window)
+
+
 def test_a_change_starts_at_the_last_row_of_the_code_before_it():
     times, codes = held_codes([0, 15, 8])
     steps = bias_measure.code_steps(times, codes)
 
-    assert steps == [bias_measure.Step(1e-6, 0, 15), bias_measure.Step(21e-6, 15, 8)]
+    assert steps == [bias_measure.Step(1e-6, 0, 15, at(1e-6 + EDGE)), bias_measure.Step(21e-6, 15, 8, at(21e-6 + EDGE))]
 
 
 def test_a_row_that_passes_a_whole_code_on_the_edge_is_not_held():
     times = [0.0, 1e-6, 1.0003e-6, 1.0006e-6, 1.001e-6, 2e-6, 21e-6]
     codes = [0.0, 0.0, 5.0, 10.0, 15.0, 15.0, 15.0]
-    assert bias_measure.code_steps(times, codes) == [bias_measure.Step(1e-6, 0, 15)]
+    assert bias_measure.code_steps(times, codes) == [bias_measure.Step(1e-6, 0, 15, 1.001e-6)]
 
 
 def test_a_code_printed_a_digit_off_is_still_held():
     times = [0.0, 1e-6, 1.0005e-6, 1.001e-6, 21e-6]
     codes = [7.0, 7.0000000001, 11.0, 15.0, 14.9999999999]
-    assert bias_measure.code_steps(times, codes) == [bias_measure.Step(1e-6, 7, 15)]
+    assert bias_measure.code_steps(times, codes) == [bias_measure.Step(1e-6, 7, 15, 1.001e-6)]
 
 
 @pytest.mark.parametrize("codes, message", [
@@ -788,75 +796,99 @@ def test_a_change_that_returns_to_its_code_without_a_hold_fails():
         bias_measure.code_steps(times, [3.0, 3.0, 7.5, 3.0, 3.0])
 
 
-@pytest.mark.parametrize("departure, past", [(0.0201, True), (0.0199, False), (-0.0201, True), (-0.0199, False)],
+@pytest.mark.parametrize("tail", [[7.5], [7.5, 15.0]], ids=["mid edge", "one row of the new code"])
+def test_a_run_that_ends_during_a_change_fails(tail):
+    times = [row * 1e-6 for row in range(3 + len(tail))]
+    with pytest.raises(MeasureError, match="ends during a change"):
+        bias_measure.code_steps(times, [0.0, 0.0, 0.0, *tail])
+
+
+@pytest.mark.parametrize("departure", [0.0201, 0.0199, -0.0201, -0.0199],
                          ids=["2.01 % high", "1.99 % high", "2.01 % low", "1.99 % low"])
-def test_an_output_just_past_and_just_inside_two_percent(departure, past):
-    times, codes = held_codes([0, 15])
-    columns = outputs_after(times, codes, {("ibq", times[-1]): departure})
-    figures = bias_measure.change_figures(times, codes, columns, OPERATING_AT)
+def test_the_figure_is_the_departure_either_side_of_two_percent(departure):
+    times, _ = held_codes([0, 15])
+    figures = figures_of([0, 15], {("ibq", times[-1]): departure})
 
     assert figures["code_change_pct"] == pytest.approx(abs(departure) * 100, rel=1e-9)
     assert figures["change_00_15_pct"] == figures["code_change_pct"]
-    assert (figures["code_change_pct"] > 2) is past
 
 
 @pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
 def test_the_worst_output_in_either_order(first, second):
-    times, codes = held_codes([0, 15])
-    columns = outputs_after(times, codes, {("ibq", times[-1]): first, ("ib1", times[-1]): -second})
-
-    assert bias_measure.change_figures(times, codes, columns, OPERATING_AT)["code_change_pct"] == \
-        pytest.approx(3.0, rel=1e-9)
+    times, _ = held_codes([0, 15])
+    departures = {("ibq", times[-1]): first, ("ib1", times[-1]): -second}
+    assert figures_of([0, 15], departures)["code_change_pct"] == pytest.approx(3.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(0.04, 0.01), (0.01, 0.04)])
 def test_the_worst_change_in_either_order(first, second):
-    times, codes = held_codes([0, 15, 8])
-    departures = {("ib1", 21e-6): first, ("ibq", times[-1]): second}
-    figures = bias_measure.change_figures(times, codes, outputs_after(times, codes, departures), OPERATING_AT)
+    times, _ = held_codes([0, 15, 8])
+    figures = figures_of([0, 15, 8], {("ib1", 21e-6): first, ("ibq", times[-1]): second})
 
     assert figures["change_00_15_pct"] == pytest.approx(first * 100, rel=1e-9)
     assert figures["change_15_08_pct"] == pytest.approx(second * 100, rel=1e-9)
     assert figures["code_change_pct"] == pytest.approx(4.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("first, second", [(0.015, 0.025), (0.025, 0.015)])
+def test_the_worst_moment_of_a_window_in_either_order(first, second):
+    times, _ = held_codes([0, 15])
+    departures = {("ibq", times[-15]): first, ("ibq", times[-5]): -second}
+    assert figures_of([0, 15], departures)["code_change_pct"] == pytest.approx(2.5, rel=1e-9)
+
+
 def test_a_change_that_comes_again_keeps_its_worst():
-    times, codes = held_codes([0, 15, 0, 15])
-    departures = {("ibq", 21e-6): 0.03, ("ibq", times[-1]): 0.01}
-    figures = bias_measure.change_figures(times, codes, outputs_after(times, codes, departures), OPERATING_AT)
+    times, _ = held_codes([0, 15, 0, 15])
+    figures = figures_of([0, 15, 0, 15], {("ibq", 21e-6): 0.03, ("ibq", times[-1]): 0.01})
 
     assert figures["change_00_15_pct"] == pytest.approx(3.0, rel=1e-9)
     assert list(figures) == ["change_00_15_pct", "change_15_00_pct", "code_change_pct"]
 
 
-def test_only_the_moment_hold_after_the_change_is_judged():
-    # the outputs dip 50 % half way through the hold and are back at the end
+@pytest.mark.parametrize("offset, counts", [(-1e-6, False), (0.0, True), (1e-6, True), (15e-6, True)],
+                         ids=["1 us before the window", "as it opens", "1 us into it", "its last us"])
+def test_a_dip_counts_from_the_window_on(offset, counts):
+    # the rows lie 1 us apart from 1.001 us, so the window of the change at 1 us opens on none of them
     times, codes = held_codes([0, 15])
-    columns = outputs_after(times, codes, {("ibq", times[-4]): -0.5})
-    assert bias_measure.change_figures(times, codes, columns, OPERATING_AT)["code_change_pct"] == \
-        pytest.approx(0.0, abs=1e-9)
+    opens = 1e-6 + SETTLE
+    dip = at(opens + offset)
+    times, codes = sorted({*times, dip}), None
+    codes = [0.0 if time <= 1e-6 else (7.5 if time < 1.001e-6 else 15.0) for time in times]
+    columns = outputs_after(times, codes, {("ibq", dip): -0.5})
 
-
-def test_the_judged_moment_is_interpolated_between_rows():
-    # 4 % high at 17 us and exact at the last row, 21 us: the hold is 19 us, judged at 20 us
-    times, codes = held_codes([0, 15])
-    columns = outputs_after(times, codes, {("ibq", times[-2]): 0.04})
-    figures = bias_measure.change_figures(times, codes, columns, OPERATING_AT, hold=19e-6)
-
-    between = 0.04 * (times[-1] - 20e-6) / (times[-1] - times[-2])
-    assert figures["code_change_pct"] == pytest.approx(between * 100, rel=1e-9)
+    figure = bias_measure.change_figures(times, codes, columns, OPERATING_AT)["code_change_pct"]
+    assert figure == pytest.approx(50.0 if counts else 0.0, abs=1e-9)
 
 
 def test_a_run_that_ends_short_of_the_hold_fails():
     times, codes = held_codes([0, 15])
+    times, codes = times[:-1], codes[:-1]
     with pytest.raises(MeasureError, match="the run ends"):
-        bias_measure.change_figures(times[:-1], codes[:-1], outputs_after(times[:-1], codes[:-1]), OPERATING_AT)
+        bias_measure.change_figures(times, codes, outputs_after(times, codes), OPERATING_AT)
 
 
 def test_a_change_that_comes_before_the_hold_is_over_fails():
     times, codes = held_codes([0, 15, 8], hold=10e-6)
     with pytest.raises(MeasureError, match="changes again"):
-        bias_measure.change_figures(times, codes, outputs_after(times, codes), OPERATING_AT, hold=20e-6)
+        bias_measure.change_figures(times, codes, outputs_after(times, codes), OPERATING_AT)
+
+
+def test_a_window_that_opens_before_the_new_code_is_held_fails():
+    with pytest.raises(MeasureError, match="before the code is held"):
+        figures_of([0, 15], settle=0.1e-9)
+
+
+@pytest.mark.parametrize("rows, enough", [(4, False), (5, True)])
+def test_a_window_needs_five_rows(rows, enough):
+    times = [0.0, 1e-6, 1.0005e-6, 1.001e-6] + [at(6e-6 + (row + 1) * 14e-6 / (rows + 1)) for row in range(rows)]
+    times.append(21e-6)
+    codes = [0.0, 0.0, 7.5] + [15.0] * (len(times) - 3)
+    columns = outputs_after(times, codes)
+    if enough:
+        assert bias_measure.change_figures(times, codes, columns, OPERATING_AT)["code_change_pct"] == 0.0
+    else:
+        with pytest.raises(MeasureError, match="4 rows"):
+            bias_measure.change_figures(times, codes, columns, OPERATING_AT)
 
 
 def test_a_change_that_never_comes_fails():
@@ -869,9 +901,9 @@ def test_a_change_that_never_comes_fails():
 @pytest.mark.parametrize("operating, message", [
     ({0: OPERATING_AT[0]}, "no operating currents at code 15"),
     ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6}}, "no operating current of ib1 at code 15"),
-    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": 0.0}}, "ib1 at code 15 is 0.0"),
-    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": -8e-6}}, "ib1 at code 15"),
-    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": math.nan}}, "ib1 at code 15"),
+    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": 0.0}}, "ib1 after the change"),
+    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": -8e-6}}, "ib1 after the change"),
+    ({0: OPERATING_AT[0], 15: {"ibq": 1.6e-6, "ib1": math.nan}}, "ib1 after the change"),
 ], ids=["no code", "no output", "zero", "negative", "nan"])
 def test_change_figures_need_the_new_code_operating_currents(operating, message):
     times, codes = held_codes([0, 15])
@@ -879,11 +911,13 @@ def test_change_figures_need_the_new_code_operating_currents(operating, message)
         bias_measure.change_figures(times, codes, outputs_after(times, codes), operating)
 
 
-@pytest.mark.parametrize("hold", [0.0, -1e-6, math.nan])
-def test_a_hold_that_is_not_a_positive_time_fails(hold):
-    times, codes = held_codes([0, 15])
-    with pytest.raises(MeasureError, match="hold"):
-        bias_measure.change_figures(times, codes, outputs_after(times, codes), OPERATING_AT, hold=hold)
+@pytest.mark.parametrize("window", [{"hold": 0.0}, {"hold": -1e-6}, {"hold": math.nan}, {"settle": -1e-6},
+                                    {"settle": math.nan}, {"settle": HOLD}],
+                         ids=["zero hold", "negative hold", "nan hold", "negative settle", "nan settle",
+                              "settle as long as the hold"])
+def test_a_window_that_is_not_one_fails(window):
+    with pytest.raises(MeasureError, match="hold|settling"):
+        figures_of([0, 15], **window)
 
 
 def test_change_figures_need_an_output():
@@ -895,14 +929,19 @@ def test_change_figures_need_an_output():
 CODE_CHANGE_FIGURES = ["change_00_15_pct", "change_15_08_pct", "code_change_pct"]
 
 
+def change_argv(folder):
+    return ["code-change", "--folder", str(folder), "--design", str(folder / "design.toml")]
+
+
 def test_code_change_of_the_committed_case(tmp_path, capsys, monkeypatch):
     folder = run_case(tmp_path, "code_change")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert bias_measure.main(["code-change", "--least", "1e-7"]) == 0
+    assert bias_measure.main(["code-change", "--design", str(folder / "design.toml"), "--least", "1e-7"]) == 0
     captured = capsys.readouterr()
     figures = printed(captured.out)
 
-    # ibq is 0.5 % high 20 us after the change to 15, and both outputs 0.3 % low 20 us after the change to 8
+    # ibq is 0.25 % high through the window of the change to 15 and 0.5 % at its end; both outputs are 0.2 %
+    # low through the window of the change to 8 and 0.3 % at its end. The 1 % dip at 22 us lies before it.
     assert list(figures) == CODE_CHANGE_FIGURES
     assert captured.err == ""
     assert figures["change_00_15_pct"] == pytest.approx(0.5, abs=1e-9)
@@ -915,24 +954,33 @@ def test_an_operating_current_just_under_the_least_fails(tmp_path, capsys, value
     folder = run_case(tmp_path, "code_change")
     edit(folder / "run.log", "op_ibq_00 = 6.000000E-07", f"op_ibq_00 = {value}")
 
-    assert bias_measure.main(["code-change", "--least", "1e-7", "--folder", str(folder)]) == (1 if fails else 0)
+    assert bias_measure.main([*change_argv(folder), "--least", "1e-7"]) == (1 if fails else 0)
     captured = capsys.readouterr()
     assert ("op_ibq_00" in captured.err) is fails
 
 
 CHANGE_FAULTS = {
     "run.log missing": (lambda f: (f / "run.log").unlink(), "run.log is missing"),
+    "design missing": (lambda f: (f / "design.toml").unlink(), "design file"),
     "waveform missing": (lambda f: (f / "code_change.txt").unlink(), "code_change.txt is missing"),
     "no op at all": (lambda f: [delete_line(f / "run.log", "op_") for _ in range(6)], "no operating current"),
     "op garbled": (lambda f: edit(f / "run.log", "op_ibq_15 = 1.600000E-06", "op_ibq_15 = 1.6E-0x"), "op_ibq_15"),
     "op twice": (lambda f: append(f / "run.log", "op_ibq_15 = 1.6e-06\n"), "printed again"),
     "op of code 16": (lambda f: append(f / "run.log", "op_ibq_16 = 1.6e-06\n"), "op_ibq_16"),
     "op without a code": (lambda f: append(f / "run.log", "op_ibq = 1.6e-06\n"), "op_ibq is not"),
-    "op of the new code missing": (lambda f: delete_line(f / "run.log", "op_ib1_08"),
-                                   "no operating current of ib1 at code 8"),
-    "op without a vector": (lambda f: append(f / "run.log", "op_ibx_15 = 1e-06\n"), "no vector ibx"),
-    "vector without an op": (lambda f: [delete_line(f / "run.log", f"op_ib1_{code}") for code in ("00", "08", "15")],
-                             "vector ib1 has no operating current"),
+    "op of no output": (lambda f: append(f / "run.log", "op_ibx_15 = 1e-06\n"), "op_ibx_15 is not"),
+    "op of an output missing": (lambda f: delete_line(f / "run.log", "op_ib1_08"),
+                                "no operating current of ib1 at code 8"),
+    "op not rising": (lambda f: edit(f / "run.log", "op_ib1_15 = 8.000000E-06", "op_ib1_15 = 4.000000E-06"),
+                      "ib1 carries 4e-06 A at code 15, no more than 5e-06 A at code 8"),
+    "op swapped": (lambda f: edit(f / "run.log", "op_ibq_08 = 1.000000E-06", "op_ibq_08 = 6.000000E-07"),
+                   "ibq carries 6e-07 A at code 8"),
+    "changes missing": (lambda f: delete_line(f / "run.log", "changes ="), "no figure changes"),
+    "changes more than found": (lambda f: edit(f / "run.log", "changes = 2", "changes = 3"),
+                                "2 changes of the code, where"),
+    "output not in the design": (lambda f: edit(f / "design.toml", "IB1 = 5", "IBFB = 5"), "op_ib1_00 is not"),
+    "vector of no output": (lambda f: edit(f / "code_change.txt", "ib1\n", "ibx\n"), "vector ibx is not"),
+    "output without a vector": (lambda f: drop_column(f / "code_change.txt", "ib1"), "no vector ib1"),
     "code missing": (lambda f: drop_column(f / "code_change.txt", "code"), "no vector code"),
     "value garbled": (lambda f: rewrite_rows(f / "code_change.txt",
                                              change=lambda i, row: row[:2] + ["1.6e-0x"] + row[3:] if i == 7 else row),
@@ -940,7 +988,11 @@ CHANGE_FAULTS = {
     "time falls": (lambda f: rewrite_rows(f / "code_change.txt",
                                           change=lambda i, row: ["1.0e-06"] + row[1:] if i == 10 else row),
                    "code_change.txt:12"),
-    "run ends early": (lambda f: rewrite_rows(f / "code_change.txt", keep=lambda i, row: i < 13), "the run ends"),
+    "run ends early": (lambda f: rewrite_rows(f / "code_change.txt", keep=lambda i, row: i < 26), "the run ends"),
+    "run ends on the last edge": (lambda f: rewrite_rows(f / "code_change.txt", keep=lambda i, row: i < 17),
+                                  "ends during a change"),
+    "run ends before the last change": (lambda f: rewrite_rows(f / "code_change.txt", keep=lambda i, row: i < 16),
+                                        "1 changes of the code, where"),
     "empty waveform": (lambda f: (f / "code_change.txt").write_text(""), "empty"),
 }
 
@@ -951,7 +1003,7 @@ def test_code_change_fails_on_a_bad_folder(fault, tmp_path, capsys):
     make, message = CHANGE_FAULTS[fault]
     make(folder)
 
-    assert bias_measure.main(["code-change", "--folder", str(folder)]) == 1
+    assert bias_measure.main(change_argv(folder)) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err

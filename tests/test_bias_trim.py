@@ -347,4 +347,3 @@ def test_pairs_degeneration_from_the_bench_against_the_equations_at_tt(design):
     result = ngspice.run(BENCHES / "gmr.sp", "test_bias_trim_gmr", ngspice.CORNERS["tt"], includes=[SCHEMATIC])
     predicted = bias_trim.predict(design, "tt").degeneration - 1
     assert relative_error(predicted, result["d_fixed"] - 1) < TOLERANCE
-

@@ -111,6 +111,9 @@ alter vc1 dc = 0
 alter vc2 dc = 0
 alter vc3 dc = 0
 
+* the number of changes in the sequence, which the measurement must find
+echo "changes = 31"
+
 set wr_singlescale
 set wr_vecnames
 tran 100n 621u

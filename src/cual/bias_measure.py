@@ -24,6 +24,8 @@ SETTLED_ROWS = 5
 CHANGE_WAVEFORM = "code_change.txt"
 CODE = "code"
 HOLD = 20e-6
+CHANGE_SETTLE = 5e-6
+CHANGES = "changes"
 # a run's last row may land this close short of the end of the last hold
 TIME_SLACK = 1e-12
 OPERATING_RE = re.compile(r"^op_(\w+)_(\d\d)$")
@@ -183,6 +185,7 @@ class Step:
     time: float
     before: int
     after: int
+    held: float
 
 
 def _held(value: float) -> int | None:
@@ -191,12 +194,12 @@ def _held(value: float) -> int | None:
 
 
 def code_steps(times: Sequence[float], codes: Sequence[float]) -> list[Step]:
-    """Each change of the trim code: when it starts, and the codes before and after it.
+    """Each change of the trim code: when it starts, the codes before and after it, and when the new one holds.
 
     A code is held where two or more rows in a row carry the same whole code
     (to within 1e-6, as wrdata prints it), and the rows between two held codes
-    are the change. It starts at the last
-    row of the code before it.
+    are the change. It starts at the last row of the code before it. A run that
+    ends during a change fails, since that change could not be judged.
     """
     _check_rows(times, codes)
     whole = [_held(value) for value in codes]
@@ -215,7 +218,9 @@ def code_steps(times: Sequence[float], codes: Sequence[float]) -> list[Step]:
         row = last + 1
     if not held:
         raise MeasureError("the code is never held at a whole code from 0 to 15")
-    return [Step(times[earlier[2]], earlier[0], later[0]) for earlier, later in zip(held, held[1:])]
+    if held[-1][2] != len(codes) - 1:
+        raise MeasureError(f"the run ends during a change of the code, after {times[held[-1][2]]:g} s")
+    return [Step(times[earlier[2]], earlier[0], later[0], times[later[1]]) for earlier, later in zip(held, held[1:])]
 
 
 def sample(times: Sequence[float], values: Sequence[float], time: float) -> float:
@@ -230,16 +235,31 @@ def sample(times: Sequence[float], values: Sequence[float], time: float) -> floa
     return values[row - 1] + fraction * (values[row] - values[row - 1])
 
 
-def change_figures(times: Sequence[float], codes: Sequence[float], columns: Mapping[str, Sequence[float]],
-                   operating: Mapping[int, Mapping[str, float]], hold: float = HOLD) -> dict[str, float]:
-    """How far each output lies from the new code's operating current, hold after each change.
+def window_error(times: Sequence[float], values: Sequence[float], operating: float, opens: float,
+                 closes: float) -> float:
+    """The largest departure in percent from the operating current from opens to closes, both ends included."""
+    if not _finite(operating) or operating <= 0:
+        raise MeasureError(f"operating current {operating!r} is not a positive current")
+    inside = [value for time, value in zip(times, values) if opens < time < closes]
+    if len(inside) < SETTLED_ROWS:
+        raise MeasureError(f"{len(inside)} rows between {opens:g} and {closes:g} s, {SETTLED_ROWS} needed")
+    judged = [sample(times, values, opens), *inside, sample(times, values, closes)]
+    return max(abs(value / operating - 1) for value in judged) * 100
 
-    Each change gives change_<before>_<after>_pct, the worst output's departure
-    in percent, and code_change_pct is the worst change. A change that comes
-    again keeps its worst figure.
+
+def change_figures(times: Sequence[float], codes: Sequence[float], columns: Mapping[str, Sequence[float]],
+                   operating: Mapping[int, Mapping[str, float]], hold: float = HOLD,
+                   settle: float = CHANGE_SETTLE) -> dict[str, float]:
+    """How far each output strays from the new code's operating current from settle to hold after each change.
+
+    Each change gives change_<before>_<after>_pct, the worst output's largest
+    departure in percent over that window, and code_change_pct is the worst
+    change. A change that comes again keeps its worst figure.
     """
     if not _finite(hold) or hold <= 0:
         raise MeasureError(f"hold {hold!r} is not a positive time")
+    if not _finite(settle) or not 0 <= settle < hold:
+        raise MeasureError(f"settling time {settle!r} is not a time from 0 up to the hold, {hold!r}")
     if not columns:
         raise MeasureError("no outputs")
     steps = code_steps(times, codes)
@@ -248,13 +268,16 @@ def change_figures(times: Sequence[float], codes: Sequence[float], columns: Mapp
 
     figures: dict[str, float] = {}
     for index, step in enumerate(steps):
-        judged = step.time + hold
+        what = f"the change from {step.before} to {step.after} at {step.time:g} s"
+        opens, closes = step.time + settle, step.time + hold
         end = steps[index + 1].time if index + 1 < len(steps) else times[-1]
-        if judged - end > TIME_SLACK:
-            what = "the code changes again" if index + 1 < len(steps) else "the run ends"
-            raise MeasureError(f"{what} at {end:g} s, less than {hold:g} s after the change from {step.before} "
-                               f"to {step.after} at {step.time:g} s")
-        judged = min(judged, end)
+        if closes - end > TIME_SLACK:
+            again = "the code changes again" if index + 1 < len(steps) else "the run ends"
+            raise MeasureError(f"{again} at {end:g} s, less than {hold:g} s after {what}")
+        closes = min(closes, end)
+        if opens < step.held:
+            raise MeasureError(f"the window opens at {opens:g} s, before the code is held at {step.after} after "
+                               f"{what}")
         if step.after not in operating:
             raise MeasureError(f"no operating currents at code {step.after}")
         currents = operating[step.after]
@@ -264,9 +287,10 @@ def change_figures(times: Sequence[float], codes: Sequence[float], columns: Mapp
 
         worst = 0.0
         for name, values in columns.items():
-            if not _finite(currents[name]) or currents[name] <= 0:
-                raise MeasureError(f"the operating current of {name} at code {step.after} is {currents[name]!r}")
-            worst = max(worst, abs(sample(times, values, judged) / currents[name] - 1) * 100)
+            try:
+                worst = max(worst, window_error(times, values, currents[name], opens, closes))
+            except MeasureError as error:
+                raise MeasureError(f"{name} after {what}: {error}") from None
         name = f"change_{step.before:02d}_{step.after:02d}_pct"
         figures[name] = max(worst, figures.get(name, 0.0))
     figures["code_change_pct"] = max(figures.values())
@@ -503,7 +527,9 @@ def measure_powerup(folder: Path, least: float = 0.0) -> dict[str, float]:
     return result
 
 
-def measure_code_change(folder: Path, hold: float = HOLD, least: float = 0.0) -> dict[str, float]:
+def measure_code_change(folder: Path, design_path: Path, hold: float = HOLD, settle: float = CHANGE_SETTLE,
+                        least: float = 0.0) -> dict[str, float]:
+    design = read_design(design_path)
     log = Path(folder) / LOG
     figures = read_figures(log)
     operating: dict[int, dict[str, float]] = {}
@@ -511,8 +537,9 @@ def measure_code_change(folder: Path, hold: float = HOLD, least: float = 0.0) ->
         match = OPERATING_RE.match(name)
         if not name.startswith("op_"):
             continue
-        if not match or int(match.group(2)) >= CODES:
-            raise MeasureError(f"{log}:{number}: {name} is not op_<output>_<code from 00 to {CODES - 1}>")
+        if not match or int(match.group(2)) >= CODES or match.group(1) not in design.units:
+            raise MeasureError(f"{log}:{number}: {name} is not op_<output of {design_path}>_<code from 00 to "
+                               f"{CODES - 1}>")
         if value < least or value <= 0:
             raise MeasureError(f"{log}:{number}: {name} = {value:g} A lies below {least:g} A, so the operating "
                                "point is not the running one")
@@ -520,19 +547,35 @@ def measure_code_change(folder: Path, hold: float = HOLD, least: float = 0.0) ->
     if not operating:
         raise MeasureError(f"{log}: no operating current op_<output>_<code>")
 
+    # every output at every code, each rising with the code as the trim does
+    reached = sorted(operating)
+    for code in reached:
+        missing = sorted(set(design.units) - set(operating[code]))
+        if missing:
+            raise MeasureError(f"{log}: no operating current of {', '.join(missing)} at code {code}")
+    for lower, higher in zip(reached, reached[1:]):
+        for port in sorted(design.units):
+            if operating[higher][port] <= operating[lower][port]:
+                raise MeasureError(f"{log}: {port} carries {operating[higher][port]:g} A at code {higher}, no more "
+                                   f"than {operating[lower][port]:g} A at code {lower}")
+    if CHANGES not in figures:
+        raise MeasureError(f"{log}: no figure {CHANGES}, the number of changes the bench makes")
+    expected, number = figures[CHANGES]
+
     path = Path(folder) / CHANGE_WAVEFORM
     waveform = read_waveform(path)
     if CODE not in waveform.columns:
         raise MeasureError(f"{path}:{waveform.header_line}: no vector {CODE}")
     codes = waveform.columns.pop(CODE)
-    outputs = set().union(*operating.values())
-    for name in waveform.columns:
-        if name not in outputs:
-            raise MeasureError(f"{path}:{waveform.header_line}: vector {name} has no operating current in {log}")
-    for name in outputs - set(waveform.columns):
+    for name in sorted(set(waveform.columns) - set(design.units)):
+        raise MeasureError(f"{path}:{waveform.header_line}: vector {name} is not an output of {design_path}")
+    for name in sorted(set(design.units) - set(waveform.columns)):
         raise MeasureError(f"{path}:{waveform.header_line}: no vector {name}")
     try:
-        return change_figures(waveform.times, codes, waveform.columns, operating, hold)
+        found = len(code_steps(waveform.times, codes))
+        if found != expected:
+            raise MeasureError(f"{found} changes of the code, where {log}:{number} gives {expected:g}")
+        return change_figures(waveform.times, codes, waveform.columns, operating, hold, settle)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
@@ -551,9 +594,13 @@ def main(argv: list[str] | None = None) -> int:
                                   f"{SUPPLY_REACHED * 100:g} %% of its last value")
     powerup.add_argument("--least", type=float, default=0.0,
                          help="the least current of an output that is taken as running, A")
-    change = commands.add_parser("code-change", help="how far every output lies from the new code's operating "
-                                 "current a hold time after each change of the trim code")
-    change.add_argument("--hold", type=float, default=HOLD, help=f"s after each change (default {HOLD:g})")
+    change = commands.add_parser("code-change", help="how far every output strays from the new code's operating "
+                                 "current between a settling time and a hold time after each change of the code")
+    change.add_argument("--design", type=Path, required=True, help="the cell's design.toml")
+    change.add_argument("--settle", type=float, default=CHANGE_SETTLE,
+                        help=f"s after each change that the window opens (default {CHANGE_SETTLE:g})")
+    change.add_argument("--hold", type=float, default=HOLD,
+                        help=f"s after each change that the window closes (default {HOLD:g})")
     change.add_argument("--least", type=float, default=0.0,
                         help="the least operating current of an output that is taken as running, A")
     for command in (codes, powerup, change):
@@ -567,7 +614,8 @@ def main(argv: list[str] | None = None) -> int:
         elif arguments.command == "powerup":
             figures = measure_powerup(folder, arguments.least)
         else:
-            figures = measure_code_change(folder, arguments.hold, arguments.least)
+            figures = measure_code_change(folder, arguments.design, arguments.hold, arguments.settle,
+                                          arguments.least)
     except SimulationError as error:
         print(f"bias_measure: {error}", file=sys.stderr)
         return 1
