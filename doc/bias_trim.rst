@@ -128,7 +128,7 @@ Each segment's gate is switched between ``VBP`` (on) and VDD (off) by a transmis
 ``XSPk``) and a pull-up ``XSUk``. No switch carries the trim's current. When the code rises, every newly
 selected gate net comes off VDD and shares its charge with ``VBP``. A large rise lifts ``VBP`` far enough
 to turn the core mirror off, and the restart branch then starts the core again. Every output is back
-within 2 % of its new current at most 2.03 us after each change of the code-change bench (section
+within 2 % of its new current at most 1.94 us after each change of the code-change bench (section
 Figures).
 
 A 4-to-15 decoder of static CMOS gates makes T\ :sub:`k` = (code >= k) and its complement. The code
@@ -209,7 +209,7 @@ for the gm cell. The other rows hold at every corner unless they name theirs.
      - within 2 % of its operating current
      - second review, case 2, with a time for the start-up
    * - bias_code_change
-     - every output 20 us after each change of the code while the cell runs
+     - every output from 5 us after each change of the code, while the cell runs, to the next change
      - within 2 % of its operating current at the new code
      - the code is stepped with the supply up, at test and after a reset
    * - bias_degeneration_tt
@@ -229,7 +229,7 @@ for the gm cell. The other rows hold at every corner unless they name theirs.
      - at most 0.1148
      - three sigma within the trim's reach below the tt tuned code, (1 - 0.6556) / 3
 
-Every ``bias_trim`` row passed in ``signoff run signoff/biquad.toml`` at commit 419e09c. The predicted row
+Every ``bias_trim`` row passed in ``signoff run signoff/biquad.toml`` at commit 7c619cc. The predicted row
 nearest its limit is ``bias_i_tuned_ff`` at 0.9591 uA against 1.023, and D reads 1.249 to 1.290 over the
 three corners and temperatures, at least 11 % inside each corner's band.
 
@@ -246,19 +246,22 @@ starts, or starts late, reads about 100 %. The operating currents come from an o
 benches start near the running state with ``.nodeset``, because the solver can otherwise land in the
 zero-current state. An operating current under 100 nA is taken as that state, and the largest final
 current of the two runs stands in for it. When both runs also end under 100 nA, nothing ran and the
-measurement fails. The transients start with ``uic`` and ignore the ``.nodeset``.
+measurement fails. The power-up transients start with ``uic`` and ignore the ``.nodeset``.
 
 The code-change bench drives the four TRIM bits together through 1 kohm with 1 ns edges, as logic outputs
-would, every 20 us from 1 us on: 0, 15, 0, 8, 7, 15, 3, 12, 4, 15. The sequence holds rises and falls of
-eight to fifteen codes and the carry from 8 to 7. The figure of each change is the worst output's
-departure from its operating current at the new code, 20 us after the change, and the row holds the worst
-change. The operating currents come from an operating point at each code that the sequence reaches. One
-under 100 nA fails the measurement, because the row would then compare two currents of the zero-current
-state. The bench integrates with Gear's method, because with the trapezoidal rule the outputs ring from
-one time step to the next after a change, around a mean that equals the operating point.
+would, every 20 us from 1 us on, through the codes 0 15 1 14 2 13 3 12 4 11 5 10 6 9 7 8 15 0 14 1 13 2 12
+3 11 4 10 5 9 6 8 7. Every rise and every fall of 1 to 15 codes comes once, among them the carries from 7
+to 8 and back. Its transient starts from the operating point at code 0. The figure of each change is the
+worst output's largest departure from its operating current at the new code, from 5 us after the change
+to the next one, and the row holds the worst change. The operating currents come from an operating point
+at each code. One under 100 nA fails the measurement, because the row would then compare currents of the
+zero-current state, and so does an output whose current does not rise with the code. The deck prints how
+many changes it makes, and the measurement fails unless it finds as many, so a run cut short cannot pass.
+The bench integrates with Gear's method, because with the trapezoidal rule the outputs ring from one time
+step to the next after a change, around a mean that equals the operating point.
 
 The planted fault ``no_startup`` (``tests/faults/no_startup.patch``) deletes both start-up branches from
-the generator. In the fault runs of ``signoff run signoff/biquad.toml`` at commit 419e09c, the extracted
+the generator. In the fault runs of ``signoff run signoff/biquad.toml`` at commit 7c619cc, the extracted
 cell's unit output reaches 98 % of its operating current 14.3 us after a 1 us ramp starts at tt and 2.3 us
 at ss, and not within the 20 us run at ff, against 0.98 to 1.13 us with the branches. After a 1 ms ramp it
 does not start at ss. ``bias_powerup_fast`` reads 100.5, 22.7 and 100.0 % at tt, ss and ff and catches the
@@ -266,12 +269,12 @@ fault at every corner.
 
 The planted fault ``startup_on_supply_edge`` (``tests/faults/startup_on_supply_edge.patch``) deletes the
 restart branch and leaves the power-up branch alone. In the same run the first change, 0 to 15, stops the
-core for good at every corner, and ``bias_code_change`` reads 99.99, 99.98 and 99.99 % at tt, ss and ff.
+core for good at every corner, and ``bias_code_change`` reads 99.993, 99.986 and 99.992 % at tt, ss and ff.
 
 Figures
 -------
 
-From ``signoff run signoff/biquad.toml`` at commit 419e09c, on the extracted layout. That run ended in
+From ``signoff run signoff/biquad.toml`` at commit 7c619cc, on the extracted layout. That run ended in
 SIGNOFF OPEN with every ``bias_trim`` and ``gm_ota`` item passing (DRC, LVS, PEX, the rows at tt, ss and ff,
 and the faults ``no_startup``, ``startup_on_supply_edge``, ``cm_first_cut`` and ``cmfb_narrow`` caught).
 The latest return is read from the same run's code-change waveforms: the last moment, within each 20 us
@@ -325,12 +328,12 @@ hold, at which any output lies more than 2 % from its operating current at the n
      - 0.04
      - 0.08
    * - code change, worst of the sequence (%)
-     - 0.0004
+     - 0.0007
      - 0.0036
      - 0.0004
    * - code change, latest return within 2 % (us)
-     - 1.04 (8 to 7)
-     - 2.03 (7 to 15)
+     - 1.28 (6 to 9)
+     - 1.94 (8 to 15)
      - 0.88 (0 to 15)
    * - cell's VDD current at code 7 (uA)
      - 21.30
@@ -355,7 +358,7 @@ cell, and D of 1.272, 1.275 and 1.267, within 0.02 of it. After a rise of the co
 their new current by up to 161 % (ff, 0 to 15) for less than a microsecond, while the restart branch pulls
 ``VBP`` down.
 
-The code change and the power-up were also run off the sign-off corners at commit 419e09c, with
+The code change and the power-up were also run off the sign-off corners at commit 7c619cc, with
 ``signoff sim signoff/biquad.toml bias_code_change --schematic``, with ``--at edge=100n`` on the extracted
 cell, and at the transistor crossings with ``signoff sim signoff/biquad.toml bias_powerup bias_code_change
 --corner ss --at temp=-40 --at vdd=1.62,1.98`` and ``--corner ff --at temp=125 --at vdd=1.62,1.98``. Every
@@ -368,22 +371,22 @@ figure holds its row's limit.
      - code change (%)
      - power-up after 1 us / 1 ms (%)
    * - schematic, tt / ss / ff
-     - 0.0005 / 0.0034 / 0.0004
+     - 0.0007 / 0.0036 / 0.0004
      - not run
    * - extracted, 100 ns edges, tt / ss / ff
-     - 0.0004 / 0.0036 / 0.0004
+     - 0.0007 / 0.0036 / 0.0004
      - not run
    * - extracted, ss at -40 C, 1.62 V
-     - 0.0049
+     - 0.0109
      - 0.02 / 0.19
    * - extracted, ss at -40 C, 1.98 V
      - 0.0004
      - 0.05 / 0.08
    * - extracted, ff at 125 C, 1.62 V
-     - 0.0018
+     - 0.0020
      - 0.02 / 0.04
    * - extracted, ff at 125 C, 1.98 V
-     - 0.0003
+     - 0.0007
      - 0.01 / 0.05
 
 Not checked

@@ -354,8 +354,11 @@ The review's smaller points are covered as follows.
   4 ports and 38 devices and 3 ports in ``signoff run signoff/biquad.toml`` at commit 0bafba5. The block's LVS, which proves the wiring between
   tiles, waits for its layout.
 
-Found in the project's runs
----------------------------
+Found after the reviews
+-----------------------
+
+The first row comes from the project's own benches. The second comes from a session's runs of the biquad
+with its tiles taken from their extracted layouts, which the project does not hold as a bench yet.
 
 .. list-table::
    :header-rows: 1
@@ -371,4 +374,4 @@ Found in the project's runs
    * - With the tiles extracted, ``trim_high`` and ``supply_current`` fail at ss, the crossings miss the trim
        cold and noise hot, and low-bias ss mismatch samples miss 10 MHz.
      - none yet, written as failing
-     - pending rows ``trim_high``, ``supply_current``, ``cual:crossings``
+     - pending ``trim_high``, ``supply_current``, ``cual:crossings``; the ss samples have no row
