@@ -9,13 +9,13 @@ tuned-code search of the noise bench took 9.5 s with its ``.noise``, and the THD
 transient. Sign-off runs the trim bench 46 times (40 samples, three corners, and three more at 1.8 V for
 the supply row), so the trim searches are about 9 of the 15 minutes of CPU that the spec stage takes.
 
-The table holds the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME. The
-first column is this machine with its 8 cores at commit 3ccd85b, which adds the tiles ``mim_array`` and
-``divider``, capm.10 in the rule deck and ``cual floorplan``. The second is commit 52bab46, which differs
-from it in the MIM tile's contact strips, the floorplan's ports and one Tcl procedure, held to two of the
-cores with ``taskset -c 0,1`` and nothing else running. That stands in for a 2-core machine but shares its
-memory and disk with the other six. The sign-off checks are the seconds that the report gives each of
-them. The runs with the first three tiles, both at commit 1566e92, took 404 s on 8 cores and 1094 s on 2.
+The table holds the wall time of each stage of ``bash .ci/run`` on a fresh clone with an empty HOME, both
+at commit cf4b98c, which adds the bias cell's code-change bench (three runs of a 621 us transient on the
+extracted cell) and its planted fault ``startup_on_supply_edge``. The first column is this machine with its
+8 cores. The second is the same commit held to two of the cores with ``taskset -c 0,1`` and nothing else
+running. That stands in for a 2-core machine but shares its memory and disk with the other six. The
+sign-off checks are the seconds that the report gives each of them. At commit 52bab46, before the
+code-change bench, the 2-core run took 1214 s, and at commit 3ccd85b the 8-core run took 435 s.
 
 .. list-table::
    :header-rows: 1
@@ -26,37 +26,39 @@ them. The runs with the first three tiles, both at commit 1566e92, took 404 s on
      - 2 cores (taskset)
    * - install (venv and pip)
      - 5 min
-     - 27 s
-     - 30 s
+     - 20 s
+     - 20 s
    * - build (views, rows, tables, Magic layout of ``gm_ota``, ``bias_trim`` and the five tiles, the
        biquad's schematic)
      - 3 min
-     - 11 s
-     - 13 s
-   * - layout rule deck on the built tiles, ``gm_ota`` and ``bias_trim`` (``make rules``), within the build's budget
+     - 8 s
+     - 10 s
+   * - layout rule deck on the built tiles, ``gm_ota`` and ``bias_trim`` (``make rules``), within the
+       build's budget
      -
      - 1 s
      - 1 s
    * - pytest
      - 10 min
-     - 122 s
-     - 241 s
+     - 75 s
+     - 139 s
    * - sign-off: DRC, LVS, PEX
      - 10 min
-     - 22 s
-     - 61 s
+     - 20 s
+     - 65 s
    * - sign-off: spec at 3 corners and 40 tt_mm samples
      - 15 min
-     - 206 s
-     - 804 s
-   * - sign-off: faults (three, ``cm_first_cut``, ``cmfb_narrow`` and ``no_startup``)
+     - 198 s
+     - 658 s
+   * - sign-off: faults (four, ``cm_first_cut``, ``cmfb_narrow``, ``no_startup`` and
+       ``startup_on_supply_edge``)
      - 7 min
-     - 68 s
-     - 124 s
+     - 122 s
+     - 219 s
    * - whole run
      - 50 min
-     - 435 s
-     - 1214 s
+     - 425 s
+     - 1047 s
 
 These are the times of the gm cell's and the bias cell's benches, the biquad's trim, noise and THD benches
 on its schematic, the layouts of both cells and the five tiles, and every test. The pytest stage also runs
@@ -64,12 +66,13 @@ the biquad's trim, noise and THD benches on its schematic at tt, ss and ff once 
 started together up to the count that ``os.cpu_count()`` gives, which is 8 under ``taskset`` too, and since
 the tiles it builds them twice in Magic (at the committed point and with the pair at 8 fingers) and runs the
 rule deck on them. At commit d2033b3, before the schematic runs were added, it took 50 s on two cores. The
-spec stage took 804 s on two cores, against 655 s at commit 1566e92 and 418 s at commit d2033b3, and 206 s
-on eight cores against 207 s at 1566e92 and 159 s at commit 31fd05e. The benches did not change between
-1566e92 and 52bab46 apart from the divider's two shorted dummies in the biquad's schematic, and we have not
-traced where the time went. The whole 2-core run, 1214 s, leaves about 40 minutes of the 60. The extracted biquad
-will be slower: its netlist carries the wiring capacitance, and its layout adds DRC, LVS and PEX of the
-whole block.
+spec stage took 658 s on two cores, against 804 s at commit 52bab46, 655 s at commit 1566e92 and 418 s at
+commit d2033b3, although the code-change bench adds work. We have not traced why the two-core times move
+this much between runs. The faults stage grew most: the fault ``startup_on_supply_edge`` rebuilds the cell
+and runs the 621 us code-change transient at three corners, and on two cores the stage took 219 s against
+124 s at 52bab46. The whole 2-core run, 1047 s, leaves about 42 minutes of the 60. The extracted biquad will
+be slower: its netlist carries the wiring capacitance, and its layout adds DRC, LVS and PEX of the whole
+block.
 
 The biquad's first cut, ``cual size targets/bpf_10mhz.toml --first-cut``, is not a CI stage. Its search of
 two grids of 10800 points took 25 min 22 s on 7 worker processes of this machine at commit 1e0adee, which we
