@@ -26,7 +26,7 @@ CODE = "code"
 HOLD = 20e-6
 CHANGE_SETTLE = 5e-6
 CHANGES = "changes"
-# a run's last row may land this close short of the end of the last hold
+# a hold may end this far past the next change or the run's last row, from rounding of the times
 TIME_SLACK = 1e-12
 OPERATING_RE = re.compile(r"^op_(\w+)_(\d\d)$")
 
@@ -534,9 +534,9 @@ def measure_code_change(folder: Path, design_path: Path, hold: float = HOLD, set
     figures = read_figures(log)
     operating: dict[int, dict[str, float]] = {}
     for name, (value, number) in figures.items():
-        match = OPERATING_RE.match(name)
         if not name.startswith("op_"):
             continue
+        match = OPERATING_RE.match(name)
         if not match or int(match.group(2)) >= CODES or match.group(1) not in design.units:
             raise MeasureError(f"{log}:{number}: {name} is not op_<output of {design_path}>_<code from 00 to "
                                f"{CODES - 1}>")

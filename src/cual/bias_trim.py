@@ -214,7 +214,8 @@ def size(first_cut: Path = FIRST_CUT, cell_point: Path = GM_OTA, table: Table | 
 
 # Design point file
 
-DEVICE_FIELDS = ("core", "pmos", "mirror", "output", "capacitor", "pullup", "discharge", "kick", "logic_n", "logic_p", "switch")
+DEVICE_FIELDS = ("core", "pmos", "mirror", "output", "capacitor", "pullup", "discharge", "kick", "logic_n",
+                 "logic_p", "switch")
 
 
 def design_text(design: Design) -> str:
@@ -670,8 +671,8 @@ def rows_text(design: Design, predictions: list[Prediction], ss_tuned: float, ff
         ("bias_powerup_slow", "bias_powerup.powerup_slow_pct", None, POWERUP_PCT, "%", {},
          "the same after a 1 ms ramp"),
         ("bias_code_change", "bias_code_change.code_change_pct", None, CODE_CHANGE_PCT, "%", {},
-         "every output 20 us after each change of the trim code while the cell runs, against the new code's "
-         "operating current"),
+         "every output from 5 us after each change of the trim code, while the cell runs, to the next change, "
+         "against the new code's operating current"),
         *degeneration,
         ("bias_spread", "bias_gmr.i_tuned_ua", None, spread, "",
          {"samples": str(SAMPLES), "statistic": '"sigma/mean"', "corners": '["tt"]',

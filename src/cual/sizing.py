@@ -23,8 +23,8 @@ BENCH_LOAD = 0.2e-12
 ELECTRON = 1.602176634e-19
 # The drawn boxes (width, height) in um: the block's tiles at the committed point, as cual.layout.tiles
 # places them and as `signoff run signoff/biquad.toml` measured them at commit 353defb (gm_core.area_um2,
-# node_a.area_um2 and node_b.area_um2 are their products), and bias_trim as built with its start-up that
-# restarts a stopped core (bias_trim.area_um2 = 30852 in the run that the bias datasheet names)
+# node_a.area_um2 and node_b.area_um2 are their products), and bias_trim from the run at commit 7c619cc
+# (bias_trim.area_um2 = 30852)
 GM_CORE_BOX = (16.76, 17.205)
 NODE_A_BOX = (25.25, 110.71)
 NODE_B_BOX = (23.25, 88.035)
